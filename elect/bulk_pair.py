@@ -22,19 +22,25 @@ class BulkPair(Primitive):
     l: float = 1.0
     fingers: int = 2
     well_space: float = 1.8
+    split: bool = False
 
     def __post_init__(self):
         super().__post_init__()
         check_count("fingers", self.fingers, 1, 100)
+        if not isinstance(self.split, bool):
+            raise ValueError(f"split = {self.split!r} is not True or False")
+        if self.split and self.fingers % 2:
+            raise ValueError(f"fingers = {self.fingers} must be even when split into ABBA wells")
         check_range("w", self.w, 0.15, 10.0 * self.fingers)
         check_grid("w", self.w)
         check_finger("w / fingers", self.finger)
         check_length("l", self.l)
         check_range("well_space", self.well_space, self.kit.rule("NW.b1"), 50.0)
         check_grid("well_space", self.well_space)
-        if not rows.tracks_fit(nm(self.finger), 2):
-            raise ValueError(f"w / fingers = {self.finger} um leaves no room for the source and drain "
-                             f"tracks; allowed {rows.least_finger_um(2)} to 10 um")
+        tracks = 3 if self.split else 2
+        if not rows.tracks_fit(nm(self.finger), tracks):
+            raise ValueError(f"w / fingers = {self.finger} um leaves no room for {tracks} tracks; "
+                             f"allowed {rows.least_finger_um(tracks)} to 10 um")
 
     @property
     def finger(self) -> float:
@@ -44,17 +50,24 @@ class BulkPair(Primitive):
     def ports(self) -> list[str]:
         return ["DA", "DB", "G", "S", "BA", "BB", "VSS"]
 
+    @property
+    def wells(self) -> list[tuple[str, int]]:
+        """Device and finger count of each n-well from left to right."""
+        if self.split:
+            half = self.fingers // 2
+            return [("A", half), ("B", self.fingers), ("A", half)]
+        return [("A", self.fingers), ("B", self.fingers)]
+
     def netlist(self) -> str:
-        size = f"w={spice_um(self.w)} l={spice_um(self.l)} ng={self.fingers} m=1"
-        return "\n".join([
-            f"* BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS",
-            "* written by python -m elect build",
-            f".subckt {self.name} {' '.join(self.ports)}",
-            f"XA DA G S BA sg13_lv_pmos {size}",
-            f"XB DB G S BB sg13_lv_pmos {size}",
-            ".ends",
-            "",
-        ])
+        lines = [f"* BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS",
+                 "* written by python -m elect build",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        for index, (device, fingers) in enumerate(self.wells):
+            width = round(self.finger * fingers, 6)
+            lines.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
+                         f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
+        lines += [".ends", ""]
+        return "\n".join(lines)
 
     def draw(self, layout: db.Layout) -> db.Cell:
         cell = layout.create_cell(self.name)
@@ -70,11 +83,11 @@ class BulkPair(Primitive):
         well_top = device_top + WELL
         inner_top = grid_up(max(well_top + RING_SPACE, device_top + rows.GATE_TOP + RING_CLEAR))
 
-        # two wells side by side
+        # wells side by side
         devices, wells = [], []
         well_left = RING + RING_SPACE
-        for _ in range(2):
-            device = rows.place(paint, "sg13_lv_pmos", finger, length, self.fingers,
+        for _, fingers in self.wells:
+            device = rows.place(paint, "sg13_lv_pmos", finger, length, fingers,
                                 well_left + WELL, device_bottom)
             well_right = device.activ.right + WELL
             paint.box("NWell.drawing", well_left, well_bottom, well_right, well_top)
@@ -83,34 +96,50 @@ class BulkPair(Primitive):
             wells.append((well_left, well_right))
             well_left = well_right + space
 
-        # p+ ring with a bar between the wells
-        middle = grid_up(wells[0][1] + (space - RING) // 2)
-        right = wells[1][1] + RING_SPACE
-        paint.ring("p", [(0, RING), (middle, middle + RING), (right, right + RING)],
-                   0, inner_top + RING, RING)
+        # p+ ring with a bar between neighbouring wells
+        bars = [(0, RING)]
+        for (_, right_edge), (next_left, _) in zip(wells, wells[1:]):
+            middle = grid_up(right_edge + (next_left - right_edge - RING) // 2)
+            bars.append((middle, middle + RING))
+        right = wells[-1][1] + RING_SPACE
+        bars.append((right, right + RING))
+        paint.ring("p", bars, 0, inner_top + RING, RING)
         width, height = right + RING, inner_top + RING
         paint.box("prBoundary.drawing", 0, 0, width, height)
 
         # source and drain tracks over the Activ, gate track over the strips
-        source_y, drain_y = rows.track_y(device_bottom, 0), rows.track_y(device_bottom, 1)
+        source_y = rows.track_y(device_bottom, 0)
+        drain_y = {"A": rows.track_y(device_bottom, 1),
+                   "B": rows.track_y(device_bottom, 2 if self.split else 1)}
         strips = [rows.gate_strip(paint, device.gates, device_top) for device in devices]
         gate_y = (strips[0][1] + strips[0][3]) // 2
-        for device, strip in zip(devices, strips):
+        for (name, _), device, strip in zip(self.wells, devices, strips):
             for index, x in enumerate(device.centres):
-                paint.via1(x, drain_y if index % 2 else source_y)
+                paint.via1(x, drain_y[name] if index % 2 else source_y)
             paint.via1((strip[0] + strip[2]) // 2, gate_y)
         rows.track(paint, source_y, 0, width)
         rows.track(paint, gate_y, 0, width)
-        rows.track(paint, drain_y, 0, devices[0].activ.right)
-        rows.track(paint, drain_y, devices[1].activ.left, width)
+        if self.split:
+            rows.track(paint, drain_y["A"], 0, width)
+            rows.track(paint, drain_y["B"], devices[1].activ.left, width)
+        else:
+            rows.track(paint, drain_y["A"], 0, devices[0].activ.right)
+            rows.track(paint, drain_y["B"], devices[1].activ.left, width)
+
+        # the split A wells share one body through a track over the well ties
+        tap_y = tap_bottom + TAP // 2
+        if self.split:
+            for device in (devices[0], devices[2]):
+                paint.via1((device.activ.left + device.activ.right) // 2, tap_y)
+            rows.track(paint, tap_y, devices[0].activ.left, devices[2].activ.right)
 
         # ports
         half = rows.TRACK_HALF
         paint.label("S", 2, 0, source_y - half, RING, source_y + half)
         paint.label("G", 2, 0, gate_y - half, RING, gate_y + half)
-        paint.label("DA", 2, 0, drain_y - half, RING, drain_y + half)
-        paint.label("DB", 2, width - RING, drain_y - half, width, drain_y + half)
-        for net, device in zip(("BA", "BB"), devices):
+        paint.label("DA", 2, 0, drain_y["A"] - half, RING, drain_y["A"] + half)
+        paint.label("DB", 2, width - RING, drain_y["B"] - half, width, drain_y["B"] + half)
+        for net, device in (("BA", devices[0]), ("BB", devices[1])):
             paint.label(net, 1, device.activ.left, tap_bottom, device.activ.right, tap_bottom + TAP)
         paint.label("VSS", 1, 0, 0, width, RING)
         return cell

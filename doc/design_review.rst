@@ -1,0 +1,136 @@
+==================
+OTA3 design review
+==================
+
+OTA3 is a bulk-driven three-stage class-AB OTA on SG13G2, running from 0.8 V into a 10 pF load. The input pair M1 and M2 is driven through its n-wells and has no tail device. The resistors R1 and R2 join the first-stage drains to the gate node G34 of M3 and M4, so the gain of the first stage is set by R against the output resistance of the pair. CC1 closes the outer loop from OUT through the M3-M4 current buffer, and CC2 is a Miller capacitor around the output device M7. Most findings of the plan review concern how R, CC2 and the loop gain interact, and how the layout and the planted faults can be judged.
+
+Findings of the plan review
+===========================
+
+Each finding is listed with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where that test needs a part that is not built yet, the last column gives the key in ``signoff/pending`` that it waits under.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 27 24 18 18
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Today
+   * - DR1
+     - high
+     - With the thesis sizes (L = 1 um, CC2 = 30 fF) the loop gain comes back above 0 dB after its first crossing and crosses again with the phase beyond -180 deg. The follower rings, and a margin read from the unwrapped phase at the highest crossing passes it.
+     - Every margin is wrapped into -180 to 180 deg and the smallest over all downward crossings is reported, from at least 200 points a decade. The ringing row bounds the follower output after a 10 mV step.
+     - A pytest case at CC2 = 30 fF that must read under the margin limit and fail the ringing row, and the ringing row at every corner.
+     - Waits under ``roadmap:bench:loop``.
+   * - DR2
+     - high
+     - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
+     - CC2 is sized together with R, within a capacitor budget of about 2.5 pF, and the ringing row of DR1 catches what the AC probe misses.
+     - The ringing row, and a sizing test that rejects the 100 fF point.
+     - Waits under ``roadmap:bench:loop`` and ``roadmap:sizing:design_point``.
+   * - DR3
+     - high
+     - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
+     - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
+     - The sizing test of the design point, and dc_gain at every corner.
+     - Waits under ``roadmap:sizing:design_point`` and ``roadmap:bench:ac``.
+   * - DR4
+     - high
+     - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
+     - MR gets a VCM n-well of its own, and the signed-off benches print figures of the ports only.
+     - The mr_body_vdd fault, which should raise the supply current to 62 to 74 uA.
+     - Waits under ``roadmap:layout:ota3`` and ``roadmap:bench:op``.
+   * - DR5
+     - medium
+     - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
+     - Each mirror group is built from one unit finger with whole-count ratios, fingers stay within the model's 10 um, and the systematic offset is held by our own test.
+     - The parameter tests of the primitives, and the systematic-offset test at tt.
+     - The checks are in ``elect/primitive.py``, ``elect/bulk_pair.py`` and ``elect/mirror.py``. Their cases belong in ``tests/test_primitives.py`` and ``tests/test_netlist.py``, which are still being written. The offset test waits under ``roadmap:check:systematic_offset``.
+   * - DR6
+     - medium
+     - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
+     - GBW is taken from the loop bench, the ac bench prints both paths, and the Verilog-A model has two paths that are checked against both and against the loop.
+     - The Verilog-A comparison test.
+     - Waits under ``roadmap:view:verilog_a`` and ``roadmap:bench:ac``.
+   * - DR7
+     - medium
+     - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
+     - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and the passive arrays use ``parasitics = "c"``.
+     - DRC and LVS of every cell listed in ``signoff/ota3.toml``.
+     - Runs today on ota3_input_pair and ota3_nmos_mirror. The tie drawn by Mirror is checked by the kit's LU.b rule, and its geometry belongs in ``tests/test_geometry.py``. The passive arrays wait under ``roadmap:cell:resistor_array`` and ``roadmap:cell:capacitor_array``.
+   * - DR8
+     - medium
+     - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
+     - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
+     - The fault list of ``signoff/ota3.toml``.
+     - guard_ring_spacing runs today and patches a constant of ``elect/bulk_pair.py``, not a parameter. The other seven planned entries need the OTA3 and wait under ``roadmap:layout:ota3``.
+   * - DR9
+     - medium
+     - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
+     - The crossing runs include the ac bench, and the sizing keeps 57.5 dB at the worst hot corner.
+     - The report of the crossing study.
+     - Waits under ``roadmap:study:crossings`` and ``roadmap:sizing:design_point``.
+   * - DR10
+     - medium
+     - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
+     - Power densities are compared within 1.5 against a first-stage noise bench, the whole-amplifier ratio is only printed, and the sizing uses simulated noise.
+     - The noise cross-check in pytest.
+     - Waits under ``roadmap:check:hand_figures`` and ``roadmap:bench:noise``.
+   * - DR11
+     - medium
+     - Read as the largest current into INP, the bulk-current figure is a tiny positive value at INP = VDD, while more than the limit flows out of INP at the low end of the input range at 85 C. The row would print as met.
+     - The figure is the largest magnitude of the INP current.
+     - A pytest point against a hand calculation of the junction current.
+     - Waits under ``roadmap:bench:icmr``.
+   * - DR12
+     - low
+     - gm3 ro1 / 2 bounds the first-stage CMRR near 21 dB at L = 1 um however large R is, so a sizer that holds the CMRR row never converges.
+     - CMRR is left out of the sizing and listed as a stretch miss from the start.
+     - The cmrr bench and its stretch row.
+     - ``stretch:ota3:cmrr`` is listed with the bound as its reason. The bench waits under ``roadmap:bench:cmrr``.
+   * - DR13
+     - low
+     - At full forward bias the input junctions pass 0.35 nA per micron at 85 C, so a 12 um input device exceeds the bulk-current limit at the hot corners.
+     - The input devices stay at or under 9 um wide and take their matching area from L. M3 and M4 get about 29 um2 of gate for the offset row.
+     - The bulk_current and offset_sigma rows.
+     - Waits under ``roadmap:bench:icmr`` and ``roadmap:bench:offset``.
+   * - DR14
+     - low
+     - Our wide-metal check left out M1.f, so two Metal1 lines 10.5 um wide over 15 um at 0.4 um spacing pass it while the kit flags them.
+     - M1.f is added, with cases just past 10 um of width and run and just under 0.6 um of spacing.
+     - The tests of the wide-metal check.
+     - Waits under ``roadmap:check:wide_metal``.
+
+What runs today
+===============
+
+The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS. Mirror draws units of one finger under a shared gate, with ratios as whole counts. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, and a gate length outside 0.13 to 10 um. BulkPair also rejects wells closer than NW.b1, and an NMOS Mirror draws its own p+ ring as substrate tie. The sign-off run builds ota3_input_pair from BulkPair and ota3_nmos_mirror from Mirror and judges their DRC, LVS, LEF and rebuilt views, and it plants the guard_ring_spacing fault, which draws BulkPair's p+ ring 0.1 um from its wells.
+
+In the sign-off run of 24 December 2026 at 21:12 UTC both cells passed DRC, LVS, the LEF check and the rebuilt check, and the kit DRC caught guard_ring_spacing at four places under NW.f. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+
+No finding is covered in full today. Parts of DR7 and DR8 run in the sign-off run, the parameter checks of DR5 are in the code while their pytest cases are written, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches, the sizing code or its layout.
+
+Further cases
+=============
+
+A second reading of the plan raised two more cases. Neither has been simulated, because the parts they need are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 43 32 18
+
+   * - Tag
+     - Failing case
+     - Rule
+     - Waits under
+   * - R2.1
+     - The crossing study pairs high resistors only with high capacitors and low with low. It never runs high R against low CC2, which is the worst case for the inner loop near 15 MHz, nor low R against high capacitors.
+     - Add high R with low capacitors and low R with high capacitors, at ss and ff, -20 C and 85 C, and repeat the study on the extracted netlist.
+     - ``roadmap:study:crossings``
+   * - R2.2
+     - No bench shows the amplifier over its specified input range of 0.4 to 0.8 V, because op and loop sit at VCM. At INP = 0.7 V the input bodies lose 0.3 V of forward bias while MR and M6 keep theirs. The current and gmb of the pair then fall and the first stage goes out of balance.
+     - Run op and loop at several INP levels from VCM up to the highest level that OUT can follow, at every corner. Print the output error, GBW and phase margin, and size for the worst.
+     - ``roadmap:bench:op``, ``roadmap:bench:loop`` and ``roadmap:bench:icmr``

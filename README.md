@@ -1,0 +1,47 @@
+# ELECT
+
+ELECT is a Python library of SG13G2 layout primitives and the low-voltage analog blocks built from them. Each primitive is a frozen dataclass that checks its parameters when it is made and writes three views of itself: a SPICE subcircuit, one GDS cell drawn with klayout.db from the kit's SG13_dev PCells, and a LEF macro. The first block is OTA3, the bulk-driven three-stage class-AB OTA of the Seville thesis, ported to sg13_lv_pmos and sg13_lv_nmos at 0.8 V with a 10 pF load. Its specification is `signoff/ota3.limits.toml`.
+
+## Set-up
+
+The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, KLayout, Magic and Netgen, and the sign-off command `signoff`, which judges what the project builds. Install the package and its test tools once:
+
+    pip install -e '.[test]'
+
+Build every cell into `build/gds`, `build/spice` and `build/lef`:
+
+    make
+
+Run the tests and the sign-off run:
+
+    make test
+
+`make test` runs pytest and then `signoff run signoff/ota3.toml`, and fails when either fails. Only a sign-off run whose last line is `SIGNOFF PASS` means signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
+
+`make views` copies the built netlists and LEF macros over the committed ones in `cells/` and `lef/`. The sign-off run checks that the two agree.
+
+## The lock
+
+The specification and the list of rows that may stay open are locked in the shared folder beside the project. Copy the lock into the project root with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and never edit the copy. `signoff lock` compares the two. `signoff/pending` is the project's own list. It may drop rows of the locked list and reword their reasons, and it holds only rows under which something still fails.
+
+## Cells
+
+| Cell | Primitive | Stands for | Ports |
+|---|---|---|---|
+| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS |
+| `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
+| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well | D1 D2 G S B |
+
+Sizes are in um and stand in for the design point, which is not sized yet. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
+
+## Primitives
+
+`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties.
+
+`Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie.
+
+Both primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge.
