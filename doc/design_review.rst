@@ -48,7 +48,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
      - Each mirror group is built from one unit finger with whole-count ratios, fingers stay within the model's 10 um, and the systematic offset is held by our own test.
      - The parameter tests of the primitives, and the systematic-offset test at tt.
-     - The checks are in ``elect/primitive.py``, ``elect/bulk_pair.py`` and ``elect/mirror.py``. Their cases belong in ``tests/test_primitives.py`` and ``tests/test_netlist.py``, which are still being written. The offset test waits under ``roadmap:check:systematic_offset``.
+     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The offset test waits under ``roadmap:check:systematic_offset``.
    * - DR6
      - medium
      - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
@@ -60,13 +60,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
      - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and the passive arrays use ``parasitics = "c"``.
      - DRC and LVS of every cell listed in ``signoff/ota3.toml``.
-     - Runs today on ota3_input_pair and ota3_nmos_mirror. The tie drawn by Mirror is checked by the kit's LU.b rule, and its geometry belongs in ``tests/test_geometry.py``. The passive arrays wait under ``roadmap:cell:resistor_array`` and ``roadmap:cell:capacitor_array``.
+     - Runs today on the four listed cells. The tie of an NMOS Mirror is checked by the kit's LU.b rule and by ``tests/test_geometry.py``. The passive arrays wait under ``roadmap:cell:resistor_array`` and ``roadmap:cell:capacitor_array``.
    * - DR8
      - medium
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches a constant of ``elect/bulk_pair.py``, not a parameter. The other seven planned entries need the OTA3 and wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches a drawing constant of ``elect/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:sizing:design_point``, and the six other planned entries wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -107,11 +107,11 @@ Each finding is listed with its failing case, its severity, the fix taken into t
 What runs today
 ===============
 
-The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS. Mirror draws units of one finger under a shared gate, with ratios as whole counts. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, and a gate length outside 0.13 to 10 um. BulkPair also rejects wells closer than NW.b1, and an NMOS Mirror draws its own p+ ring as substrate tie. The sign-off run builds ota3_input_pair from BulkPair and ota3_nmos_mirror from Mirror and judges their DRC, LVS, LEF and rebuilt views, and it plants the guard_ring_spacing fault, which draws BulkPair's p+ ring 0.1 um from its wells.
+The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1.
 
-In the sign-off run of 24 December 2026 at 21:12 UTC both cells passed DRC, LVS, the LEF check and the rebuilt check, and the kit DRC caught guard_ring_spacing at four places under NW.f. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 24 December 2026 at 21:36 UTC ran 79 pytest cases, all passing, and then the sign-off run on four cells (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
 
-No finding is covered in full today. Parts of DR7 and DR8 run in the sign-off run, the parameter checks of DR5 are in the code while their pytest cases are written, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches, the sizing code or its layout.
+No finding is covered in full today. DR5, DR7 and DR8 are covered for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches, the sizing code or its layout.
 
 Further cases
 =============

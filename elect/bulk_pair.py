@@ -5,15 +5,16 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, nm
+from elect.draw import Painter, grid_up, middle, nm
+from elect.kit import RULES
 from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range, spice_um
 
 RING = 360          # p+ ring Activ width
 TAP = 360           # n+ well tie height
 TAP_GAP = 500       # well tie to device Activ
-WELL = 310          # NWell enclosure of every Activ inside it (NW.c, NW.e)
+WELL = nm(max(RULES["NW.c"], RULES["NW.e"]))   # NWell enclosure of every Activ inside it
 RING_SPACE = 500    # NWell to ring Activ (NW.f with the ring's pSD kept off the well)
-RING_CLEAR = 250    # gate strip Metal1 to ring Metal1 (M1.e beside a wide ring)
+RING_CLEAR = grid_up(nm(RULES["M1.e"]) + 25)    # gate strip Metal1 to the wide ring Metal1
 
 
 @dataclass(frozen=True)
@@ -99,8 +100,8 @@ class BulkPair(Primitive):
         # p+ ring with a bar between neighbouring wells
         bars = [(0, RING)]
         for (_, right_edge), (next_left, _) in zip(wells, wells[1:]):
-            middle = grid_up(right_edge + (next_left - right_edge - RING) // 2)
-            bars.append((middle, middle + RING))
+            bar = grid_up(right_edge + (next_left - right_edge - RING) // 2)
+            bars.append((bar, bar + RING))
         right = wells[-1][1] + RING_SPACE
         bars.append((right, right + RING))
         paint.ring("p", bars, 0, inner_top + RING, RING)
@@ -112,11 +113,11 @@ class BulkPair(Primitive):
         drain_y = {"A": rows.track_y(device_bottom, 1),
                    "B": rows.track_y(device_bottom, 2 if self.split else 1)}
         strips = [rows.gate_strip(paint, device.gates, device_top) for device in devices]
-        gate_y = (strips[0][1] + strips[0][3]) // 2
+        gate_y = middle(strips[0][1], strips[0][3])
         for (name, _), device, strip in zip(self.wells, devices, strips):
             for index, x in enumerate(device.centres):
                 paint.via1(x, drain_y[name] if index % 2 else source_y)
-            paint.via1((strip[0] + strip[2]) // 2, gate_y)
+            paint.via1(middle(strip[0], strip[2]), gate_y)
         rows.track(paint, source_y, 0, width)
         rows.track(paint, gate_y, 0, width)
         if self.split:
@@ -126,12 +127,16 @@ class BulkPair(Primitive):
             rows.track(paint, drain_y["A"], 0, devices[0].activ.right)
             rows.track(paint, drain_y["B"], devices[1].activ.left, width)
 
-        # the split A wells share one body through a track over the well ties
-        tap_y = tap_bottom + TAP // 2
+        # The split A wells share one body through a track over the ring's
+        # bottom bar, so that it never runs over the well tie of B.
         if self.split:
-            for device in (devices[0], devices[2]):
-                paint.via1((device.activ.left + device.activ.right) // 2, tap_y)
-            rows.track(paint, tap_y, devices[0].activ.left, devices[2].activ.right)
+            tap_y, ring_y = tap_bottom + TAP // 2, RING // 2
+            half = rows.TRACK_HALF
+            ends = [middle(device.activ.left, device.activ.right) for device in (devices[0], devices[2])]
+            for x in ends:
+                paint.via1(x, tap_y)
+                paint.box("Metal2.drawing", x - half, ring_y - half, x + half, tap_y + half)
+            rows.track(paint, ring_y, ends[0] - half, ends[1] + half)
 
         # ports
         half = rows.TRACK_HALF

@@ -25,6 +25,11 @@ def grid_down(value_nm: int) -> int:
     return (value_nm // GRID_NM) * GRID_NM
 
 
+def middle(low_nm: int, high_nm: int) -> int:
+    """The grid point at or just below the centre of a span."""
+    return grid_down((low_nm + high_nm) // 2)
+
+
 @dataclass
 class Painter:
     """Draws boxes, contacts, vias, taps and labels into one cell."""
@@ -115,7 +120,7 @@ class Painter:
     def label(self, net: str, metal: int, x0: int, y0: int, x1: int, y1: int) -> None:
         """A port: a pin box and a text on the given metal (1 or 2)."""
         self.box(f"Metal{metal}.pin", x0, y0, x1, y1)
-        text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        text = db.Text(net, db.Trans(middle(x0, x1), middle(y0, y1)))
         self.cell.shapes(self.layer(f"Metal{metal}.text")).insert(text)
 
     def pcell(self, name: str, params: dict) -> tuple[db.Cell, db.Instance]:

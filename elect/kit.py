@@ -37,6 +37,7 @@ RULES = {
     "M1.a": 0.16,
     "M1.b": 0.18,
     "M1.c1": 0.05,
+    "M1.e": 0.22,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c1": 0.05,
@@ -44,6 +45,7 @@ RULES = {
     "Mn.b": 0.21,
     "Mn.c1": 0.05,
     "Mn.d": 0.144,
+    "Mn.e": 0.24,
     "M1.d": 0.09,
     "Gat.c": 0.18,
     "pSD.i": 0.30,
@@ -105,11 +107,11 @@ class Kit:
         purposes = {"NET": "drawing", "PIN": "pin", "VIA": "drawing"}
         for line in _read(mapping).splitlines():
             words = line.split()
-            if len(words) != 4 or line.startswith("#"):
+            if not words or line.startswith("#"):
                 continue
-            name, kinds, layer, datatype = words
-            if not (layer.isdigit() and datatype.isdigit()):
+            if len(words) != 4 or not (words[2].isdigit() and words[3].isdigit()):
                 raise KitError(f"{mapping}: cannot read the line {line!r}")
+            name, kinds, layer, datatype = words
             first = kinds.split(",")[0]
             if first in purposes and (name.startswith("Metal") or name.startswith("Via")
                                       or name.startswith("Top")):

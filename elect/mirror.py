@@ -6,7 +6,7 @@ import klayout.db as db
 
 from elect import rows
 from elect.bulk_pair import RING, RING_CLEAR, TAP, TAP_GAP, WELL
-from elect.draw import Painter, grid_up, nm
+from elect.draw import Painter, grid_up, middle, nm
 from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -118,13 +118,13 @@ class Mirror(Primitive):
         paint.box("prBoundary.drawing", 0, 0, width, height)
 
         # tracks: source first, then one for each output
-        gate_y = (strip[1] + strip[3]) // 2
+        gate_y = middle(strip[1], strip[3])
         for device, branch in zip(devices, self.units):
             source, drain = device.centres
             paint.via1(source, rows.track_y(device_bottom, 0))
             drain_track = 0 if branch is None else branch + 1
             paint.via1(drain, rows.track_y(device_bottom, drain_track))
-        paint.via1((strip[0] + strip[2]) // 2, gate_y)
+        paint.via1(middle(strip[0], strip[2]), gate_y)
         rows.track(paint, gate_y, 0, width)
         for index in range(len(self.ratios) + 1):
             rows.track(paint, rows.track_y(device_bottom, index), 0, width)

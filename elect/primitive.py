@@ -7,6 +7,7 @@ import klayout.db as db
 
 from elect import kit as kitmod
 from elect.kit import Kit
+from elect.lef import write_macro
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -79,8 +80,6 @@ class Primitive:
         raise NotImplementedError
 
     def abstract(self) -> str:
-        from elect.lef import write_macro
-
         layout = new_layout()
         cell = self.draw(layout)
         return write_macro(self.kit, layout, cell, self.ports)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect.draw import Painter, grid_down, grid_up, um
+from elect.draw import Painter, grid_down, grid_up, middle, um
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -43,7 +43,7 @@ class Device:
 
     @property
     def centres(self) -> list[int]:
-        return [(x0 + x1) // 2 for x0, x1 in self.columns]
+        return [middle(x0, x1) for x0, x1 in self.columns]
 
 
 def place(painter: Painter, model: str, finger: int, length: int, fingers: int, x: int, y: int) -> Device:
@@ -81,13 +81,13 @@ def gate_strip(painter: Painter, gates: list[tuple[int, int]], top: int) -> tupl
     enclosure = painter.rule("Cnt.d")
     least = painter.rule("Cnt.a") + 2 * enclosure
     if right - left < least:
-        left = grid_down((left + right) // 2 - least // 2)
+        left = middle(left, right) - least // 2
         right = grid_up(left + least)
     bar0, bar1 = top + GATE_GAP, top + GATE_GAP + GATE_BAR
     for x0, x1 in gates:
         painter.box("GatPoly.drawing", x0, top, x1, bar0)
     painter.box("GatPoly.drawing", left, bar0, right, bar1)
-    centre = (bar0 + bar1) // 2
+    centre = middle(bar0, bar1)
     size = painter.rule("Cnt.a")
     painter.contacts(left + enclosure, centre - size // 2, right - enclosure, centre + size // 2)
     half = TRACK_HALF

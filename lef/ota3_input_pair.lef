@@ -6,7 +6,7 @@ MACRO ota3_input_pair
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_input_pair 0 0 ;
-  SIZE 10.880 BY 7.780 ;
+  SIZE 10.880 BY 7.775 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -85,10 +85,10 @@ MACRO ota3_input_pair
       RECT 9.480 2.425 9.640 6.530 ;
       RECT 1.510 6.855 3.890 7.145 ;
       RECT 6.990 6.855 9.370 7.145 ;
-      RECT 0.000 0.360 0.360 7.420 ;
-      RECT 5.260 0.360 5.620 7.420 ;
-      RECT 10.520 0.360 10.880 7.420 ;
-      RECT 0.000 7.420 10.880 7.780 ;
+      RECT 0.000 0.360 0.360 7.415 ;
+      RECT 5.260 0.360 5.620 7.415 ;
+      RECT 10.520 0.360 10.880 7.415 ;
+      RECT 0.000 7.415 10.880 7.775 ;
     LAYER Metal2 ;
       RECT 0.360 2.135 10.880 2.425 ;
       RECT 0.360 2.635 4.230 2.925 ;

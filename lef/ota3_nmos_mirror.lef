@@ -6,7 +6,7 @@ MACRO ota3_nmos_mirror
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_nmos_mirror 0 0 ;
-  SIZE 13.050 BY 4.185 ;
+  SIZE 13.050 BY 4.180 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -94,9 +94,9 @@ MACRO ota3_nmos_mirror
       RECT 11.795 1.065 12.085 1.355 ;
       RECT 11.860 1.355 12.020 2.960 ;
       RECT 1.300 3.285 11.750 3.575 ;
-      RECT 0.000 0.360 0.360 3.825 ;
-      RECT 12.690 0.360 13.050 3.825 ;
-      RECT 0.000 3.825 13.050 4.185 ;
+      RECT 0.000 0.360 0.360 3.820 ;
+      RECT 12.690 0.360 13.050 3.820 ;
+      RECT 0.000 3.820 13.050 4.180 ;
     LAYER Metal2 ;
       RECT 0.360 1.065 13.050 1.355 ;
       RECT 0.360 1.565 13.050 1.855 ;
