@@ -60,15 +60,13 @@ class BulkPair(Primitive):
         return [("A", self.fingers), ("B", self.fingers)]
 
     def netlist(self) -> str:
-        lines = [f"* BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS",
-                 "* written by python -m elect build",
-                 f".subckt {self.name} {' '.join(self.ports)}"]
+        devices = []
         for index, (device, fingers) in enumerate(self.wells):
             width = round(self.finger * fingers, 6)
-            lines.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
-                         f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
-        lines += [".ends", ""]
-        return "\n".join(lines)
+            devices.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
+                           f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
+        title = f"BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS"
+        return self.subckt(title, devices)
 
     def draw(self, layout: db.Layout) -> db.Cell:
         cell = layout.create_cell(self.name)
@@ -105,10 +103,11 @@ class BulkPair(Primitive):
         right = wells[-1][1] + RING_SPACE
         bars.append((right, right + RING))
         paint.ring("p", bars, 0, inner_top + RING, RING)
-        width, height = right + RING, inner_top + RING
-        paint.box("prBoundary.drawing", 0, 0, width, height)
+        width = right + RING
 
-        # source and drain tracks over the Activ, gate track over the strips
+        # source and drain tracks over the Activ, gate track over the strips,
+        # reaching past the ring's pSD to the cell edge
+        start, end = -paint.rule("pSD.c"), width + paint.rule("pSD.c")
         source_y = rows.track_y(device_bottom, 0)
         drain_y = {"A": rows.track_y(device_bottom, 1),
                    "B": rows.track_y(device_bottom, 2 if self.split else 1)}
@@ -118,14 +117,13 @@ class BulkPair(Primitive):
             for index, x in enumerate(device.centres):
                 paint.via1(x, drain_y[name] if index % 2 else source_y)
             paint.via1(middle(strip[0], strip[2]), gate_y)
-        rows.track(paint, source_y, 0, width)
-        rows.track(paint, gate_y, 0, width)
+        rows.track(paint, source_y, start, end)
+        rows.track(paint, gate_y, start, end)
         if self.split:
-            rows.track(paint, drain_y["A"], 0, width)
-            rows.track(paint, drain_y["B"], devices[1].activ.left, width)
+            rows.track(paint, drain_y["A"], start, end)
         else:
-            rows.track(paint, drain_y["A"], 0, devices[0].activ.right)
-            rows.track(paint, drain_y["B"], devices[1].activ.left, width)
+            rows.track(paint, drain_y["A"], start, devices[0].activ.right)
+        rows.track(paint, drain_y["B"], devices[1].activ.left, end)
 
         # The split A wells share one body through a track over the ring's
         # bottom bar, so that it never runs over the well tie of B.
@@ -140,11 +138,12 @@ class BulkPair(Primitive):
 
         # ports
         half = rows.TRACK_HALF
-        paint.label("S", 2, 0, source_y - half, RING, source_y + half)
-        paint.label("G", 2, 0, gate_y - half, RING, gate_y + half)
-        paint.label("DA", 2, 0, drain_y["A"] - half, RING, drain_y["A"] + half)
-        paint.label("DB", 2, width - RING, drain_y["B"] - half, width, drain_y["B"] + half)
+        paint.label("S", 2, start, source_y - half, RING, source_y + half)
+        paint.label("G", 2, start, gate_y - half, RING, gate_y + half)
+        paint.label("DA", 2, start, drain_y["A"] - half, RING, drain_y["A"] + half)
+        paint.label("DB", 2, width - RING, drain_y["B"] - half, end, drain_y["B"] + half)
         for net, device in (("BA", devices[0]), ("BB", devices[1])):
             paint.label(net, 1, device.activ.left, tap_bottom, device.activ.right, tap_bottom + TAP)
         paint.label("VSS", 1, 0, 0, width, RING)
+        paint.frame()
         return cell

@@ -102,9 +102,9 @@ class Painter:
     def ring(self, kind: str, columns: list[tuple[int, int]], y0: int, y1: int, width: int) -> None:
         """A closed tap ring with vertical bars at the given x spans.
 
-        The first and last spans are the outer sides; any between them split
-        the ring into closed cells, one for each window. The top and bottom
-        bars run from the first span to the last.
+        The first and last spans are the outer sides, and any between them
+        split the ring into closed windows. The top and bottom bars run from
+        the first span to the last.
         """
         if len(columns) < 2:
             raise ValueError("a ring needs at least two vertical bars")
@@ -116,6 +116,12 @@ class Painter:
             self.tap(kind, x0, y0 + width, x1, y1 - width, contacts=False)
             inset = self.rule("Cnt.c")
             self.contacts(x0 + inset, y0 + width + space - inset, x1 - inset, y1 - width - space + inset)
+
+    def frame(self) -> db.Box:
+        """Moves the drawing to the origin and marks its extent with prBoundary."""
+        extent = self.cell.bbox()
+        self.cell.transform(db.Trans(-extent.left, -extent.bottom))
+        return self.box("prBoundary.drawing", 0, 0, extent.width(), extent.height())
 
     def label(self, net: str, metal: int, x0: int, y0: int, x1: int, y1: int) -> None:
         """A port: a pin box and a text on the given metal (1 or 2)."""

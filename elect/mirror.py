@@ -69,16 +69,14 @@ class Mirror(Primitive):
 
     def netlist(self) -> str:
         size = f"w={spice_um(self.finger)} l={spice_um(self.l)} ng=1 m=1"
-        kind = "NMOS" if self.nmos else "PMOS"
-        lines = [f"* Mirror {self.name}: {kind} ratios {':'.join(map(str, self.ratios))} "
-                 f"of one {self.finger} um unit, {self.dummies} dummy at each end",
-                 "* written by python -m elect build",
-                 f".subckt {self.name} {' '.join(self.ports)}"]
+        devices = []
         for index, branch in enumerate(self.units):
             drain = "S" if branch is None else f"D{branch + 1}"
-            lines.append(f"XU{index + 1} {drain} G S B {self.model} {size}")
-        lines += [".ends", ""]
-        return "\n".join(lines)
+            devices.append(f"XU{index + 1} {drain} G S B {self.model} {size}")
+        kind = "NMOS" if self.nmos else "PMOS"
+        title = (f"Mirror {self.name}: {kind} ratios {':'.join(map(str, self.ratios))} "
+                 f"of one {self.finger} um unit, {self.dummies} dummy at each end")
+        return self.subckt(title, devices)
 
     def draw(self, layout: db.Layout) -> db.Cell:
         cell = layout.create_cell(self.name)
@@ -107,15 +105,15 @@ class Mirror(Primitive):
             right = row_right + RING_SPACE
             top = grid_up(max(device_top + RING_SPACE, strip[3] + RING_CLEAR))
             paint.ring("p", [(0, RING), (right, right + RING)], 0, top + RING, RING)
-            width, height = right + RING, top + RING
+            width = right + RING
             tie = (0, 0, width, RING)
+            start, end = -paint.rule("pSD.c"), width + paint.rule("pSD.c")
         else:
             width = row_right + WELL
-            height = grid_up(max(device_top + WELL, strip[3]))
+            start, end = 0, width
             paint.box("NWell.drawing", 0, 0, width, device_top + WELL)
             tie = (left, WELL, row_right, WELL + TAP)
             paint.tap("n", *tie)
-        paint.box("prBoundary.drawing", 0, 0, width, height)
 
         # tracks: source first, then one for each output
         gate_y = middle(strip[1], strip[3])
@@ -125,16 +123,17 @@ class Mirror(Primitive):
             drain_track = 0 if branch is None else branch + 1
             paint.via1(drain, rows.track_y(device_bottom, drain_track))
         paint.via1(middle(strip[0], strip[2]), gate_y)
-        rows.track(paint, gate_y, 0, width)
+        rows.track(paint, gate_y, start, end)
         for index in range(len(self.ratios) + 1):
-            rows.track(paint, rows.track_y(device_bottom, index), 0, width)
+            rows.track(paint, rows.track_y(device_bottom, index), start, end)
 
         # ports at the left edge
         half = rows.TRACK_HALF
         edge = RING if self.nmos else left
         for index, net in enumerate(["S"] + self.ports[:len(self.ratios)]):
             y = rows.track_y(device_bottom, index)
-            paint.label(net, 2, 0, y - half, edge, y + half)
-        paint.label("G", 2, 0, gate_y - half, edge, gate_y + half)
+            paint.label(net, 2, start, y - half, edge, y + half)
+        paint.label("G", 2, start, gate_y - half, edge, gate_y + half)
         paint.label("B", 1, *tie)
+        paint.frame()
         return cell

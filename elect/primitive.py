@@ -76,6 +76,11 @@ class Primitive:
     def netlist(self) -> str:
         raise NotImplementedError
 
+    def subckt(self, title: str, devices: list[str]) -> str:
+        lines = [f"* {title}", "* written by python -m elect build",
+                 f".subckt {self.name} {' '.join(self.ports)}", *devices, ".ends", ""]
+        return "\n".join(lines)
+
     def draw(self, layout: db.Layout) -> db.Cell:
         raise NotImplementedError
 

@@ -6,13 +6,13 @@ MACRO ota3_input_pair
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_input_pair 0 0 ;
-  SIZE 10.880 BY 7.775 ;
+  SIZE 11.240 BY 8.135 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.635 0.360 2.925 ;
+        RECT 0.000 2.815 0.540 3.105 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.520 2.635 10.880 2.925 ;
+        RECT 10.700 2.815 11.240 3.105 ;
     END
   END DB
   PIN G
@@ -28,7 +28,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 6.855 0.360 7.145 ;
+        RECT 0.000 7.035 0.540 7.325 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.135 0.360 2.425 ;
+        RECT 0.000 2.315 0.540 2.605 ;
     END
   END S
   PIN BA
@@ -44,7 +44,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.170 1.170 4.230 1.530 ;
+        RECT 1.350 1.350 4.410 1.710 ;
     END
   END BA
   PIN BB
@@ -52,7 +52,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.650 1.170 9.710 1.530 ;
+        RECT 6.830 1.350 9.890 1.710 ;
     END
   END BB
   PIN VSS
@@ -60,40 +60,40 @@ MACRO ota3_input_pair
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 10.880 0.360 ;
+        RECT 0.180 0.180 11.060 0.540 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.240 2.030 1.400 2.135 ;
-      RECT 1.175 2.135 1.465 2.425 ;
-      RECT 1.240 2.425 1.400 6.530 ;
-      RECT 2.620 2.030 2.780 2.635 ;
-      RECT 2.555 2.635 2.845 2.925 ;
-      RECT 2.620 2.925 2.780 6.530 ;
-      RECT 4.000 2.030 4.160 2.135 ;
-      RECT 3.935 2.135 4.225 2.425 ;
-      RECT 4.000 2.425 4.160 6.530 ;
-      RECT 6.720 2.030 6.880 2.135 ;
-      RECT 6.655 2.135 6.945 2.425 ;
-      RECT 6.720 2.425 6.880 6.530 ;
-      RECT 8.100 2.030 8.260 2.635 ;
-      RECT 8.035 2.635 8.325 2.925 ;
-      RECT 8.100 2.925 8.260 6.530 ;
-      RECT 9.480 2.030 9.640 2.135 ;
-      RECT 9.415 2.135 9.705 2.425 ;
-      RECT 9.480 2.425 9.640 6.530 ;
-      RECT 1.510 6.855 3.890 7.145 ;
-      RECT 6.990 6.855 9.370 7.145 ;
-      RECT 0.000 0.360 0.360 7.415 ;
-      RECT 5.260 0.360 5.620 7.415 ;
-      RECT 10.520 0.360 10.880 7.415 ;
-      RECT 0.000 7.415 10.880 7.775 ;
+      RECT 1.420 2.210 1.580 2.315 ;
+      RECT 1.355 2.315 1.645 2.605 ;
+      RECT 1.420 2.605 1.580 6.710 ;
+      RECT 2.800 2.210 2.960 2.815 ;
+      RECT 2.735 2.815 3.025 3.105 ;
+      RECT 2.800 3.105 2.960 6.710 ;
+      RECT 4.180 2.210 4.340 2.315 ;
+      RECT 4.115 2.315 4.405 2.605 ;
+      RECT 4.180 2.605 4.340 6.710 ;
+      RECT 6.900 2.210 7.060 2.315 ;
+      RECT 6.835 2.315 7.125 2.605 ;
+      RECT 6.900 2.605 7.060 6.710 ;
+      RECT 8.280 2.210 8.440 2.815 ;
+      RECT 8.215 2.815 8.505 3.105 ;
+      RECT 8.280 3.105 8.440 6.710 ;
+      RECT 9.660 2.210 9.820 2.315 ;
+      RECT 9.595 2.315 9.885 2.605 ;
+      RECT 9.660 2.605 9.820 6.710 ;
+      RECT 1.690 7.035 4.070 7.325 ;
+      RECT 7.170 7.035 9.550 7.325 ;
+      RECT 0.180 0.540 0.540 7.595 ;
+      RECT 5.440 0.540 5.800 7.595 ;
+      RECT 10.700 0.540 11.060 7.595 ;
+      RECT 0.180 7.595 11.060 7.955 ;
     LAYER Metal2 ;
-      RECT 0.360 2.135 10.880 2.425 ;
-      RECT 0.360 2.635 4.230 2.925 ;
-      RECT 6.650 2.635 10.520 2.925 ;
-      RECT 0.360 6.855 10.880 7.145 ;
+      RECT 0.540 2.315 11.240 2.605 ;
+      RECT 0.540 2.815 4.410 3.105 ;
+      RECT 6.830 2.815 10.700 3.105 ;
+      RECT 0.540 7.035 11.240 7.325 ;
   END
 END ota3_input_pair
 

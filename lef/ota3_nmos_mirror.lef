@@ -6,13 +6,13 @@ MACRO ota3_nmos_mirror
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_nmos_mirror 0 0 ;
-  SIZE 13.050 BY 4.180 ;
+  SIZE 13.410 BY 4.540 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 1.565 0.360 1.855 ;
+        RECT 0.000 1.745 0.540 2.035 ;
     END
   END D1
   PIN D2
@@ -20,7 +20,7 @@ MACRO ota3_nmos_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.065 0.360 2.355 ;
+        RECT 0.000 2.245 0.540 2.535 ;
     END
   END D2
   PIN D3
@@ -28,7 +28,7 @@ MACRO ota3_nmos_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.565 0.360 2.855 ;
+        RECT 0.000 2.745 0.540 3.035 ;
     END
   END D3
   PIN G
@@ -36,7 +36,7 @@ MACRO ota3_nmos_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 3.285 0.360 3.575 ;
+        RECT 0.000 3.465 0.540 3.755 ;
     END
   END G
   PIN S
@@ -44,7 +44,7 @@ MACRO ota3_nmos_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 1.065 0.360 1.355 ;
+        RECT 0.000 1.245 0.540 1.535 ;
     END
   END S
   PIN B
@@ -52,57 +52,57 @@ MACRO ota3_nmos_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 13.050 0.360 ;
+        RECT 0.180 0.180 13.230 0.540 ;
     END
   END B
   OBS
     LAYER Metal1 ;
-      RECT 1.030 0.960 1.190 1.065 ;
-      RECT 0.965 1.065 1.255 1.355 ;
-      RECT 1.030 1.355 1.190 2.960 ;
-      RECT 2.410 0.960 2.570 1.065 ;
-      RECT 2.345 1.065 2.635 1.355 ;
-      RECT 2.410 1.355 2.570 2.960 ;
-      RECT 2.920 0.960 3.080 1.065 ;
-      RECT 2.855 1.065 3.145 1.355 ;
-      RECT 2.920 1.355 3.080 2.960 ;
-      RECT 4.300 0.960 4.460 2.565 ;
-      RECT 4.235 2.565 4.525 2.855 ;
-      RECT 4.300 2.855 4.460 2.960 ;
-      RECT 4.810 0.960 4.970 1.065 ;
-      RECT 4.745 1.065 5.035 1.355 ;
-      RECT 4.810 1.355 4.970 2.960 ;
-      RECT 6.190 0.960 6.350 1.565 ;
-      RECT 6.125 1.565 6.415 1.855 ;
-      RECT 6.190 1.855 6.350 2.960 ;
-      RECT 6.700 0.960 6.860 1.065 ;
-      RECT 6.635 1.065 6.925 1.355 ;
-      RECT 6.700 1.355 6.860 2.960 ;
-      RECT 8.080 0.960 8.240 2.065 ;
-      RECT 8.015 2.065 8.305 2.355 ;
-      RECT 8.080 2.355 8.240 2.960 ;
-      RECT 8.590 0.960 8.750 1.065 ;
-      RECT 8.525 1.065 8.815 1.355 ;
-      RECT 8.590 1.355 8.750 2.960 ;
-      RECT 9.970 0.960 10.130 2.565 ;
-      RECT 9.905 2.565 10.195 2.855 ;
-      RECT 9.970 2.855 10.130 2.960 ;
-      RECT 10.480 0.960 10.640 1.065 ;
-      RECT 10.415 1.065 10.705 1.355 ;
-      RECT 10.480 1.355 10.640 2.960 ;
-      RECT 11.860 0.960 12.020 1.065 ;
-      RECT 11.795 1.065 12.085 1.355 ;
-      RECT 11.860 1.355 12.020 2.960 ;
-      RECT 1.300 3.285 11.750 3.575 ;
-      RECT 0.000 0.360 0.360 3.820 ;
-      RECT 12.690 0.360 13.050 3.820 ;
-      RECT 0.000 3.820 13.050 4.180 ;
+      RECT 1.210 1.140 1.370 1.245 ;
+      RECT 1.145 1.245 1.435 1.535 ;
+      RECT 1.210 1.535 1.370 3.140 ;
+      RECT 2.590 1.140 2.750 1.245 ;
+      RECT 2.525 1.245 2.815 1.535 ;
+      RECT 2.590 1.535 2.750 3.140 ;
+      RECT 3.100 1.140 3.260 1.245 ;
+      RECT 3.035 1.245 3.325 1.535 ;
+      RECT 3.100 1.535 3.260 3.140 ;
+      RECT 4.480 1.140 4.640 2.745 ;
+      RECT 4.415 2.745 4.705 3.035 ;
+      RECT 4.480 3.035 4.640 3.140 ;
+      RECT 4.990 1.140 5.150 1.245 ;
+      RECT 4.925 1.245 5.215 1.535 ;
+      RECT 4.990 1.535 5.150 3.140 ;
+      RECT 6.370 1.140 6.530 1.745 ;
+      RECT 6.305 1.745 6.595 2.035 ;
+      RECT 6.370 2.035 6.530 3.140 ;
+      RECT 6.880 1.140 7.040 1.245 ;
+      RECT 6.815 1.245 7.105 1.535 ;
+      RECT 6.880 1.535 7.040 3.140 ;
+      RECT 8.260 1.140 8.420 2.245 ;
+      RECT 8.195 2.245 8.485 2.535 ;
+      RECT 8.260 2.535 8.420 3.140 ;
+      RECT 8.770 1.140 8.930 1.245 ;
+      RECT 8.705 1.245 8.995 1.535 ;
+      RECT 8.770 1.535 8.930 3.140 ;
+      RECT 10.150 1.140 10.310 2.745 ;
+      RECT 10.085 2.745 10.375 3.035 ;
+      RECT 10.150 3.035 10.310 3.140 ;
+      RECT 10.660 1.140 10.820 1.245 ;
+      RECT 10.595 1.245 10.885 1.535 ;
+      RECT 10.660 1.535 10.820 3.140 ;
+      RECT 12.040 1.140 12.200 1.245 ;
+      RECT 11.975 1.245 12.265 1.535 ;
+      RECT 12.040 1.535 12.200 3.140 ;
+      RECT 1.480 3.465 11.930 3.755 ;
+      RECT 0.180 0.540 0.540 4.000 ;
+      RECT 12.870 0.540 13.230 4.000 ;
+      RECT 0.180 4.000 13.230 4.360 ;
     LAYER Metal2 ;
-      RECT 0.360 1.065 13.050 1.355 ;
-      RECT 0.360 1.565 13.050 1.855 ;
-      RECT 0.360 2.065 13.050 2.355 ;
-      RECT 0.360 2.565 13.050 2.855 ;
-      RECT 0.360 3.285 13.050 3.575 ;
+      RECT 0.540 1.245 13.410 1.535 ;
+      RECT 0.540 1.745 13.410 2.035 ;
+      RECT 0.540 2.245 13.410 2.535 ;
+      RECT 0.540 2.745 13.410 3.035 ;
+      RECT 0.540 3.465 13.410 3.755 ;
   END
 END ota3_nmos_mirror
 

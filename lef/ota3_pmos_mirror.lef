@@ -6,7 +6,7 @@ MACRO ota3_pmos_mirror
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_pmos_mirror 0 0 ;
-  SIZE 13.640 BY 3.785 ;
+  SIZE 13.640 BY 3.810 ;
   PIN D1
     DIRECTION INOUT ;
     USE SIGNAL ;

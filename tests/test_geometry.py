@@ -225,3 +225,12 @@ def test_macro_lists_each_port(kit):
     layout, cell = labelled_cell(kit, ["A", "B"])
     macro = write_macro(kit, layout, cell, ["A", "B"])
     assert "  PIN A" in macro and "  PIN B" in macro
+
+
+@pytest.mark.parametrize("primitive", CELLS, ids=[cell.name for cell in CELLS])
+def test_boundary_holds_every_shape(primitive, draw):
+    drawing = draw(primitive)
+    boundary = drawing.region("prBoundary.drawing").bbox()
+
+    assert boundary.left == 0 and boundary.bottom == 0
+    assert boundary == drawing.cell.bbox()
