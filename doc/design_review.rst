@@ -109,7 +109,7 @@ What runs today
 
 The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1.
 
-``make test`` of 24 December 2026 at 21:36 UTC ran 79 pytest cases, all passing, and then the sign-off run on four cells (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 24 December 2026 at 21:43 UTC ran 83 pytest cases, all passing, and then the sign-off run on four cells (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC at four places under NW.f. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
 
 No finding is covered in full today. DR5, DR7 and DR8 are covered for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches, the sizing code or its layout.
 
