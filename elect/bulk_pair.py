@@ -6,15 +6,10 @@ import klayout.db as db
 
 from elect import rows
 from elect.draw import Painter, grid_up, middle, nm
-from elect.kit import RULES
 from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range, spice_um
+from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
 
-RING = 360          # p+ ring Activ width
-TAP = 360           # n+ well tie height
-TAP_GAP = 500       # well tie to device Activ
-WELL = nm(max(RULES["NW.c"], RULES["NW.e"]))   # NWell enclosure of every Activ inside it
 RING_SPACE = 500    # NWell to ring Activ (NW.f with the ring's pSD kept off the well)
-RING_CLEAR = grid_up(nm(RULES["M1.e"]) + 25)    # gate strip Metal1 to the wide ring Metal1
 
 
 @dataclass(frozen=True)

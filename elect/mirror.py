@@ -5,9 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.bulk_pair import RING, RING_CLEAR, TAP, TAP_GAP, WELL
 from elect.draw import Painter, grid_up, middle, nm
 from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
+from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNIT_SPACE = 210    # Activ to Activ between units (Act.b)

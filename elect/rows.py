@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect.draw import Painter, grid_down, grid_up, middle, um
+from elect.draw import Painter, grid_down, grid_up, middle, nm, um
+from elect.kit import RULES
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -19,6 +20,13 @@ TRACK_HALF = 145
 GATE_GAP = 300
 GATE_BAR = 340
 GATE_TOP = GATE_GAP + GATE_BAR
+
+# Ties and wells around a row
+RING = 360          # p+ ring Activ width
+TAP = 360           # n+ well tie height
+TAP_GAP = 500       # well tie to device Activ
+WELL = nm(max(RULES["NW.c"], RULES["NW.e"]))   # NWell enclosure of every Activ inside it
+RING_CLEAR = grid_up(nm(RULES["M1.e"]) + 25)    # gate strip Metal1 to the wide ring Metal1
 
 
 def tracks_fit(finger_nm: int, count: int) -> bool:
