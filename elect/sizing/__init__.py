@@ -1,0 +1,1 @@
+"""Design equations, device tables and the OTA3 design point."""
