@@ -30,13 +30,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
      - CC2 is sized together with R, within a capacitor budget of about 2.5 pF, and the ringing row of DR1 catches what the AC probe misses.
      - The ringing row, and a sizing test that rejects the 100 fF point.
-     - Waits under ``roadmap:bench:loop`` and ``roadmap:sizing:design_point``.
+     - The sizing rejects R = 1 MOhm with CC2 = 100 fF by its resistor-loop rule (``tests/test_sizing.py``), and CC2 of the design point comes from that rule (``doc/ota3_sizing.rst``). The ringing row waits under ``roadmap:bench:loop``.
    * - DR3
      - high
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - Waits under ``roadmap:sizing:design_point`` and ``roadmap:bench:ac``.
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The dc_gain row waits under ``roadmap:bench:ac``.
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
@@ -48,7 +48,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
      - Each mirror group is built from one unit finger with whole-count ratios, fingers stay within the model's 10 um, and the systematic offset is held by our own test.
      - The parameter tests of the primitives, and the systematic-offset test at tt.
-     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The offset test waits under ``roadmap:check:systematic_offset``.
+     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The sizing builds each mirror group from one unit finger in whole counts, from tables taken per finger width. The offset test waits under ``roadmap:check:systematic_offset``.
    * - DR6
      - medium
      - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
@@ -66,19 +66,19 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches a drawing constant of ``elect/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:sizing:design_point``, and the six other planned entries wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches a drawing constant of ``elect/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
      - The crossing runs include the ac bench, and the sizing keeps 57.5 dB at the worst hot corner.
      - The report of the crossing study.
-     - Waits under ``roadmap:study:crossings`` and ``roadmap:sizing:design_point``.
+     - The sizing keeps 57.5 dB by (8a) at every 85 C corner. The crossing runs wait under ``roadmap:study:crossings``.
    * - DR10
      - medium
      - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
      - Power densities are compared within 1.5 against a first-stage noise bench, the whole-amplifier ratio is only printed, and the sizing uses simulated noise.
      - The noise cross-check in pytest.
-     - Waits under ``roadmap:check:hand_figures`` and ``roadmap:bench:noise``.
+     - The sizing prints (12) at every corner and does not size by it. The comparison waits under ``roadmap:check:hand_figures`` and ``roadmap:bench:noise``.
    * - DR11
      - medium
      - Read as the largest current into INP, the bulk-current figure is a tiny positive value at INP = VDD, while more than the limit flows out of INP at the low end of the input range at 85 C. The row would print as met.
@@ -90,13 +90,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - gm3 ro1 / 2 bounds the first-stage CMRR near 21 dB at L = 1 um however large R is, so a sizer that holds the CMRR row never converges.
      - CMRR is left out of the sizing and listed as a stretch miss from the start.
      - The cmrr bench and its stretch row.
-     - ``stretch:ota3:cmrr`` is listed with the bound as its reason. The bench waits under ``roadmap:bench:cmrr``.
+     - The sizing leaves CMRR out and prints (2-10), 24 to 29 dB for the design point. ``stretch:ota3:cmrr`` is listed with those figures as its reason, and the bench waits under ``roadmap:bench:cmrr``.
    * - DR13
      - low
      - At full forward bias the input junctions pass 0.35 nA per micron at 85 C, so a 12 um input device exceeds the bulk-current limit at the hot corners.
      - The input devices stay at or under 9 um wide and take their matching area from L. M3 and M4 get about 29 um2 of gate for the offset row.
      - The bulk_current and offset_sigma rows.
-     - Waits under ``roadmap:bench:icmr`` and ``roadmap:bench:offset``.
+     - The sizing refuses input devices wider than 9 um. M3 and M4 have 8 um2 of gate each, not 29, because M1 and M2 alone already spread the offset past 5 mV (``doc/ota3_sizing.rst``). The rows wait under ``roadmap:bench:icmr`` and ``roadmap:bench:offset``.
    * - DR14
      - low
      - Our wide-metal check left out M1.f, so two Metal1 lines 10.5 um wide over 15 um at 0.4 um spacing pass it while the kit flags them.
@@ -109,9 +109,11 @@ What runs today
 
 The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1.
 
-``make test`` of 24 December 2026 at 21:43 UTC ran 83 pytest cases, all passing, and then the sign-off run on four cells (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC at four places under NW.f. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``) backs its stability rule. The OTA3 netlist and its signed-off benches are not built yet.
 
-No finding is covered in full today. DR5, DR7 and DR8 are covered for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches, the sizing code or its layout.
+``make test`` of 24 December 2026 at 23:14 UTC ran 217 pytest cases, all passing, and then the sign-off run on the same four cells as before (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+
+No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches or its layout.
 
 Further cases
 =============

@@ -28,6 +28,17 @@ The specification and the list of rows that may stay open are locked in the shar
 
 and never edit the copy. `signoff lock` compares the two. `signoff/pending` is the project's own list. It may drop rows of the locked list and reword their reasons, and it holds only rows under which something still fails.
 
+## Sizing
+
+`elect/sizing` holds the design equations of the thesis and the TCAS-I paper (`equations.py`), the device tables of sg13_lv_nmos and sg13_lv_pmos with their reader (`tables/*.csv`, `devices.py`), and the OTA3 design procedure (`ota3.py`). The design point that the OTA3 netlist reads is `elect/sizing/ota3.toml`. `doc/ota3_sizing.rst` gives the design point, its hand figures at every corner and the study behind its stability rule.
+
+    python -m elect.sizing.tables          # sweep both models at every corner into elect/sizing/tables
+    python -m elect.sizing.ota3            # size OTA3, print its hand figures, write ota3.toml
+    python -m elect.sizing.ota3 --check    # hand figures of the committed design point
+    python -m elect.sizing.study           # follower loop gain and step of the design point in ngspice
+
+The tables, the design point and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and the whole design point and compares them with the committed files.
+
 ## Cells
 
 | Cell | Primitive | Stands for | Ports |
@@ -36,7 +47,7 @@ and never edit the copy. `signoff lock` compares the two. `signoff/pending` is t
 | `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well | D1 D2 G S B |
 
-Sizes are in um and stand in for the design point, which is not sized yet. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
+Sizes are in um. They were chosen before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
 
 ## Primitives
 
