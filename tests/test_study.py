@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -119,3 +120,12 @@ def test_follower_at_tt(point, tt):
 def test_rejected_deck_raises(point, run):
     with pytest.raises(SimulationError, match="mos_nokit"):
         run(point, ota3.Corner("nokit", 27.0, 0.8, 10e-12))
+
+
+def test_hand_figures_against_the_follower_at_tt(point, tt):
+    # (8a) against the loop gain at 100 Hz, which sits a decade under the
+    # dominant pole, and (11) against the follower's unity crossing
+    hand = ota3.figures(point, ota3.bias(point, tt, ota3.tables_for(point)))
+    loop = study.run_loop(point, tt)
+    assert 20 * math.log10(hand.dc_gain) == pytest.approx(loop.a0_db, abs=3)
+    assert hand.gbw_hz == pytest.approx(loop.gbw.value, rel=0.3)
