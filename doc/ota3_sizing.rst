@@ -116,7 +116,7 @@ The paper chooses CC2 from the damping of (10). In this port that equation does 
 
 ``python -m elect.sizing.study`` builds a schematic of the design point from kit devices, closes it as a follower, and runs its loop gain and a 10 mV step over a grid of R and CC2. The run of 24 December 2026 at 23:13 UTC covered R of 1150, 1500 and 2000 kOhm and CC2 of 200 to 800 fF at tt and at the cold and hot corners (90 runs, ``elect/sizing/study.csv``). Every run with a resistor loop of at most 2 kept at least 79 deg of phase margin, every run up to 3 kept at least 46 deg, and from 3.4 on some runs fell under 45 deg. The damping of (10) ran from 0.24 to 0.42 over the same runs without following the margin, so it is kept only as a floor.
 
-The same tool ran the design point itself at all 15 corners at 23:13 UTC (``elect/sizing/study_point.csv``). It gave one unity crossing at every corner, a phase margin of at least 88 deg (ss_hot), a GBW of at least 1.57 MHz (fs_cold), no ringing after the step, and a loop gain of at least 63.1 dB at 100 Hz (ss_hot). These are schematic runs of a study netlist with ideal IB and straight resistors, not the signed-off benches.
+The same tool ran the design point itself at all 15 corners at 23:13 UTC (``elect/sizing/study_point.csv``). It gave one unity crossing at every corner, a phase margin of at least 88 deg (ss_hot), a GBW of at least 1.57 MHz (fs_cold), no ringing after the step, and a loop gain of at least 63.1 dB at 100 Hz (ss_hot). These are schematic runs of a study netlist with ideal IB and straight resistors, not the signed-off benches. At tt the hand figures sit close to that follower, 64.1 against 65.2 dB of gain and 1.39 against 1.64 MHz of GBW, and ``tests/test_study.py`` holds them within 3 dB and 30 %.
 
 Hand figures
 ============

@@ -50,10 +50,12 @@ RHIGH_EDGE_F_PER_UM = 25e-18
 RHIGH_TC1 = -2300e-6
 RHIGH_TC2 = 2.1e-6
 RHIGH_TNOM_C = 27.0
-RHIGH_PITCH_UM = 1.0
 
 # cap_cmim, cornerCAP.lib (cap_typ)
 CMIM_F_PER_UM2 = 1.5e-15
+
+# area estimate before layout, one rhigh strip every micron
+RHIGH_PITCH_UM = 1.0
 
 # search
 IB_CHOICES_A = (1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 3.5e-6, 4.0e-6)
