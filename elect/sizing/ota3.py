@@ -553,10 +553,11 @@ def main(argv=None) -> int:
                         help="report the committed design point instead of sizing a new one")
     args = parser.parse_args(argv)
     corners = read_spec()
-    tables = tables_for(FAMILY)
     if args.check:
         point = read_point()
+        tables = tables_for(point)
     else:
+        tables = tables_for(FAMILY)
         for sized, candidate, reason in search(corners, tables):
             label = (f"input L {candidate.pmos_input.l_um:g}, NMOS L {candidate.nmos.l_um:g}, "
                      f"IB {candidate.ib * 1e6:.1f} uA")

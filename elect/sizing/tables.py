@@ -35,7 +35,6 @@ ID_GRID_A = tuple(float(f"{10 ** (-8 + step / 6):.4g}") for step in range(20))
 LIBRARY = "cornerMOSlv.lib"
 HEADER = "corner,temp_c,l_um,w_um,vds_v,vsb_v,id_a,vgs_v,gm_s,gmb_s,gds_s"
 OUT = Path(__file__).resolve().parent / "tables"
-TIMEOUT_S = 120
 
 
 class SimulationError(RuntimeError):
@@ -138,11 +137,9 @@ def run_deck(deck: str, output: str = "sweep.txt") -> str:
 
         # HOME points at the run folder so that no user .spiceinit is read.
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=folder)
-        try:
-            result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=run, env=environment,
-                                    capture_output=True, text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired as expired:
-            raise SimulationError(f"ngspice took longer than {TIMEOUT_S} s on:\n{deck}") from expired
+        # ngspice bounds each analysis by its own iteration and step counts
+        result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=run, env=environment,
+                                capture_output=True, text=True)
 
         complaints = [line for line in result.stderr.splitlines() if line.strip()]
         complaints += [line for line in result.stdout.splitlines()
