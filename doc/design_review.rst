@@ -66,7 +66,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches a drawing constant of ``elect/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches a drawing constant of ``elect/primitives/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.

@@ -1,7 +1,7 @@
 """The cells that the project builds and signs off."""
 
-from elect.bulk_pair import BulkPair
-from elect.mirror import Mirror
+from elect.primitives import BulkPair
+from elect.primitives import Mirror
 
 
 def cells() -> list:

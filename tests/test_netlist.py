@@ -3,9 +3,9 @@ from collections import Counter
 import pytest
 
 from elect.build import build
-from elect.bulk_pair import BulkPair
+from elect.primitives import BulkPair
 from elect.cells import cells
-from elect.mirror import Mirror, row_order
+from elect.primitives.mirror import Mirror, row_order
 
 
 def subckt_line(netlist: str) -> list[str]:

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from elect.bulk_pair import BulkPair
+from elect.primitives import BulkPair
 from elect.draw import Painter
-from elect.mirror import Mirror
+from elect.primitives import Mirror
 from elect.primitive import check_finger, new_layout
 
 LIMITS = [
