@@ -3,11 +3,10 @@ import pytest
 
 from elect import rows
 from elect.build import write_gds
-from elect.primitives import BulkPair
 from elect.cells import cells
 from elect.draw import Painter, nm
 from elect.lef import write_macro
-from elect.primitives import Mirror
+from elect.primitives import BulkPair, Mirror
 from elect.primitive import new_layout
 
 CELLS = cells()

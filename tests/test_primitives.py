@@ -2,9 +2,8 @@ import re
 
 import pytest
 
-from elect.primitives import BulkPair
 from elect.draw import Painter
-from elect.primitives import Mirror
+from elect.primitives import BulkPair, Mirror
 from elect.primitive import check_finger, new_layout
 
 LIMITS = [
