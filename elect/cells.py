@@ -1,7 +1,6 @@
 """The cells that the project builds and signs off."""
 
-from elect.primitives import BulkPair
-from elect.primitives import Mirror
+from elect.primitives import BulkPair, Mirror
 
 
 def cells() -> list:
