@@ -86,6 +86,14 @@ class Painter:
         self.box("Metal1.drawing", x - half - cap1, y - half - cap1, x + half + cap1, y + half + cap1)
         self.box("Metal2.drawing", x - half - cap2, y - half - cap2, x + half + cap2, y + half + cap2)
 
+    def via2(self, x: int, y: int) -> None:
+        """One Via2 centred at (x, y) with Metal2 and Metal3 landing pads."""
+        half = self.rule("Vn.a") // 2
+        cap = self.rule("Vn.c1")
+        self.box("Via2.drawing", x - half, y - half, x + half, y + half)
+        for metal in ("Metal2.drawing", "Metal3.drawing"):
+            self.box(metal, x - half - cap, y - half - cap, x + half + cap, y + half + cap)
+
     def tap(self, kind: str, x0: int, y0: int, x1: int, y1: int, contacts: bool = True) -> None:
         """A substrate tie (kind 'p', P+ Activ) or a well tie (kind 'n', N+ Activ)."""
         if kind not in ("p", "n"):

@@ -46,6 +46,9 @@ RULES = {
     "Mn.c1": 0.05,
     "Mn.d": 0.144,
     "Mn.e": 0.24,
+    "Vn.a": 0.19,
+    "Vn.b": 0.22,
+    "Vn.c1": 0.05,
     "M1.d": 0.09,
     "Gat.c": 0.18,
     "pSD.i": 0.30,
@@ -118,7 +121,8 @@ class Kit:
                 table[f"{name}.{purposes[first]}"] = (int(layer), int(datatype))
         for needed in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing",
                        "NWell.drawing", "Metal1.drawing", "Metal1.pin", "Via1.drawing",
-                       "Metal2.drawing", "Metal2.pin", "Metal1.text", "Metal2.text"):
+                       "Metal2.drawing", "Metal2.pin", "Metal1.text", "Metal2.text",
+                       "Via2.drawing", "Metal3.drawing"):
             if needed not in table:
                 raise KitError(f"the kit's layer tables have no {needed}")
         return table

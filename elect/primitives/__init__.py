@@ -2,5 +2,6 @@
 
 from elect.primitives.bulk_pair import BulkPair
 from elect.primitives.mirror import Mirror
+from elect.primitives.pair import Pair
 
-__all__ = ["BulkPair", "Mirror"]
+__all__ = ["BulkPair", "Mirror", "Pair"]

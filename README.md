@@ -46,8 +46,10 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS |
 | `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well | D1 D2 G S B |
+| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S B |
+| `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S B |
 
-Sizes are in um. They were chosen before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
+Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
 
 ## Primitives
 
@@ -55,4 +57,6 @@ Sizes are in um. They were chosen before the design point existed and differ fro
 
 `Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie.
 
-Both primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge.
+`Pair` draws two devices A and B of one model from single-finger units, with their own drains (DA, DB) and gates (GA, GB, or one G when `joined`), a shared source S and the body B. An interdigitated pair is one row mirrored about its centre (dABBAd for two units each, dABBAABBAd for four, dAABAAd for four and one). A common-centroid pair is two rows, the upper one the lower turned about the centre (dABd over dBAd), and the tracks of the two rows are joined by Metal3 straps at the left edge. A placement string such as `dABBAd` or `dABd/dBAd` may be given instead, and is refused when the centroids of A and B differ. When both counts are odd a single row can't share a centroid and is refused, and a common-centroid pair refuses any odd count. Where only one count is odd its middle unit sits at the centre of the row. Dummies sit at each row end with gate, drain and source on S. An NMOS pair is closed in its own p+ ring, a PMOS pair gets one n-well with an n+ tie below the first row.
+
+The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge.
