@@ -2,5 +2,6 @@
 
 from elect.primitives.bulk_pair import BulkPair
 from elect.primitives.mirror import Mirror
+from elect.primitives.resistor_array import ResistorArray
 
-__all__ = ["BulkPair", "Mirror"]
+__all__ = ["BulkPair", "Mirror", "ResistorArray"]
