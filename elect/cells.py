@@ -1,6 +1,6 @@
 """The cells that the project builds and signs off."""
 
-from elect.primitives import BulkPair, Mirror
+from elect.primitives import BulkPair, Mirror, ResistorArray
 
 
 def cells() -> list:
@@ -13,4 +13,7 @@ def cells() -> list:
         Mirror("ota3_nmos_mirror", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
         # M10 and M8 in their shared VDD well
         Mirror("ota3_pmos_mirror", model="sg13_lv_pmos", finger=2.0, l=1.0, ratios=(1, 4)),
+        # R1 and R2 near 1150 kOhm each: 16 segments of 22.1 um make 1150.1 kOhm by hand
+        # at tt, in a block of about 25 by 26 um
+        ResistorArray("ota3_resistors", w=0.5, l=22.1, segments=16, resistors=2),
     ]

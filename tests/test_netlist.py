@@ -20,6 +20,10 @@ def model_of(words: list[str]) -> str:
     return [word for word in words[1:] if "=" not in word][-1]
 
 
+def kit_device(model: str) -> bool:
+    return model.startswith("sg13_") or model in ("rhigh", "rppd", "rsil")
+
+
 def test_bulk_pair_port_order():
     assert subckt_line(BulkPair("pair").netlist()) == [".subckt", "pair", "DA", "DB", "G", "S", "BA", "BB", "VSS"]
 
@@ -54,7 +58,7 @@ def test_no_multiplier_on_own_subcircuits(root):
     for netlist in netlists:
         for words in instances(netlist):
             checked += 1
-            if not model_of(words).startswith("sg13_"):
+            if not kit_device(model_of(words)):
                 assert not [word for word in words if word.lower().startswith("m=")], " ".join(words)
     assert checked
 
