@@ -46,8 +46,9 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS |
 | `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well | D1 D2 G S B |
+| `ota3_resistors` | `ResistorArray(w=0.5, l=22.1, segments=16, resistors=2)` | R1 and R2, 1150.1 kOhm each at tt | A1 B1 A2 B2 VSS |
 
-Sizes are in um. They were chosen before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them.
+Sizes are in um. They were chosen before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them. `ota3_resistors` is extracted with wire resistance (`parasitics = "rc"`), the other cells with capacitance only.
 
 ## Primitives
 
@@ -55,4 +56,8 @@ Sizes are in um. They were chosen before the design point existed and differ fro
 
 `Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie.
 
-Both primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge.
+`ResistorArray` draws resistors of rhigh from equal straight segments, each one kit PCell with no bends, joined in series by our own Metal1. The segments are interleaved along one row in mirrored groups, ABBA ABBA for two resistors and ABCCBA for three, so that every resistor sees the same gradient, and with an even segment count all have the same centroid. Within a group the links of the inner resistors nest inside those of the outer ones, so every link stays on Metal1. A dummy segment at each end of the row has both ends tied to the p+ substrate ring, which is the VSS port and the body of every segment. The A end of each resistor leaves on a Metal2 track at the left edge and the B end at the right edge.
+
+A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm at tt by hand: the kit's rhigh narrows the body by 0.08 um and adds 80 ohm um at each end. For `ota3_resistors` that is 71.88 kOhm a segment, and an ngspice `.op` of the netlist gives the same 1150.1 kOhm for each resistor. Note that sign-off LVS merges the segments of each resistor into one device before it compares sizes, and it drops the dummies on both sides, so only `tests/test_resistor_array.py` checks them.
+
+BulkPair and Mirror refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
