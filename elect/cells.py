@@ -1,6 +1,6 @@
 """The cells that the project builds and signs off."""
 
-from elect.primitives import BulkPair, Mirror, Pair
+from elect.primitives import BulkPair, Mirror, Pair, ResistorArray
 
 
 def cells() -> list:
@@ -18,4 +18,7 @@ def cells() -> list:
              pattern="common_centroid", joined=True),
         # M8 (A) and the diode M10 (B) of the design point, dAABAAd
         Pair("ota3_output_pair", model="sg13_lv_pmos", finger=2.0, l=1.0, units=(4, 1), joined=True),
+        # R1 and R2 near 1150 kOhm each: 16 segments of 22.1 um make 1150.1 kOhm by hand
+        # at tt, in a block of about 25 by 26 um
+        ResistorArray("ota3_resistors", w=0.5, l=22.1, segments=16, resistors=2),
     ]

@@ -3,5 +3,6 @@
 from elect.primitives.bulk_pair import BulkPair
 from elect.primitives.mirror import Mirror
 from elect.primitives.pair import Pair
+from elect.primitives.resistor_array import ResistorArray
 
-__all__ = ["BulkPair", "Mirror", "Pair"]
+__all__ = ["BulkPair", "Mirror", "Pair", "ResistorArray"]
