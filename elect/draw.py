@@ -123,11 +123,12 @@ class Painter:
         self.cell.transform(db.Trans(-extent.left, -extent.bottom))
         return self.box("prBoundary.drawing", 0, 0, extent.width(), extent.height())
 
-    def label(self, net: str, metal: int, x0: int, y0: int, x1: int, y1: int) -> None:
-        """A port: a pin box and a text on the given metal (1 or 2)."""
-        self.box(f"Metal{metal}.pin", x0, y0, x1, y1)
+    def label(self, net: str, metal: int | str, x0: int, y0: int, x1: int, y1: int) -> None:
+        """A port: a pin box and a text on a metal given by number or by name (TopMetal1)."""
+        name = metal if isinstance(metal, str) else f"Metal{metal}"
+        self.box(f"{name}.pin", x0, y0, x1, y1)
         text = db.Text(net, db.Trans(middle(x0, x1), middle(y0, y1)))
-        self.cell.shapes(self.layer(f"Metal{metal}.text")).insert(text)
+        self.cell.shapes(self.layer(f"{name}.text")).insert(text)
 
     def pcell(self, name: str, params: dict) -> tuple[db.Cell, db.Instance]:
         """Places a kit SG13_dev PCell at the origin."""

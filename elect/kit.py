@@ -52,6 +52,21 @@ RULES = {
     "pSD.j": 0.30,
     "Cnt.g1": 0.09,
     "LU.b": 20.0,
+    "Mn.f": 0.60,
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "MIM.a": 1.14,
+    "MIM.b": 0.60,
+    "MIM.c": 0.60,
+    "MIM.d": 0.36,
+    "MIM.e": 0.60,
+    "MIM.f": 1.30,
+    "MIM.g": 5625.0,
+    "MIM.gR": 174800.0,
 }
 
 # Device limits of the kit's sg13_lv models.
@@ -59,6 +74,14 @@ FINGER_WIDTH_UM = (0.15, 10.0)
 LENGTH_UM = (0.13, 10.0)
 NARROW_FINGER_UM = 0.3
 NARROW_STEP_UM = 0.01
+
+# cap_cmim: area and perimeter coefficients of capacitors_mod.lib at cap_typ
+# (cornerCAP.lib), and the cmim PCell's side and capacitance limits
+# (sg13g2_tech.json).
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+MIM_SIDE_UM = (1.14, 1000.0)
+MIM_MAX_F = 8e-12
 
 
 class KitError(RuntimeError):
@@ -118,7 +141,10 @@ class Kit:
                 table[f"{name}.{purposes[first]}"] = (int(layer), int(datatype))
         for needed in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing",
                        "NWell.drawing", "Metal1.drawing", "Metal1.pin", "Via1.drawing",
-                       "Metal2.drawing", "Metal2.pin", "Metal1.text", "Metal2.text"):
+                       "Metal2.drawing", "Metal2.pin", "Metal1.text", "Metal2.text",
+                       "Metal5.drawing", "Metal5.pin", "Metal5.text", "TopVia1.drawing",
+                       "TopMetal1.drawing", "TopMetal1.pin", "TopMetal1.text", "MIM.drawing",
+                       "Vmim.drawing"):
             if needed not in table:
                 raise KitError(f"the kit's layer tables have no {needed}")
         return table

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from elect.kit import Kit
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 

@@ -4,6 +4,7 @@ import shutil
 
 import pytest
 
+from elect import kit as kitmod
 from elect.kit import KIT_NAME, RULES, Kit, KitError
 
 DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -11,6 +12,9 @@ DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 # Mn.c1 (Metal2 to Metal5 endcap over Via) has no key in the deck, so it is
 # held against the layout rules document instead.
 DOCUMENT_ONLY = {"Mn.c1": 0.05}
+
+# The deck spells the MIM rules Mim_a and so on.
+DECK_PREFIX = {"MIM": "Mim"}
 
 
 def copy_tech(kit, tmp_path, map_text=None):
@@ -46,6 +50,11 @@ def test_layer_numbers_read_from_kit(kit):
     assert kit.layers["Metal2.text"] == (10, 25)
     assert kit.layers["NWell.drawing"] == (31, 0)
     assert kit.layers["pSD.drawing"] == (14, 0)
+    assert kit.layers["Metal5.pin"] == (67, 2)
+    assert kit.layers["TopMetal1.text"] == (126, 25)
+    assert kit.layers["MIM.drawing"] == (36, 0)
+    assert kit.layers["Vmim.drawing"] == (129, 0)
+    assert kit.layers["TopVia1.drawing"] == (125, 0)
 
 
 def test_rules_match_kit_deck(kit):
@@ -55,7 +64,8 @@ def test_rules_match_kit_deck(kit):
     for name, value in RULES.items():
         if name in DOCUMENT_ONLY:
             continue
-        key = name.replace(".", "_")
+        prefix, rule = name.split(".", 1)
+        key = f"{DECK_PREFIX.get(prefix, prefix)}_{rule}"
         if deck.get(key) != pytest.approx(value):
             wrong[name] = (value, deck.get(key))
     assert wrong == {}
@@ -90,3 +100,20 @@ def test_missing_map_refused(kit, tmp_path):
 def test_unknown_rule_refused(kit):
     with pytest.raises(KeyError, match="NW.z"):
         kit.rule("NW.z")
+
+
+def test_mim_figures_match_kit(kit):
+    tech = json.loads((kit.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json").read_text())
+    pcell = tech["techParams"]
+    models = kit.root / "libs.tech" / "ngspice" / "models"
+    corners = (models / "cornerCAP.lib").read_text()
+    typical = corners[corners.index(".LIB cap_typ\n"):corners.index(".ENDL cap_typ\n")]
+    core = re.search(r"\.model cmim_core C \((.*)\)", (models / "capacitors_mod.lib").read_text()).group(1)
+
+    assert re.search(r"cap_carea = ([0-9.E+-]+)", typical).group(1) == "1.5E-15"
+    assert kitmod.MIM_AREA_F_PER_UM2 == 1.5e-15
+    assert "CJ=cap_carea" in core and "CJSW=40E-18" in core
+    assert kitmod.MIM_PERIMETER_F_PER_UM == 40e-18
+    assert (pcell["cmim_minLW"], pcell["cmim_maxLW"], pcell["cmim_maxC"]) == ("1.14u", "1m", "8p")
+    assert kitmod.MIM_SIDE_UM == (1.14, 1000.0)
+    assert kitmod.MIM_MAX_F == 8e-12
