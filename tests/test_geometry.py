@@ -107,15 +107,16 @@ def test_open_ring_does_not_enclose():
 @pytest.mark.parametrize("primitive", CELLS, ids=[cell.name for cell in CELLS])
 def test_labels_on_pins_over_metal(draw, kit, primitive):
     drawing = draw(primitive)
-    layers = {kit.layers[f"Metal{metal}.{purpose}"]: metal for metal in (1, 2) for purpose in ("pin", "text")}
+    metals = ("Metal1", "Metal2", "Metal5", "TopMetal1")
+    layers = {kit.layers[f"{metal}.{purpose}"]: metal for metal in metals for purpose in ("pin", "text")}
 
     texts = drawing.texts()
     assert texts
     for layer, text in texts:
         assert layer in layers, f"{text.string} on {layer}"
         metal, point = layers[layer], db.Point(text.x, text.y)
-        assert on_metal(drawing.region(f"Metal{metal}.drawing"), point), text.string
-        assert on_metal(drawing.region(f"Metal{metal}.pin"), point), text.string
+        assert on_metal(drawing.region(f"{metal}.drawing"), point), text.string
+        assert on_metal(drawing.region(f"{metal}.pin"), point), text.string
 
 
 def test_nmos_mirror_tied_within_latch_up_reach(draw, kit):

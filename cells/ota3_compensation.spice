@@ -1,0 +1,85 @@
+* CapacitorArray ota3_compensation: cap_cmim units of 4.875 x 4.875 um, counts 35, 14, 32 dummies
+* written by python -m elect build
+.subckt ota3_compensation T1 B1 T2 B2 VSS
+XC1_1 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_2 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_3 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_4 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_5 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_6 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_7 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_8 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_9 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_10 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_11 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_12 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_13 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_14 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_15 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_16 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_17 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_18 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_19 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_20 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_21 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_22 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_23 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_24 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_25 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_26 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_27 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_28 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_29 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_30 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_31 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_32 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_33 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_34 T1 B1 cap_cmim w=4.875u l=4.875u
+XC1_35 T1 B1 cap_cmim w=4.875u l=4.875u
+XC2_1 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_2 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_3 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_4 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_5 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_6 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_7 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_8 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_9 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_10 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_11 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_12 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_13 T2 B2 cap_cmim w=4.875u l=4.875u
+XC2_14 T2 B2 cap_cmim w=4.875u l=4.875u
+XD1 VSS VSS cap_cmim w=4.875u l=4.875u
+XD2 VSS VSS cap_cmim w=4.875u l=4.875u
+XD3 VSS VSS cap_cmim w=4.875u l=4.875u
+XD4 VSS VSS cap_cmim w=4.875u l=4.875u
+XD5 VSS VSS cap_cmim w=4.875u l=4.875u
+XD6 VSS VSS cap_cmim w=4.875u l=4.875u
+XD7 VSS VSS cap_cmim w=4.875u l=4.875u
+XD8 VSS VSS cap_cmim w=4.875u l=4.875u
+XD9 VSS VSS cap_cmim w=4.875u l=4.875u
+XD10 VSS VSS cap_cmim w=4.875u l=4.875u
+XD11 VSS VSS cap_cmim w=4.875u l=4.875u
+XD12 VSS VSS cap_cmim w=4.875u l=4.875u
+XD13 VSS VSS cap_cmim w=4.875u l=4.875u
+XD14 VSS VSS cap_cmim w=4.875u l=4.875u
+XD15 VSS VSS cap_cmim w=4.875u l=4.875u
+XD16 VSS VSS cap_cmim w=4.875u l=4.875u
+XD17 VSS VSS cap_cmim w=4.875u l=4.875u
+XD18 VSS VSS cap_cmim w=4.875u l=4.875u
+XD19 VSS VSS cap_cmim w=4.875u l=4.875u
+XD20 VSS VSS cap_cmim w=4.875u l=4.875u
+XD21 VSS VSS cap_cmim w=4.875u l=4.875u
+XD22 VSS VSS cap_cmim w=4.875u l=4.875u
+XD23 VSS VSS cap_cmim w=4.875u l=4.875u
+XD24 VSS VSS cap_cmim w=4.875u l=4.875u
+XD25 VSS VSS cap_cmim w=4.875u l=4.875u
+XD26 VSS VSS cap_cmim w=4.875u l=4.875u
+XD27 VSS VSS cap_cmim w=4.875u l=4.875u
+XD28 VSS VSS cap_cmim w=4.875u l=4.875u
+XD29 VSS VSS cap_cmim w=4.875u l=4.875u
+XD30 VSS VSS cap_cmim w=4.875u l=4.875u
+XD31 VSS VSS cap_cmim w=4.875u l=4.875u
+XD32 VSS VSS cap_cmim w=4.875u l=4.875u
+.ends
