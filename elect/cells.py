@@ -1,6 +1,6 @@
 """The cells that the project builds and signs off."""
 
-from elect.primitives import BulkPair, Mirror, Pair, ResistorArray
+from elect.primitives import BulkPair, CapacitorArray, Mirror, Pair, ResistorArray
 
 
 def cells() -> list:
@@ -21,4 +21,7 @@ def cells() -> list:
         # R1 and R2 near 1150 kOhm each: 16 segments of 22.1 um make 1150.1 kOhm by hand
         # at tt, in a block of about 25 by 26 um
         ResistorArray("ota3_resistors", w=0.5, l=22.1, segments=16, resistors=2),
+        # CC1 and CC2 of the design point, 40 and 16 units of 32.4 fF (0.3 % under),
+        # in a ring of dummies
+        CapacitorArray("ota3_compensation", w=4.595, l=4.595, counts=(40, 16), rows=7, space=1.44),
     ]

@@ -1,8 +1,9 @@
 """The layout primitives, one file each."""
 
 from elect.primitives.bulk_pair import BulkPair
+from elect.primitives.capacitor_array import CapacitorArray
 from elect.primitives.mirror import Mirror
 from elect.primitives.pair import Pair
 from elect.primitives.resistor_array import ResistorArray
 
-__all__ = ["BulkPair", "Mirror", "Pair", "ResistorArray"]
+__all__ = ["BulkPair", "CapacitorArray", "Mirror", "Pair", "ResistorArray"]

@@ -49,8 +49,9 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S B |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S B |
 | `ota3_resistors` | `ResistorArray(w=0.5, l=22.1, segments=16, resistors=2)` | R1 and R2, 1150.1 kOhm each at tt | A1 B1 A2 B2 VSS |
+| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(40, 16), rows=7, space=1.44)` | CC1 (1.296 pF) and CC2 (0.518 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
-Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells and `ota3_resistors` follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them. Every cell is extracted with wire resistance (`parasitics = "rc"`).
+Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them. Every cell is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
@@ -63,5 +64,9 @@ Sizes are in um. The first four cells were sized before the design point existed
 `ResistorArray` draws resistors of rhigh from equal straight segments, each one kit PCell with no bends, joined in series by our own Metal1. The segments are interleaved along one row in mirrored groups, ABBA ABBA for two resistors and ABCCBA for three, so that every resistor sees the same gradient, and with an even segment count all have the same centroid. Within a group the links of the inner resistors nest inside those of the outer ones, so every link stays on Metal1. A dummy segment at each end of the row has both ends tied to the p+ substrate ring, which is the VSS port and the body of every segment. The A end of each resistor leaves on a Metal2 track at the left edge and the B end at the right edge.
 
 A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm at tt by hand: the kit's rhigh narrows the body by 0.08 um and adds 80 ohm um at each end. For `ota3_resistors` that is 71.88 kOhm a segment, and an ngspice `.op` of the netlist gives the same 1150.1 kOhm for each resistor. Note that sign-off LVS merges the segments of each resistor into one device before it compares sizes, and it drops the dummies on both sides, so only `tests/test_resistor_array.py` checks them.
+
+`CapacitorArray` places cap_cmim units of one size, drawn by the kit's cmim PCell, in a grid of `rows` rows. The capacitors take the grid column by column in snake order, up one column and down the next, so that the units of each capacitor are neighbours. A ring of dummy units closes the grid, and any slots left at the end of the grid are dummies too. `dummies=False` leaves both out. Neighbouring units of one capacitor are joined by 2 um straps on TopMetal1 for the top plates and on Metal5 for the bottom plates. The dummies have both plates on VSS, tied by a TopVia1 in every strap between two dummies. Each capacitor's ports are labelled over its first unit, the top plate (T1, T2, ...) on TopMetal1 and the bottom plate (B1, B2, ...) on Metal5. VSS is labelled on both plates of a corner dummy.
+
+The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 4.595 um unit of `ota3_compensation` this is 1.44 um, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
 
 The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
