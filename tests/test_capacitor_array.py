@@ -204,7 +204,7 @@ def test_dummies_tied_only_to_themselves(draw):
 
     assert not vias.is_empty()
     assert (vias - top).is_empty() and (vias - bottom).is_empty()
-    assert len(units_on(drawing, top)) == 9 * 9 - 7 * 7
+    assert len(units_on(drawing, top)) == 9 * 10 - 7 * 8
 
 
 def test_no_dummies_no_vss(draw):
