@@ -58,9 +58,9 @@ Each finding is listed with its failing case, its severity, the fix taken into t
    * - DR7
      - medium
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
-     - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and the passive arrays use ``parasitics = "c"``.
+     - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and a passive array uses ``parasitics = "c"`` only where Magic's resistance extraction fails on it.
      - DRC and LVS of every cell listed in ``signoff/ota3.toml``.
-     - Runs today on the four listed cells. The tie of an NMOS Mirror is checked by the kit's LU.b rule and by ``tests/test_geometry.py``. The passive arrays wait under ``roadmap:cell:resistor_array`` and ``roadmap:cell:capacitor_array``.
+     - Runs today on the eight listed cells. The tie of an NMOS Mirror or Pair is checked by the kit's LU.b rule and by ``tests/test_geometry.py``. Magic's resistance extraction ran on both passive arrays, so every cell is extracted with ``parasitics = "rc"``.
    * - DR8
      - medium
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
@@ -107,11 +107,11 @@ Each finding is listed with its failing case, its severity, the fix taken into t
 What runs today
 ===============
 
-The library holds two primitives. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1.
+The library holds five primitives in ``elect/primitives/``. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``) backs its stability rule. The OTA3 netlist and its signed-off benches are not built yet.
 
-``make test`` of 24 December 2026 at 23:14 UTC ran 217 pytest cases, all passing, and then the sign-off run on the same four cells as before (ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror). Every cell passed the kit DRC, LVS against its committed netlist, the LEF check and the rebuilt check. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 24 December 2026 at 23:45 UTC ran 444 pytest cases, all passing, and then the sign-off run on eight cells: ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror, ota3_load_pair and ota3_output_pair from Pair, ota3_resistors from ResistorArray and ota3_compensation from CapacitorArray. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches or its layout.
 
