@@ -102,7 +102,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - Our wide-metal check left out M1.f, so two Metal1 lines 10.5 um wide over 15 um at 0.4 um spacing pass it while the kit flags them.
      - M1.f is added, with cases just past 10 um of width and run and just under 0.6 um of spacing.
      - The tests of the wide-metal check.
-     - Waits under ``roadmap:check:wide_metal``.
+     - Waits under ``roadmap:check:wide_metal``. A run of the kit's deck on 24 December 2026, as sign-off runs it, did not flag those two Metal1 lines either, nor any space between two wide lines on Metal1 or Metal5, while it flagged a wide line beside a narrow one. That stands in ``signoff/pending`` as the tool row ``kit:drc:wide_metal``.
 
 What runs today
 ===============
