@@ -11,7 +11,8 @@ def cells() -> list:
         BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True),
         # the NMOS pseudo-mirror group
         Mirror("ota3_nmos_mirror", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
-        # M10 and M8 in their shared VDD well
+        # M10 and M8 in their shared VDD well as a Mirror; ota3_output_pair below
+        # lays out the same devices as the design point's Pair
         Mirror("ota3_pmos_mirror", model="sg13_lv_pmos", finger=2.0, l=1.0, ratios=(1, 4)),
         # M3 and M4 of the design point, AB over BA, gates joined on G34
         Pair("ota3_load_pair", model="sg13_lv_nmos", finger=2.0, l=2.0, units=(2, 2),

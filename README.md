@@ -44,8 +44,9 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | Cell | Primitive | Stands for | Ports |
 |---|---|---|---|
 | `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS |
+| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS |
 | `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
-| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well | D1 D2 G S B |
+| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S B |
 | `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S B |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S B |
 | `ota3_resistors` | `ResistorArray(w=0.5, l=22.1, segments=16, resistors=2)` | R1 and R2, 1150.1 kOhm each at tt | A1 B1 A2 B2 VSS |
