@@ -1,11 +1,11 @@
 * Mirror ota3_pmos_mirror: PMOS ratios 1:4 of one 2.0 um unit, 1 dummy at each end
 * written by python -m elect build
-.subckt ota3_pmos_mirror D1 D2 G S B
-XU1 S G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU2 D2 G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU3 D2 G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU4 D1 G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU5 D2 G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU6 D2 G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
-XU7 S G S B sg13_lv_pmos w=2u l=1u ng=1 m=1
+.subckt ota3_pmos_mirror D1 D2 G S VDD
+XU1 S G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU2 D2 G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU3 D2 G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU4 D1 G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU5 D2 G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU6 D2 G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU7 S G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 .ends

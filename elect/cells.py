@@ -6,9 +6,9 @@ from elect.primitives import BulkPair, CapacitorArray, Mirror, Pair, ResistorArr
 def cells() -> list:
     return [
         # M1 and M2 of OTA3
-        BulkPair("ota3_input_pair", w=9.0, l=1.0, fingers=2),
+        BulkPair("ota3_input_pair", w=9.0, l=1.0, fingers=2, outer_ring=True),
         # the same pair in ABBA wells, the layout that trades area for matching
-        BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True),
+        BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True, outer_ring=True),
         # the NMOS pseudo-mirror group
         Mirror("ota3_nmos_mirror", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
         # M10 and M8 in their shared VDD well as a Mirror; ota3_output_pair below

@@ -107,24 +107,6 @@ class Painter:
             inset = self.rule("Cnt.c")
             self.contacts(x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
-    def ring(self, kind: str, columns: list[tuple[int, int]], y0: int, y1: int, width: int) -> None:
-        """A closed tap ring with vertical bars at the given x spans.
-
-        The first and last spans are the outer sides, and any between them
-        split the ring into closed windows. The top and bottom bars run from
-        the first span to the last.
-        """
-        if len(columns) < 2:
-            raise ValueError("a ring needs at least two vertical bars")
-        left, right = columns[0][0], columns[-1][1]
-        self.tap(kind, left, y0, right, y0 + width)
-        self.tap(kind, left, y1 - width, right, y1)
-        space = self.rule("Cnt.b")
-        for x0, x1 in columns:
-            self.tap(kind, x0, y0 + width, x1, y1 - width, contacts=False)
-            inset = self.rule("Cnt.c")
-            self.contacts(x0 + inset, y0 + width + space - inset, x1 - inset, y1 - width - space + inset)
-
     def frame(self) -> db.Box:
         """Moves the drawing to the origin and marks its extent with prBoundary."""
         extent = self.cell.bbox()

@@ -6,13 +6,13 @@ MACRO ota3_input_pair
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_input_pair 0 0 ;
-  SIZE 11.240 BY 8.135 ;
+  SIZE 14.440 BY 11.335 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.815 0.540 3.105 ;
+        RECT 0.000 4.415 2.140 4.705 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.700 2.815 11.240 3.105 ;
+        RECT 12.300 4.415 14.440 4.705 ;
     END
   END DB
   PIN G
@@ -28,7 +28,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 7.035 0.540 7.325 ;
+        RECT 0.000 8.635 2.140 8.925 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.315 0.540 2.605 ;
+        RECT 0.000 3.915 2.140 4.205 ;
     END
   END S
   PIN BA
@@ -44,7 +44,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.350 1.350 4.410 1.710 ;
+        RECT 2.950 2.950 6.010 3.310 ;
     END
   END BA
   PIN BB
@@ -52,7 +52,7 @@ MACRO ota3_input_pair
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.830 1.350 9.890 1.710 ;
+        RECT 8.430 2.950 11.490 3.310 ;
     END
   END BB
   PIN VSS
@@ -60,40 +60,51 @@ MACRO ota3_input_pair
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 0.180 11.060 0.540 ;
+        RECT 1.780 1.780 12.660 2.140 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.240 0.240 14.200 0.600 ;
+    END
+  END VDD
   OBS
     LAYER Metal1 ;
-      RECT 1.420 2.210 1.580 2.315 ;
-      RECT 1.355 2.315 1.645 2.605 ;
-      RECT 1.420 2.605 1.580 6.710 ;
-      RECT 2.800 2.210 2.960 2.815 ;
-      RECT 2.735 2.815 3.025 3.105 ;
-      RECT 2.800 3.105 2.960 6.710 ;
-      RECT 4.180 2.210 4.340 2.315 ;
-      RECT 4.115 2.315 4.405 2.605 ;
-      RECT 4.180 2.605 4.340 6.710 ;
-      RECT 6.900 2.210 7.060 2.315 ;
-      RECT 6.835 2.315 7.125 2.605 ;
-      RECT 6.900 2.605 7.060 6.710 ;
-      RECT 8.280 2.210 8.440 2.815 ;
-      RECT 8.215 2.815 8.505 3.105 ;
-      RECT 8.280 3.105 8.440 6.710 ;
-      RECT 9.660 2.210 9.820 2.315 ;
-      RECT 9.595 2.315 9.885 2.605 ;
-      RECT 9.660 2.605 9.820 6.710 ;
-      RECT 1.690 7.035 4.070 7.325 ;
-      RECT 7.170 7.035 9.550 7.325 ;
-      RECT 0.180 0.540 0.540 7.595 ;
-      RECT 5.440 0.540 5.800 7.595 ;
-      RECT 10.700 0.540 11.060 7.595 ;
-      RECT 0.180 7.595 11.060 7.955 ;
+      RECT 3.020 3.810 3.180 3.915 ;
+      RECT 2.955 3.915 3.245 4.205 ;
+      RECT 3.020 4.205 3.180 8.310 ;
+      RECT 4.400 3.810 4.560 4.415 ;
+      RECT 4.335 4.415 4.625 4.705 ;
+      RECT 4.400 4.705 4.560 8.310 ;
+      RECT 5.780 3.810 5.940 3.915 ;
+      RECT 5.715 3.915 6.005 4.205 ;
+      RECT 5.780 4.205 5.940 8.310 ;
+      RECT 8.500 3.810 8.660 3.915 ;
+      RECT 8.435 3.915 8.725 4.205 ;
+      RECT 8.500 4.205 8.660 8.310 ;
+      RECT 9.880 3.810 10.040 4.415 ;
+      RECT 9.815 4.415 10.105 4.705 ;
+      RECT 9.880 4.705 10.040 8.310 ;
+      RECT 11.260 3.810 11.420 3.915 ;
+      RECT 11.195 3.915 11.485 4.205 ;
+      RECT 11.260 4.205 11.420 8.310 ;
+      RECT 3.290 8.635 5.670 8.925 ;
+      RECT 8.770 8.635 11.150 8.925 ;
+      RECT 1.780 2.140 2.140 9.195 ;
+      RECT 7.040 2.140 7.400 9.195 ;
+      RECT 12.300 2.140 12.660 9.195 ;
+      RECT 1.780 9.195 12.660 9.555 ;
+      RECT 0.240 0.600 0.600 10.735 ;
+      RECT 13.840 0.600 14.200 10.735 ;
+      RECT 0.240 10.735 14.200 11.095 ;
     LAYER Metal2 ;
-      RECT 0.540 2.315 11.240 2.605 ;
-      RECT 0.540 2.815 4.410 3.105 ;
-      RECT 6.830 2.815 10.700 3.105 ;
-      RECT 0.540 7.035 11.240 7.325 ;
+      RECT 2.140 3.915 14.440 4.205 ;
+      RECT 2.140 4.415 6.010 4.705 ;
+      RECT 8.430 4.415 12.300 4.705 ;
+      RECT 2.140 8.635 14.440 8.925 ;
   END
 END ota3_input_pair
 

@@ -6,13 +6,13 @@ MACRO ota3_input_pair_abba
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_input_pair_abba 0 0 ;
-  SIZE 19.480 BY 5.885 ;
+  SIZE 22.680 BY 9.085 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.815 0.540 3.105 ;
+        RECT 0.000 4.415 2.140 4.705 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.940 3.315 19.480 3.605 ;
+        RECT 20.540 4.915 22.680 5.205 ;
     END
   END DB
   PIN G
@@ -28,7 +28,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 4.785 0.540 5.075 ;
+        RECT 0.000 6.385 2.140 6.675 ;
     END
   END G
   PIN S
@@ -36,7 +36,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 2.315 0.540 2.605 ;
+        RECT 0.000 3.915 2.140 4.205 ;
     END
   END S
   PIN BA
@@ -44,7 +44,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.350 1.350 4.410 1.710 ;
+        RECT 2.950 2.950 6.010 3.310 ;
     END
   END BA
   PIN BB
@@ -52,7 +52,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.830 1.350 12.650 1.710 ;
+        RECT 8.430 2.950 14.250 3.310 ;
     END
   END BB
   PIN VSS
@@ -60,61 +60,72 @@ MACRO ota3_input_pair_abba
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 0.180 19.300 0.540 ;
+        RECT 1.780 1.780 20.900 2.140 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.240 0.240 22.440 0.600 ;
+    END
+  END VDD
   OBS
     LAYER Metal1 ;
-      RECT 15.070 1.350 18.130 1.710 ;
-      RECT 1.420 2.210 1.580 2.315 ;
-      RECT 1.355 2.315 1.645 2.605 ;
-      RECT 1.420 2.605 1.580 4.460 ;
-      RECT 2.800 2.210 2.960 2.815 ;
-      RECT 2.735 2.815 3.025 3.105 ;
-      RECT 2.800 3.105 2.960 4.460 ;
-      RECT 4.180 2.210 4.340 2.315 ;
-      RECT 4.115 2.315 4.405 2.605 ;
-      RECT 4.180 2.605 4.340 4.460 ;
-      RECT 6.900 2.210 7.060 2.315 ;
-      RECT 6.835 2.315 7.125 2.605 ;
-      RECT 6.900 2.605 7.060 4.460 ;
-      RECT 8.280 2.210 8.440 3.315 ;
-      RECT 8.215 3.315 8.505 3.605 ;
-      RECT 8.280 3.605 8.440 4.460 ;
-      RECT 9.660 2.210 9.820 2.315 ;
-      RECT 9.595 2.315 9.885 2.605 ;
-      RECT 9.660 2.605 9.820 4.460 ;
-      RECT 11.040 2.210 11.200 3.315 ;
-      RECT 10.975 3.315 11.265 3.605 ;
-      RECT 11.040 3.605 11.200 4.460 ;
-      RECT 12.420 2.210 12.580 2.315 ;
-      RECT 12.355 2.315 12.645 2.605 ;
-      RECT 12.420 2.605 12.580 4.460 ;
-      RECT 15.140 2.210 15.300 2.315 ;
-      RECT 15.075 2.315 15.365 2.605 ;
-      RECT 15.140 2.605 15.300 4.460 ;
-      RECT 16.520 2.210 16.680 2.815 ;
-      RECT 16.455 2.815 16.745 3.105 ;
-      RECT 16.520 3.105 16.680 4.460 ;
-      RECT 17.900 2.210 18.060 2.315 ;
-      RECT 17.835 2.315 18.125 2.605 ;
-      RECT 17.900 2.605 18.060 4.460 ;
-      RECT 1.690 4.785 4.070 5.075 ;
-      RECT 7.170 4.785 12.310 5.075 ;
-      RECT 15.410 4.785 17.790 5.075 ;
-      RECT 0.180 0.540 0.540 5.345 ;
-      RECT 5.440 0.540 5.800 5.345 ;
-      RECT 13.680 0.540 14.040 5.345 ;
-      RECT 18.940 0.540 19.300 5.345 ;
-      RECT 0.180 5.345 19.300 5.705 ;
+      RECT 16.670 2.950 19.730 3.310 ;
+      RECT 3.020 3.810 3.180 3.915 ;
+      RECT 2.955 3.915 3.245 4.205 ;
+      RECT 3.020 4.205 3.180 6.060 ;
+      RECT 4.400 3.810 4.560 4.415 ;
+      RECT 4.335 4.415 4.625 4.705 ;
+      RECT 4.400 4.705 4.560 6.060 ;
+      RECT 5.780 3.810 5.940 3.915 ;
+      RECT 5.715 3.915 6.005 4.205 ;
+      RECT 5.780 4.205 5.940 6.060 ;
+      RECT 8.500 3.810 8.660 3.915 ;
+      RECT 8.435 3.915 8.725 4.205 ;
+      RECT 8.500 4.205 8.660 6.060 ;
+      RECT 9.880 3.810 10.040 4.915 ;
+      RECT 9.815 4.915 10.105 5.205 ;
+      RECT 9.880 5.205 10.040 6.060 ;
+      RECT 11.260 3.810 11.420 3.915 ;
+      RECT 11.195 3.915 11.485 4.205 ;
+      RECT 11.260 4.205 11.420 6.060 ;
+      RECT 12.640 3.810 12.800 4.915 ;
+      RECT 12.575 4.915 12.865 5.205 ;
+      RECT 12.640 5.205 12.800 6.060 ;
+      RECT 14.020 3.810 14.180 3.915 ;
+      RECT 13.955 3.915 14.245 4.205 ;
+      RECT 14.020 4.205 14.180 6.060 ;
+      RECT 16.740 3.810 16.900 3.915 ;
+      RECT 16.675 3.915 16.965 4.205 ;
+      RECT 16.740 4.205 16.900 6.060 ;
+      RECT 18.120 3.810 18.280 4.415 ;
+      RECT 18.055 4.415 18.345 4.705 ;
+      RECT 18.120 4.705 18.280 6.060 ;
+      RECT 19.500 3.810 19.660 3.915 ;
+      RECT 19.435 3.915 19.725 4.205 ;
+      RECT 19.500 4.205 19.660 6.060 ;
+      RECT 3.290 6.385 5.670 6.675 ;
+      RECT 8.770 6.385 13.910 6.675 ;
+      RECT 17.010 6.385 19.390 6.675 ;
+      RECT 1.780 2.140 2.140 6.945 ;
+      RECT 7.040 2.140 7.400 6.945 ;
+      RECT 15.280 2.140 15.640 6.945 ;
+      RECT 20.540 2.140 20.900 6.945 ;
+      RECT 1.780 6.945 20.900 7.305 ;
+      RECT 0.240 0.600 0.600 8.485 ;
+      RECT 22.080 0.600 22.440 8.485 ;
+      RECT 0.240 8.485 22.440 8.845 ;
     LAYER Metal2 ;
-      RECT 2.735 0.215 16.745 0.505 ;
-      RECT 2.735 0.505 3.025 1.675 ;
-      RECT 16.455 0.505 16.745 1.675 ;
-      RECT 0.540 2.315 19.480 2.605 ;
-      RECT 0.540 2.815 19.480 3.105 ;
-      RECT 6.830 3.315 18.940 3.605 ;
-      RECT 0.540 4.785 19.480 5.075 ;
+      RECT 4.335 1.815 18.345 2.105 ;
+      RECT 4.335 2.105 4.625 3.275 ;
+      RECT 18.055 2.105 18.345 3.275 ;
+      RECT 2.140 3.915 22.680 4.205 ;
+      RECT 2.140 4.415 22.680 4.705 ;
+      RECT 8.430 4.915 20.540 5.205 ;
+      RECT 2.140 6.385 22.680 6.675 ;
   END
 END ota3_input_pair_abba
 

@@ -39,14 +39,14 @@ MACRO ota3_load_pair
         RECT 0.000 1.245 0.290 1.535 ;
     END
   END S
-  PIN B
+  PIN VSS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER Metal1 ;
         RECT 2.325 0.180 15.595 0.540 ;
     END
-  END B
+  END VSS
   OBS
     LAYER Metal1 ;
       RECT 5.735 1.140 5.895 1.245 ;

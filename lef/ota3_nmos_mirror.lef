@@ -47,14 +47,14 @@ MACRO ota3_nmos_mirror
         RECT 0.000 1.245 0.540 1.535 ;
     END
   END S
-  PIN B
+  PIN VSS
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER Metal1 ;
         RECT 0.180 0.180 13.230 0.540 ;
     END
-  END B
+  END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.210 1.140 1.370 1.245 ;

@@ -39,14 +39,14 @@ MACRO ota3_pmos_mirror
         RECT 0.000 1.275 0.310 1.565 ;
     END
   END S
-  PIN B
+  PIN VDD
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER Metal1 ;
         RECT 0.310 0.310 13.330 0.670 ;
     END
-  END B
+  END VDD
   OBS
     LAYER Metal1 ;
       RECT 0.380 1.170 0.540 1.275 ;

@@ -26,11 +26,12 @@ def kit_device(model: str) -> bool:
 
 def test_bulk_pair_port_order():
     assert subckt_line(BulkPair("pair").netlist()) == [".subckt", "pair", "DA", "DB", "G", "S", "BA", "BB", "VSS"]
+    assert subckt_line(BulkPair("pair", outer_ring=True).netlist())[-2:] == ["VSS", "VDD"]
 
 
 def test_mirror_port_order():
     netlist = Mirror("mirror", ratios=(1, 1, 2)).netlist()
-    assert subckt_line(netlist) == [".subckt", "mirror", "D1", "D2", "D3", "G", "S", "B"]
+    assert subckt_line(netlist) == [".subckt", "mirror", "D1", "D2", "D3", "G", "S", "VSS"]
 
 
 def test_mirror_device_count():

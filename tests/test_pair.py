@@ -153,8 +153,9 @@ def test_placement_must_hold_the_units():
 # netlist
 
 def test_port_order():
-    assert Pair("pair").ports == ["DA", "DB", "GA", "GB", "S", "B"]
-    assert Pair("pair", joined=True).ports == ["DA", "DB", "G", "S", "B"]
+    assert Pair("pair").ports == ["DA", "DB", "GA", "GB", "S", "VSS"]
+    assert Pair("pair", joined=True).ports == ["DA", "DB", "G", "S", "VSS"]
+    assert Pair("pair", model="sg13_lv_pmos", joined=True).ports == ["DA", "DB", "G", "S", "VDD"]
 
 
 def test_netlist_units_and_dummies():
@@ -163,7 +164,7 @@ def test_netlist_units_and_dummies():
 
     assert Counter(tuple(words[1:4]) for words in devices) == {
         ("DA", "GA", "S"): 4, ("DB", "GB", "S"): 1, ("S", "S", "S"): 2}
-    assert {words[4] for words in devices} == {"B"}
+    assert {words[4] for words in devices} == {"VDD"}
     assert {words[5] for words in devices} == {"sg13_lv_pmos"}
     assert "m=1" in devices[0] and not any(word.startswith("m=") and word != "m=1" for words in devices for word in words)
 

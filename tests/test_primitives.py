@@ -78,7 +78,7 @@ def test_ratios_not_tuple_refused(ratios):
 def test_unknown_model_refused():
     with pytest.raises(ValueError, match=r"^model = 'nmos' is not one of sg13_lv_nmos, sg13_lv_pmos"):
         Mirror("unit", model="nmos")
-    assert Mirror("unit", model="sg13_lv_pmos").ports == ["D1", "D2", "G", "S", "B"]
+    assert Mirror("unit", model="sg13_lv_pmos").ports == ["D1", "D2", "G", "S", "VDD"]
 
 
 @pytest.mark.parametrize("name", ["Mirror", "1mirror", "mirror-1", ""])

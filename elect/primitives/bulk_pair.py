@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm
+from elect.draw import Painter, grid_up, middle, nm, um
 from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range, spice_um
+from elect.primitives.guard_ring import GuardRing
 from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
 
 RING_SPACE = 500    # NWell to ring Activ (NW.f with the ring's pSD kept off the well)
@@ -19,12 +20,14 @@ class BulkPair(Primitive):
     fingers: int = 2
     well_space: float = 1.8
     split: bool = False
+    outer_ring: bool = False
 
     def __post_init__(self):
         super().__post_init__()
         check_count("fingers", self.fingers, 1, 100)
-        if not isinstance(self.split, bool):
-            raise ValueError(f"split = {self.split!r} is not True or False")
+        for flag in ("split", "outer_ring"):
+            if not isinstance(getattr(self, flag), bool):
+                raise ValueError(f"{flag} = {getattr(self, flag)!r} is not True or False")
         if self.split and self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even when split into ABBA wells")
         check_range("w", self.w, 0.15, 10.0 * self.fingers)
@@ -44,7 +47,8 @@ class BulkPair(Primitive):
 
     @property
     def ports(self) -> list[str]:
-        return ["DA", "DB", "G", "S", "BA", "BB", "VSS"]
+        ports = ["DA", "DB", "G", "S", "BA", "BB", "VSS"]
+        return ports + ["VDD"] if self.outer_ring else ports
 
     @property
     def wells(self) -> list[tuple[str, int]]:
@@ -61,6 +65,8 @@ class BulkPair(Primitive):
             devices.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
                            f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
         title = f"BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS"
+        if self.outer_ring:
+            title += " and an n+ ring on VDD"
         return self.subckt(title, devices)
 
     def draw(self, layout: db.Layout) -> db.Cell:
@@ -91,18 +97,27 @@ class BulkPair(Primitive):
             well_left = well_right + space
 
         # p+ ring with a bar between neighbouring wells
-        bars = [(0, RING)]
+        bars = []
         for (_, right_edge), (next_left, _) in zip(wells, wells[1:]):
-            bar = grid_up(right_edge + (next_left - right_edge - RING) // 2)
-            bars.append((bar, bar + RING))
-        right = wells[-1][1] + RING_SPACE
-        bars.append((right, right + RING))
-        paint.ring("p", bars, 0, inner_top + RING, RING)
-        width = right + RING
+            bars.append(um(grid_up(right_edge + (next_left - right_edge - RING) // 2)))
+        inner = (wells[0][0], well_bottom, wells[-1][1], inner_top - RING_SPACE)
+        ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
+                         width=um(RING), kind="p", spacing=um(RING_SPACE), net="VSS", bars=tuple(bars))
+        ring.place(paint)
+        edge = ring.extent_nm
+
+        # The n+ ring's well stays NW.b1 from the input wells beside it.
+        if self.outer_ring:
+            spacing = nm(self.kit.rule("NW.b1")) - RING_SPACE - RING + nm(self.kit.rule("NW.e"))
+            outer = GuardRing(f"{self.name}_outer_ring", kit=self.kit,
+                              inner=tuple(um(value) for value in ring.activ_nm), width=um(RING),
+                              kind="n", spacing=um(spacing), net="VDD")
+            outer.place(paint)
+            edge = outer.extent_nm
 
         # source and drain tracks over the Activ, gate track over the strips,
-        # reaching past the ring's pSD to the cell edge
-        start, end = -paint.rule("pSD.c"), width + paint.rule("pSD.c")
+        # reaching past the rings to the cell edge
+        start, end = edge[0], edge[2]
         source_y = rows.track_y(device_bottom, 0)
         drain_y = {"A": rows.track_y(device_bottom, 1),
                    "B": rows.track_y(device_bottom, 2 if self.split else 1)}
@@ -133,12 +148,12 @@ class BulkPair(Primitive):
 
         # ports
         half = rows.TRACK_HALF
-        paint.label("S", 2, start, source_y - half, RING, source_y + half)
-        paint.label("G", 2, start, gate_y - half, RING, gate_y + half)
-        paint.label("DA", 2, start, drain_y["A"] - half, RING, drain_y["A"] + half)
-        paint.label("DB", 2, width - RING, drain_y["B"] - half, end, drain_y["B"] + half)
+        left_pin, right_pin = ring.activ_nm[0] + RING, ring.activ_nm[2] - RING
+        paint.label("S", 2, start, source_y - half, left_pin, source_y + half)
+        paint.label("G", 2, start, gate_y - half, left_pin, gate_y + half)
+        paint.label("DA", 2, start, drain_y["A"] - half, left_pin, drain_y["A"] + half)
+        paint.label("DB", 2, right_pin, drain_y["B"] - half, end, drain_y["B"] + half)
         for net, device in (("BA", devices[0]), ("BB", devices[1])):
             paint.label(net, 1, device.activ.left, tap_bottom, device.activ.right, tap_bottom + TAP)
-        paint.label("VSS", 1, 0, 0, width, RING)
         paint.frame()
         return cell

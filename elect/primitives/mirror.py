@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm
+from elect.draw import Painter, grid_up, middle, nm, um
 from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
+from elect.primitives.guard_ring import GuardRing
 from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -59,7 +60,12 @@ class Mirror(Primitive):
 
     @property
     def ports(self) -> list[str]:
-        return [f"D{index + 1}" for index in range(len(self.ratios))] + ["G", "S", "B"]
+        return [f"D{index + 1}" for index in range(len(self.ratios))] + ["G", "S", self.body]
+
+    @property
+    def body(self) -> str:
+        """The body port, named after the supply that OTA3 ties it to."""
+        return "VSS" if self.nmos else "VDD"
 
     @property
     def units(self) -> list[int | None]:
@@ -72,7 +78,7 @@ class Mirror(Primitive):
         devices = []
         for index, branch in enumerate(self.units):
             drain = "S" if branch is None else f"D{branch + 1}"
-            devices.append(f"XU{index + 1} {drain} G S B {self.model} {size}")
+            devices.append(f"XU{index + 1} {drain} G S {self.body} {self.model} {size}")
         kind = "NMOS" if self.nmos else "PMOS"
         title = (f"Mirror {self.name}: {kind} ratios {':'.join(map(str, self.ratios))} "
                  f"of one {self.finger} um unit, {self.dummies} dummy at each end")
@@ -104,16 +110,18 @@ class Mirror(Primitive):
         if self.nmos:
             right = row_right + RING_SPACE
             top = grid_up(max(device_top + RING_SPACE, strip[3] + RING_CLEAR))
-            paint.ring("p", [(0, RING), (right, right + RING)], 0, top + RING, RING)
-            width = right + RING
-            tie = (0, 0, width, RING)
-            start, end = -paint.rule("pSD.c"), width + paint.rule("pSD.c")
+            inner = (RING + RING_SPACE, RING + RING_SPACE, right - RING_SPACE, top - RING_SPACE)
+            ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
+                             width=um(RING), kind="p", spacing=um(RING_SPACE), net=self.body)
+            ring.place(paint)
+            start, _, end, _ = ring.extent_nm
         else:
             width = row_right + WELL
             start, end = 0, width
             paint.box("NWell.drawing", 0, 0, width, device_top + WELL)
             tie = (left, WELL, row_right, WELL + TAP)
             paint.tap("n", *tie)
+            paint.label(self.body, 1, *tie)
 
         # tracks: source first, then one for each output
         gate_y = middle(strip[1], strip[3])
@@ -134,6 +142,5 @@ class Mirror(Primitive):
             y = rows.track_y(device_bottom, index)
             paint.label(net, 2, start, y - half, edge, y + half)
         paint.label("G", 2, start, gate_y - half, edge, gate_y + half)
-        paint.label("B", 1, *tie)
         paint.frame()
         return cell

@@ -6,8 +6,9 @@ from fractions import Fraction
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm
+from elect.draw import Painter, grid_up, middle, nm, um
 from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
+from elect.primitives.guard_ring import GuardRing
 from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, TRACK_HALF, TRACK_PITCH, WELL
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -141,7 +142,12 @@ class Pair(Primitive):
 
     @property
     def ports(self) -> list[str]:
-        return ["DA", "DB", *self.gates, "S", "B"]
+        return ["DA", "DB", *self.gates, "S", self.body]
+
+    @property
+    def body(self) -> str:
+        """The body port, named after the supply that OTA3 ties it to."""
+        return "VSS" if self.nmos else "VDD"
 
     def nets(self, unit: str) -> tuple[str, str, str]:
         """Drain, gate and source of a unit."""
@@ -156,7 +162,7 @@ class Pair(Primitive):
         for units in self.placement:
             for unit in units:
                 drain, gate, source = self.nets(unit)
-                devices.append(f"XU{len(devices) + 1} {drain} {gate} {source} B {self.model} {size}")
+                devices.append(f"XU{len(devices) + 1} {drain} {gate} {source} {self.body} {self.model} {size}")
         kind = "NMOS" if self.nmos else "PMOS"
         title = f"Pair {self.name}: {kind} {self.units[0]} + {self.units[1]} units placed {'/'.join(self.placement)}"
         return self.subckt(title, devices)
@@ -222,15 +228,18 @@ class Pair(Primitive):
         if self.nmos:
             right = row_right + RING_SPACE
             top = grid_up(max(device_top + RING_SPACE, highest + RING_CLEAR))
-            paint.ring("p", [(0, RING), (right, right + RING)], 0, top + RING, RING)
-            width = right + RING
-            tie = (0, 0, width, RING)
-            start, end, edge = -paint.rule("pSD.c"), width + paint.rule("pSD.c"), RING
+            inner = (RING + RING_SPACE, RING + RING_SPACE, right - RING_SPACE, top - RING_SPACE)
+            ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
+                             width=um(RING), kind="p", spacing=um(RING_SPACE), net=self.body)
+            ring.place(paint)
+            start, _, end, _ = ring.extent_nm
+            edge = RING
         else:
             width = row_right + WELL
             paint.box("NWell.drawing", 0, 0, width, device_top + WELL)
             tie = (left, WELL, row_right, WELL + TAP)
             paint.tap("n", *tie)
+            paint.label(self.body, 1, *tie)
             start, end, edge = 0, width, left
 
         # Two rows are joined by Metal3 straps left of the cell, one for each net.
@@ -254,6 +263,5 @@ class Pair(Primitive):
             if net not in labelled:
                 paint.label(net, 2, start, y - TRACK_HALF, edge, y + TRACK_HALF)
                 labelled.add(net)
-        paint.label("B", 1, *tie)
         paint.frame()
         return cell

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_down, grid_up, middle, nm
+from elect.draw import Painter, grid_down, grid_up, middle, nm, um
 from elect.primitive import Primitive, check_count, check_grid, check_range, spice_um
+from elect.primitives.guard_ring import GuardRing
 from elect.rows import RING, RING_CLEAR
 
 # Segment limits: the kit's rhigh minimum (rhigh_minW, rhigh_minL in the
@@ -173,8 +174,12 @@ class ResistorArray(Primitive):
         inner_top = grid_up(max(extblock.top + EXTBLOCK_SPACE, pad_high + outer["top"] + RING_CLEAR))
         inner_left = grid_down(extblock.left - EXTBLOCK_SPACE)
         inner_right = grid_up(extblock.right + EXTBLOCK_SPACE)
+        inner = (inner_left + EXTBLOCK_SPACE, inner_bottom + EXTBLOCK_SPACE,
+                 inner_right - EXTBLOCK_SPACE, inner_top - EXTBLOCK_SPACE)
+        ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
+                         width=um(RING), kind="p", spacing=um(EXTBLOCK_SPACE), net="VSS")
+        ring.place(paint)
         left, right = inner_left - RING, inner_right
-        paint.ring("p", [(left, inner_left), (right, right + RING)], inner_bottom - RING, inner_top + RING, RING)
 
         # dummies straight to the ring at both ends
         for index in (0, len(segments) - 1):
@@ -184,8 +189,7 @@ class ResistorArray(Primitive):
             paint.box("Metal1.drawing", centre - half, segments[index].top.bottom, centre + half, inner_top)
 
         # Metal2 tracks past the ring's pSD to the cell edge
-        grow = paint.rule("pSD.c")
-        start, end = left - grow, right + RING + grow
+        start, _, end, _ = ring.extent_nm
         half = rows.TRACK_HALF
         for net, segment, y, edge in tracks:
             if edge == "left":
@@ -194,7 +198,6 @@ class ResistorArray(Primitive):
             else:
                 rows.track(paint, y, segment.centre - half, end)
                 paint.label(net, 2, right, y - half, end, y + half)
-        paint.label("VSS", 1, left, inner_bottom - RING, right + RING, inner_bottom)
         paint.frame()
         return cell
 
