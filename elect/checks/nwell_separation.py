@@ -1,0 +1,33 @@
+"""NW.b1: merged n-wells of different nets kept apart."""
+
+import itertools
+
+import klayout.db as db
+
+from elect.checks.layout import Flat, Options, Result, least_distance, um
+from elect.draw import nm
+
+NAME = "nwell_separation"
+
+
+def check(flat: Flat, options: Options) -> Result:
+    rule = nm(flat.kit.rule("NW.b1"))
+    wells = {}
+    for net, region in flat.nets("NWell"):
+        wells.setdefault(net, db.Region()).insert(region)
+    if not wells:
+        return Result(NAME, True, "no NWell")
+    if len(wells) == 1:
+        return Result(NAME, True, f"every NWell is on one net ({next(iter(wells))})")
+
+    least, nets = None, ()
+    for first, second in itertools.combinations(sorted(wells), 2):
+        distance = least_distance(wells[first].merged(), wells[second].merged())
+        if distance is not None and (least is None or distance < least):
+            least, nets = distance, (first, second)
+    if least is None:
+        raise RuntimeError("wells of different nets found, but no space between them was measured")
+
+    passed = least >= rule
+    summary = f"least {um(least)} um between {nets[0]} and {nets[1]}, NW.b1 {um(rule)} um"
+    return Result(NAME, passed, summary, {"least": least}, nets)
