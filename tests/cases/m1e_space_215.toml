@@ -1,0 +1,14 @@
+note = "Metal1 0.215 um beside a 0.305 um line over a 1.005 um run"
+check = "wide_metal"
+passes = false
+
+[figures]
+"Metal1 M1.e" = 0.215
+
+[[box]]
+layer = "Metal1"
+at = [0, 0, 0.305, 1.005]
+
+[[box]]
+layer = "Metal1"
+at = [0.52, 0, 0.68, 1.005]

@@ -1,0 +1,15 @@
+note = "Metal3 0.595 um beside a 10.005 um line over a 10.000 um run"
+check = "wide_metal"
+passes = true
+
+[figures]
+"Metal3 M3.e" = 0.595
+"Metal3 M3.f" = "none"
+
+[[box]]
+layer = "Metal3"
+at = [0, 0, 10.005, 10.005]
+
+[[box]]
+layer = "Metal3"
+at = [10.6, 0.005, 10.8, 10.005]
