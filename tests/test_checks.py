@@ -189,6 +189,31 @@ def test_command_refuses_broken_inputs(tmp_path, kit, capsys):
         assert out[-1].startswith("0 failed, 1 errors")
 
 
+def test_command_checks_every_top_cell(tmp_path, kit, capsys):
+    layout = db.Layout()
+    for name in ("nwell_apart_1800", "ties_20005"):
+        layout.read(str(drawn(name, tmp_path, kit)))
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert command.main(["check", str(path)]) == 1
+    out, _ = lines(capsys)
+    assert sorted({line.split()[0] for line in out[:-1]}) == ["nwell_apart_1800", "ties_20005"]
+    assert "ties_20005  substrate_ties  FAIL  largest 20.005 um" in "\n".join(out)
+    assert out[-1].startswith("1 failed, 0 errors, 8 checks")
+
+
+def test_command_refuses_another_database_unit(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.0005
+    cell = layout.create_cell("half")
+    cell.shapes(layout.layer(31, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "half.gds"
+    layout.write(str(path))
+    assert command.main(["check", str(path)]) == 2
+    _, err = lines(capsys)
+    assert str(path) in err and "database unit" in err
+
+
 def test_command_fails_when_a_check_raises(tmp_path, kit, capsys, monkeypatch):
     def broken(flat, options):
         raise ValueError("made to fail")
