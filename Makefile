@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all cells views test pytest signoff clean
+.PHONY: all cells views check test pytest signoff clean
 
 all: cells
 
@@ -16,11 +16,16 @@ views: cells
 pytest:
 	$(PYTHON) -m pytest -q
 
+# guard rings, n-well separation, substrate ties and wide metal on every built cell
+check: cells
+	$(PYTHON) -m elect check build/gds/*.gds
+
 signoff: cells
 	$(SIGNOFF) run signoff/ota3.toml
 
 test: cells
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m elect check build/gds/*.gds
 	$(SIGNOFF) run signoff/ota3.toml
 
 clean:

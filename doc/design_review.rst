@@ -60,13 +60,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
      - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and a passive array uses ``parasitics = "c"`` only where Magic's resistance extraction fails on it.
      - DRC and LVS of every cell listed in ``signoff/ota3.toml``.
-     - Runs today on the eight listed cells. The tie of an NMOS Mirror or Pair is checked by the kit's LU.b rule and by ``tests/test_geometry.py``. Magic's resistance extraction ran on both passive arrays, so every cell is extracted with ``parasitics = "rc"``.
+     - Runs today on the eight listed cells. GuardRing is signed off only inside the cells that draw their rings through it. The tie of an NMOS Mirror or Pair is checked by the kit's LU.b rule, by ``tests/test_geometry.py`` and by the substrate_ties check of ``python -m elect check``. Magic's resistance extraction ran on both passive arrays, so every cell is extracted with ``parasitics = "rc"``.
    * - DR8
      - medium
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches a drawing constant of ``elect/primitives/bulk_pair.py``, not a parameter. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -102,16 +102,16 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - Our wide-metal check left out M1.f, so two Metal1 lines 10.5 um wide over 15 um at 0.4 um spacing pass it while the kit flags them.
      - M1.f is added, with cases just past 10 um of width and run and just under 0.6 um of spacing.
      - The tests of the wide-metal check.
-     - Waits under ``roadmap:check:wide_metal``. A run of the kit's deck on 24 December 2026, as sign-off runs it, did not flag those two Metal1 lines either, nor any space between two wide lines on Metal1 or Metal5, while it flagged a wide line beside a narrow one. That stands in ``signoff/pending`` as the tool row ``kit:drc:wide_metal``.
+     - The wide_metal check of ``python -m elect check`` holds M1.f and Mn.f, with cases at and just past 10 um of width and run and just under 0.6 um of space (``tests/cases/m3f_*.toml``), and it fails the two Metal1 lines of the finding at 0.4 um (``tests/cases/m1f_review.toml``). A run of the kit's deck on 24 December 2026, as sign-off runs it, did not flag those two lines, nor any space between two wide lines on Metal1 or Metal5, while it flagged a wide line beside a narrow one. That stands in ``signoff/pending`` as the tool row ``kit:drc:wide_metal``.
 
 What runs today
 ===============
 
-The library holds five primitives in ``elect/primitives/``. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
+The library holds six primitives in ``elect/primitives/``. GuardRing draws a closed p+ or n+ tap ring around a box, and every other primitive draws its rings through it. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells, and the input pair cells add an n+ ring on VDD around it. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``) backs its stability rule. The OTA3 netlist and its signed-off benches are not built yet.
 
-``make test`` of 24 December 2026 at 23:45 UTC ran 444 pytest cases, all passing, and then the sign-off run on eight cells: ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror, ota3_load_pair and ota3_output_pair from Pair, ota3_resistors from ResistorArray and ota3_compensation from CapacitorArray. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 25 December 2026 at 00:14 UTC ran 545 pytest cases, all passing, then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run on the same cells: ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror, ota3_load_pair and ota3_output_pair from Pair, ota3_resistors from ResistorArray and ota3_compensation from CapacitorArray. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches or its layout.
 

@@ -1,0 +1,65 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "planted").glob("*.patch"))
+
+
+def copy_project(destination: Path) -> Path:
+    shutil.copytree(ROOT / "elect", destination / "elect", ignore=shutil.ignore_patterns("__pycache__"))
+    return destination
+
+
+def elect(copy: Path, *args: str) -> subprocess.CompletedProcess:
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "elect", *args], cwd=copy, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def lines_of(output: str, cell: str, check: str) -> list[str]:
+    return [line for line in output.splitlines() if line.split()[:2] == [cell, check]]
+
+
+def test_planted_patches_exist():
+    assert [patch.name for patch in PATCHES] == ["guard_ring_gap.patch"]
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_planted_patch_says_it_is_a_test_bug(patch):
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_planted_patch_applies_to_the_sources(patch):
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("patched", [False, True], ids=["as_built", "ring_gap"])
+def test_ring_gap_fails_the_ring_check(tmp_path, patched):
+    copy = copy_project(tmp_path)
+    if patched:
+        patch = ROOT / "tests" / "planted" / "guard_ring_gap.patch"
+        applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=copy,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    built = elect(copy, "build", "--out", "build", "ota3_input_pair")
+    assert built.returncode == 0, built.stderr
+    checked = elect(copy, "check", "build/gds/ota3_input_pair.gds")
+
+    [ring] = lines_of(checked.stdout, "ota3_input_pair", "guard_rings")
+    if patched:
+        assert checked.returncode == 1, checked.stdout + checked.stderr
+        assert ring.split()[2] == "FAIL"
+        assert "well BB at" in ring and "p+ ring none closed around it" in ring
+        assert "well BA at" not in ring
+    else:
+        assert checked.returncode == 0, checked.stdout + checked.stderr
+        assert ring.split()[2] == "PASS"

@@ -43,24 +43,26 @@ The tables, the design point and the study's CSV files are generated. Commit the
 
 | Cell | Primitive | Stands for | Ports |
 |---|---|---|---|
-| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS |
-| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS |
-| `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S B |
-| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S B |
-| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S B |
-| `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S B |
+| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2, outer_ring=True)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS VDD |
+| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True, outer_ring=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS VDD |
+| `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S VSS |
+| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S VDD |
+| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
+| `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD |
 | `ota3_resistors` | `ResistorArray(w=0.5, l=22.1, segments=16, resistors=2)` | R1 and R2, 1150.1 kOhm each at tt | A1 B1 A2 B2 VSS |
 | `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(40, 16), rows=7, space=1.44)` | CC1 (1.296 pF) and CC2 (0.518 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
-Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them. Every cell is extracted with wire resistance (`parasitics = "rc"`).
+Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them, and `make test` runs the geometry checks below on every built cell. Every cell is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
-`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties.
+`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. With `outer_ring=True` a second ring, n+ in an n-well on VDD, closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and the cell gains the port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2.
 
-`Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie.
+`Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie. The body port of Mirror and Pair is named after the supply that OTA3 ties it to, VSS for NMOS and VDD for PMOS, so that the geometry checks below can tell a supply well from a bulk-driven one.
 
 `Pair` draws two devices A and B of one model from single-finger units, with their own drains (DA, DB) and gates (GA, GB, or one G when `joined`), a shared source S and the body B. An interdigitated pair is one row mirrored about its centre (dABBAd for two units each, dABBAABBAd for four, dAABAAd for four and one). A common-centroid pair is two rows, the upper one the lower turned about the centre (dABd over dBAd), and the tracks of the two rows are joined by Metal3 straps at the left edge. A placement string such as `dABBAd` or `dABd/dBAd` may be given instead, and is refused when the centroids of A and B differ. When both counts are odd a single row can't share a centroid and is refused, and a common-centroid pair refuses any odd count. Where only one count is odd its middle unit sits at the centre of the row. Dummies sit at each row end with gate, drain and source on S. An NMOS pair is closed in its own p+ ring, a PMOS pair gets one n-well with an n+ tie below the first row.
+
+`GuardRing` draws a closed tap ring around a box, either p+ (Activ under pSD) on the substrate or n+ in an n-well of its own, with contacts all round and Metal1 over all of it. Its parameters are the inner box, the ring width, the kind, the spacing from the box to the ring's Activ, the port name, and optional bars that split the hole into windows (BulkPair puts one between each pair of wells). It refuses a width under one contact row (0.3 um), a p+ spacing under Act.b, an n+ spacing under NW.e + NW.f, and for an n+ ring any window narrower than 2 NW.e + NW.b, where the wells around two sides would come too close. Every ring of the other primitives is drawn through it. A lone GuardRing holds no device and fails sign-off LVS, so rings are signed off inside the cells that use them.
 
 `ResistorArray` draws resistors of rhigh from equal straight segments, each one kit PCell with no bends, joined in series by our own Metal1. The segments are interleaved along one row in mirrored groups, ABBA ABBA for two resistors and ABCCBA for three, so that every resistor sees the same gradient, and with an even segment count all have the same centroid. Within a group the links of the inner resistors nest inside those of the outer ones, so every link stays on Metal1. A dummy segment at each end of the row has both ends tied to the p+ substrate ring, which is the VSS port and the body of every segment. The A end of each resistor leaves on a Metal2 track at the left edge and the B end at the right edge.
 
@@ -71,3 +73,22 @@ A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm a
 The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 4.595 um unit of `ota3_compensation` this is 1.44 um, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
 
 The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
+
+## Geometry checks
+
+Extraction can't see a missing ring, and the kit's deck misses some spacings, so four checks of our own run on the drawn GDS:
+
+    python -m elect check build/gds/*.gds
+
+`make test` runs it on every built cell between pytest and the sign-off run, and `make check` runs it alone. It prints one line for each cell and check with the figure it measured, and exits non-zero on any failure, on a missing, empty, garbled or non-GDS file, a file with no top cell or in a database unit other than 1 nm, and a shape on a layer that the kit's layer tables don't name.
+
+| Check | Rule | Figure |
+|---|---|---|
+| `guard_rings` | every n-well that holds a bulk-driven PMOS lies in the hole of a closed p+ ring on VSS, with no well of another net in the same hole; an input well (INP, INN, or BA, BB of a BulkPair cell) also lies inside a closed n+ ring on VDD | least distance from a well to its p+ and n+ ring |
+| `nwell_separation` | n-wells of different nets are at least 1.8 um apart (NW.b1) | least distance and the two nets |
+| `substrate_ties` | every point of N+ Activ outside NWell lies within 20 um of a p+ tie in the substrate (LU.b) | largest distance, to 1 nm |
+| `wide_metal` | beside a line wider than 0.3 um on Metal1 (0.39 um on Metal2 to Metal5) the space is at least 0.22 um (0.24 um) over a parallel run above 1 um, 0.6 um on Metal1 to Metal5 where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um | least space for each layer and class |
+
+Nets come from the drawn connectivity (n-well, taps, contacts, metals and vias) and the labels on the metals, never from a cell's name. A well is bulk-driven when it holds a PMOS gate and its net is not VDD, which is why Mirror and Pair name the body of a PMOS cell VDD. `--inputs`, `--vdd` and `--vss` change the net names. A ring counts as closed only when its Activ is, and corners that only touch don't close it.
+
+The checks are stricter than the kit's deck in two places. The kit flags LU.b only for an N+ shape with no part within 20 um of a tie, while ours wants every point within 20 um. The kit also misses the space between two wide lines (M1.e, Mn.e, M1.f, Mn.f), which ours flags. Both are listed in `signoff/pending` as rows of the kit's deck. The test cases are TOML descriptions in `tests/cases/`, drawn by `tests/cases/draw.py`, and `python tests/cases/draw.py OUTDIR` writes them all as GDS for a run of the kit's deck.
