@@ -26,7 +26,8 @@ def untied(n_plus: db.Region, tie: db.Region, reach: int) -> db.Region:
 
 
 def enclosed(wells: db.Region, ring: db.Region) -> bool:
-    holes = ring.merged().holes()
+    # shapes that touch only at a corner stay apart, so such a ring is open
+    holes = ring.merged(True, 0).holes()
     alone = all(wells.inside(db.Region(hole)).count() <= 1 for hole in holes.each())
     return alone and all(holes.covering(db.Region(well)).count() == 1 for well in wells.each())
 
@@ -102,6 +103,14 @@ def test_open_ring_does_not_enclose():
     ring = db.Region([db.Box(0, 0, 3000, 360), db.Box(0, 0, 360, 3000), db.Box(0, 2640, 3000, 3000),
                       db.Box(2640, 0, 3000, 2500)])
     assert not enclosed(well, ring)
+
+
+def test_ring_missing_a_corner_does_not_enclose():
+    well = db.Region(db.Box(1000, 1000, 2000, 2000))
+    sides = [db.Box(0, 0, 2640, 360), db.Box(0, 360, 360, 3000), db.Box(360, 2640, 3000, 3000),
+             db.Box(2640, 360, 3000, 2640)]
+    assert not enclosed(well, db.Region(sides))
+    assert enclosed(well, db.Region(sides + [db.Box(2640, 0, 3000, 360)]))
 
 
 @pytest.mark.parametrize("primitive", CELLS, ids=[cell.name for cell in CELLS])
