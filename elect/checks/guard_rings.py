@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect.checks.layout import Flat, Options, Result, labels, least_distance, um, within
+from elect.checks.layout import Flat, Options, Result, format_um, labels, least_distance, within
 
 NAME = "guard_rings"
 
@@ -98,10 +98,10 @@ def check(flat: Flat, options: Options) -> Result:
         if distance is None:
             parts.append(f"{key} none measured")
         else:
-            parts.append(f"{key} {um(distance)} um from well {nearest[key]}")
+            parts.append(f"{key} {format_um(distance)} um from well {nearest[key]}")
     return Result(NAME, not faults, "; ".join(parts + faults), least)
 
 
 def _corner(region: db.Region) -> str:
     box = region.bbox()
-    return f"({um(box.left)}, {um(box.bottom)})"
+    return f"({format_um(box.left)}, {format_um(box.bottom)})"

@@ -161,7 +161,7 @@ class Flat:
         return found
 
 
-def um(value_nm: float) -> str:
+def format_um(value_nm: float) -> str:
     return f"{value_nm * DBU_UM:.3f}"
 
 

@@ -4,7 +4,7 @@ import itertools
 
 import klayout.db as db
 
-from elect.checks.layout import Flat, Options, Result, least_distance, um
+from elect.checks.layout import Flat, Options, Result, format_um, least_distance
 from elect.draw import nm
 
 NAME = "nwell_separation"
@@ -29,5 +29,5 @@ def check(flat: Flat, options: Options) -> Result:
         raise RuntimeError("wells of different nets found, but no space between them was measured")
 
     passed = least >= rule
-    summary = f"least {um(least)} um between {nets[0]} and {nets[1]}, NW.b1 {um(rule)} um"
+    summary = f"least {format_um(least)} um between {nets[0]} and {nets[1]}, NW.b1 {format_um(rule)} um"
     return Result(NAME, passed, summary, {"least": least}, nets)

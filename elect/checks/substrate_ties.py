@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from elect.checks.layout import Flat, Options, Result, reach, um
+from elect.checks.layout import Flat, Options, Result, format_um, reach
 from elect.draw import nm
 
 NAME = "substrate_ties"
@@ -105,7 +105,7 @@ def check(flat: Flat, options: Options) -> Result:
     # to the nearest nm.
     low, high = 0, reach(n_plus, ties)
     if not covered(n_plus, pieces, high):
-        raise RuntimeError(f"N+ Activ not covered even at {um(high / SCALE)} um from the ties")
+        raise RuntimeError(f"N+ Activ not covered even at {format_um(high / SCALE)} um from the ties")
     while high - low > 1:
         middle = (low + high) // 2
         if covered(n_plus, pieces, middle):
@@ -115,5 +115,5 @@ def check(flat: Flat, options: Options) -> Result:
     largest = (high + SCALE // 2) // SCALE
 
     passed = largest <= rule
-    summary = f"largest {um(largest)} um from N+ Activ to a p+ tie, LU.b {um(rule)} um"
+    summary = f"largest {format_um(largest)} um from N+ Activ to a p+ tie, LU.b {format_um(rule)} um"
     return Result(NAME, passed, summary, {"largest": float(largest)})

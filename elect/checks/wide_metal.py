@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect.checks.layout import Flat, Options, Result, least_pair, um
+from elect.checks.layout import Flat, Options, Result, format_um, least_pair
 from elect.draw import nm
 
 NAME = "wide_metal"
@@ -69,11 +69,11 @@ def check(flat: Flat, options: Options) -> Result:
             continue
         figures[rule.label] = least
         if least is None:
-            parts.append(f"{rule.label} none within {um(rule.space + SEARCH)} um")
+            parts.append(f"{rule.label} none within {format_um(rule.space + SEARCH)} um")
             continue
         if least < rule.space:
             passed = False
-        parts.append(f"{rule.label} {um(least)} um, rule {um(rule.space)} um")
+        parts.append(f"{rule.label} {format_um(least)} um, rule {format_um(rule.space)} um")
     if not parts:
         return Result(NAME, True, "no wide metal line")
     return Result(NAME, passed, "; ".join(parts), figures)

@@ -17,10 +17,8 @@ import klayout.db as db  # noqa: E402
 from elect.draw import Painter, middle, nm  # noqa: E402
 from elect.kit import Kit  # noqa: E402
 from elect.primitive import new_layout  # noqa: E402
+from elect.rows import TAP, TAP_GAP, WELL  # noqa: E402
 
-WELL_ENCLOSURE = 310    # NW.c
-TAP = 360
-TAP_GAP = 500
 GATE = 500
 GATE_END = 180
 
@@ -88,10 +86,10 @@ class Drawer:
         """An n-well with its tap along the bottom and a p+ device with one gate above it."""
         x0, y0, x1, y1 = box_nm(well)
         self.paint.box("NWell.drawing", x0, y0, x1, y1)
-        left, right = x0 + WELL_ENCLOSURE, x1 - WELL_ENCLOSURE
-        tap_top = y0 + WELL_ENCLOSURE + TAP
-        self.tap("n", left, y0 + WELL_ENCLOSURE, right, tap_top, net)
-        bottom, top = tap_top + TAP_GAP, y1 - WELL_ENCLOSURE
+        left, right = x0 + WELL, x1 - WELL
+        tap_top = y0 + WELL + TAP
+        self.tap("n", left, y0 + WELL, right, tap_top, net)
+        bottom, top = tap_top + TAP_GAP, y1 - WELL
         if top - bottom < GATE or right - left < 2 * GATE:
             raise ValueError(f"the well {well} is too small for a PMOS")
         self.paint.box("Activ.drawing", left, bottom, right, top)
@@ -123,7 +121,7 @@ class Drawer:
         if net:
             self.paint.label(net, 1, x0, y1 - size, x1, y1)
         if kind == "n":
-            grow = WELL_ENCLOSURE
+            grow = WELL
             self.annulus("NWell.drawing", (x0 - grow, y0 - grow, x1 + grow, y1 + grow),
                          (x0 + size + grow, y0 + size + grow, x1 - size - grow, y1 - size - grow))
 
