@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from elect.build import build
-from elect.cells import cells
+from elect.cells import blocks, cells
 
 
 def names(text: str) -> frozenset:
@@ -68,13 +68,14 @@ def main(argv=None) -> int:
     if args.command == "check":
         return check(args, checks)
 
-    chosen = cells()
+    chosen, tops = cells(), blocks()
     if args.cells:
-        unknown = set(args.cells) - {cell.name for cell in chosen}
+        unknown = set(args.cells) - {cell.name for cell in chosen + tops}
         if unknown:
             parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
         chosen = [cell for cell in chosen if cell.name in args.cells]
-    for path in build(chosen, Path(args.out)):
+        tops = [block for block in tops if block.name in args.cells]
+    for path in build(chosen, Path(args.out), tops):
         print(path)
     return 0
 

@@ -40,7 +40,8 @@ def write_gds(primitive: Primitive, path: Path) -> None:
     layout.write(str(path), options)
 
 
-def build(cells: list[Primitive], out: Path) -> list[Path]:
+def build(cells: list[Primitive], out: Path, blocks: tuple = ()) -> list[Path]:
+    """Writes every cell's three views, and the netlist of each block."""
     written = []
     for cell in cells:
         gds = out / "gds" / f"{cell.name}.gds"
@@ -52,4 +53,9 @@ def build(cells: list[Primitive], out: Path) -> list[Path]:
         lef.parent.mkdir(parents=True, exist_ok=True)
         lef.write_text(cell.abstract())
         written += [gds, spice, lef]
+    for block in blocks:
+        spice = out / "spice" / f"{block.name}.spice"
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(block.netlist())
+        written.append(spice)
     return written

@@ -4,7 +4,7 @@ import pytest
 
 from elect.build import build
 from elect.primitives import BulkPair
-from elect.cells import cells
+from elect.cells import blocks, cells
 from elect.primitives.mirror import Mirror, row_order
 
 
@@ -52,7 +52,7 @@ def test_split_pair_keeps_equal_widths():
 
 
 def test_no_multiplier_on_own_subcircuits(root):
-    netlists = [cell.netlist() for cell in cells()]
+    netlists = [cell.netlist() for cell in cells() + blocks()]
     netlists += [path.read_text() for path in sorted((root / "cells").glob("*.spice"))]
 
     checked = 0
@@ -80,7 +80,7 @@ def test_row_order_mirrored_in_branch_counts(ratios):
 
 
 def test_committed_views_match_build(root, tmp_path):
-    build(cells(), tmp_path)
+    build(cells(), tmp_path, blocks())
 
     for built, committed in (("spice", "cells"), ("lef", "lef")):
         fresh = {path.name: path.read_text() for path in (tmp_path / built).iterdir()}

@@ -15,9 +15,21 @@ RING_SPACE = 500    # NWell to ring Activ (NW.f with the ring's pSD kept off the
 
 @dataclass(frozen=True)
 class BulkPair(Primitive):
+    """Devices A and B, each in a well of its own that is its body port.
+
+    w: total width of A, split into fingers of w / fingers
+    l: gate length
+    fingers: finger count of A
+    fingers_b: finger count of B, the same as A when left out
+    well_space: n-well to n-well spacing
+    split: A halved into a well at each end, B in the middle (ABBA)
+    outer_ring: an n+ ring on VDD around the p+ ring
+    """
+
     w: float = 9.0
     l: float = 1.0
     fingers: int = 2
+    fingers_b: int | None = None
     well_space: float = 1.8
     split: bool = False
     outer_ring: bool = False
@@ -25,6 +37,11 @@ class BulkPair(Primitive):
     def __post_init__(self):
         super().__post_init__()
         check_count("fingers", self.fingers, 1, 100)
+        if self.fingers_b is not None:
+            check_count("fingers_b", self.fingers_b, 1, 100)
+            if self.split and self.fingers_b != self.fingers:
+                raise ValueError(f"fingers_b = {self.fingers_b} must equal fingers = {self.fingers} "
+                                 "when split into ABBA wells")
         for flag in ("split", "outer_ring"):
             if not isinstance(getattr(self, flag), bool):
                 raise ValueError(f"{flag} = {getattr(self, flag)!r} is not True or False")
@@ -56,7 +73,7 @@ class BulkPair(Primitive):
         if self.split:
             half = self.fingers // 2
             return [("A", half), ("B", self.fingers), ("A", half)]
-        return [("A", self.fingers), ("B", self.fingers)]
+        return [("A", self.fingers), ("B", self.fingers if self.fingers_b is None else self.fingers_b)]
 
     def netlist(self) -> str:
         devices = []

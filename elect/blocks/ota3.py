@@ -1,0 +1,117 @@
+"""OTA3, the bulk-driven three-stage class-AB OTA, built from its device groups."""
+
+import math
+from dataclasses import dataclass
+
+from elect import kit as kitmod
+from elect.primitive import Primitive, check_name
+from elect.primitives import BulkPair, CapacitorArray, Mirror, Pair, ResistorArray
+from elect.primitives.capacitor_array import least_space, unit_farad
+from elect.sizing.ota3 import RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM, DesignPoint
+
+PORTS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS")
+
+# rhigh ends, 80 ohm um each (resistors_mod.lib)
+RHIGH_END_OHM_UM = 160.0
+RESISTOR_SEGMENTS = 16
+
+# one MIM unit for both capacitors, 32.4 fF
+CAPACITOR_UNIT_UM = 4.595
+
+
+def segment_length_um(r_ohm: float, segments: int = RESISTOR_SEGMENTS) -> float:
+    """Length of each of the equal rhigh segments that make r_ohm at tt."""
+    body = r_ohm / segments - RHIGH_END_OHM_UM / RHIGH_WIDTH_UM
+    length = body * (RHIGH_WIDTH_UM - RHIGH_NARROWING_UM) / RHIGH_SHEET_OHM
+    return kitmod.snap(length)
+
+
+def capacitor_units(farad: float) -> int:
+    return max(1, round(farad / unit_farad(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)))
+
+
+@dataclass(frozen=True)
+class Ota3:
+    """The amplifier as instances of one primitive a device group.
+
+    point: the sized design point, elect/sizing/ota3.toml
+    name: the top subcircuit
+    """
+
+    point: DesignPoint
+    name: str = "ota3"
+
+    def __post_init__(self):
+        check_name(self.name)
+        if not isinstance(self.point, DesignPoint):
+            raise ValueError(f"point = {self.point!r} is not a DesignPoint")
+
+    @property
+    def ports(self) -> list[str]:
+        return list(PORTS)
+
+    def groups(self) -> dict[str, Primitive]:
+        """The device groups by role, each one primitive drawn from the design point."""
+        p, n, q = self.point.pmos_input, self.point.nmos, self.point.pmos_output
+        cc1, cc2 = capacitor_units(self.point.cc1), capacitor_units(self.point.cc2)
+        return {
+            # M1 (A) and M2 (B), their wells on INP and INN
+            "input": BulkPair(f"{self.name}_input", w=p.width_um("m1"), l=p.l_um,
+                              fingers=p.counts["m1"], outer_ring=True),
+            # MR (A) and M6 (B), each in a VCM well of its own
+            "bias": BulkPair(f"{self.name}_bias", w=p.width_um("mr"), l=p.l_um,
+                             fingers=p.counts["mr"], fingers_b=p.counts["m6"]),
+            # M3 (A) and M4 (B)
+            "load": Pair(f"{self.name}_load_pair", model=n.model, finger=n.finger_um, l=n.l_um,
+                         units=(n.counts["m3"], n.counts["m4"]), pattern="common_centroid",
+                         joined=True),
+            # M5 and M9 on O2
+            "second": Mirror(f"{self.name}_second", model=n.model, finger=n.finger_um, l=n.l_um,
+                             ratios=(n.counts["m5"], n.counts["m9"])),
+            # M7
+            "sink": Mirror(f"{self.name}_sink", model=n.model, finger=n.finger_um, l=n.l_um,
+                           ratios=(n.counts["m7"],)),
+            # M8 (A) and the diode M10 (B)
+            "output": Pair(f"{self.name}_output_pair", model=q.model, finger=q.finger_um, l=q.l_um,
+                           units=(q.counts["m8"], q.counts["m10"]), joined=True),
+            # R1 and R2
+            "resistors": ResistorArray(f"{self.name}_resistors", w=RHIGH_WIDTH_UM,
+                                       l=segment_length_um(self.point.r),
+                                       segments=RESISTOR_SEGMENTS, resistors=2),
+            # CC1 and CC2, OUT on both bottom plates
+            "compensation": CapacitorArray(
+                f"{self.name}_compensation", w=CAPACITOR_UNIT_UM, l=CAPACITOR_UNIT_UM,
+                counts=(cc1, cc2), rows=math.ceil((cc1 + cc2) / math.ceil(math.sqrt(cc1 + cc2))),
+                space=least_space(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)),
+        }
+
+    def instances(self) -> list[str]:
+        groups = self.groups()
+        nets = {
+            "input": "O1 O2 IB VDD INP INN VSS VDD",
+            "bias": "IB N2 IB VDD VCM VCM VSS",
+            "load": "O1 O2 G34 VSS VSS",
+            "second": "N2 N10 O2 VSS VSS",
+            "sink": "OUT N2 VSS VSS",
+            "output": "OUT N10 N10 VDD VDD",
+            "resistors": "O1 G34 O2 G34 VSS",
+            "compensation": "O1 OUT N2 OUT VSS",
+        }
+        lines = []
+        for role, primitive in groups.items():
+            if len(nets[role].split()) != len(primitive.ports):
+                raise RuntimeError(f"{role}: {nets[role]!r} does not fit the ports {primitive.ports}")
+            lines.append(f"X{role.upper()} {nets[role]} {primitive.name}")
+        return lines
+
+    def netlist(self) -> str:
+        parts = [primitive.netlist() for primitive in self.groups().values()]
+        parts.append("\n".join([
+            f"* OTA3 {self.name}: bulk-driven three-stage class-AB OTA",
+            "* written by python -m elect build",
+            f".subckt {self.name} {' '.join(self.ports)}",
+            *self.instances(),
+            ".ends",
+            "",
+        ]))
+        return "\n".join(parts)
