@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
@@ -170,7 +171,16 @@ class Kit:
                 raise KitError(f"the kit has no PCell folder {folder}")
             if str(folder) not in sys.path:
                 sys.path.insert(0, str(folder))
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        # The loader writes preprocessed modules into the temp folder under
+        # fixed names and deletes them, so builds run at once would share
+        # them. It gets a folder of its own for the import.
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="elect_pcells_") as folder:
+            tempfile.tempdir = folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+            finally:
+                tempfile.tempdir = saved
 
         if db.Library.library_by_name("SG13_dev") is None:
             raise KitError("the kit's PCell code ran but registered no SG13_dev library")
