@@ -1,13 +1,15 @@
 import math
+import re
 from dataclasses import replace
 
 import pytest
 
 from elect.sizing import ota3
-from elect.sizing.ota3 import (FAMILY, Corner, Figures, SizingError, area_um2, bias, currents, judge,
-                               read_point, read_spec, resistor_at, resistor_capacitance,
-                               resistor_length_um, size, step_down, tables_for, violations,
-                               write_point)
+from elect.sizing.devices import TableError
+from elect.sizing.ota3 import (FAMILY, Corner, Figures, SizingError, area_um2, bias, currents,
+                               figures, held_gate_gmb, input_range, judge, read_point, read_spec,
+                               resistor_at, resistor_capacitance, resistor_length_um, size,
+                               step_down, tables_for, violations, write_point)
 from elect.sizing.tables import run_deck
 
 
@@ -43,7 +45,7 @@ def with_counts(point, group, **counts):
 # Branch currents
 
 def test_currents_of_the_committed_point(point):
-    ib = 2e-6
+    ib = 3e-6
     i1 = ib * 2 / 2
     i6 = ib * 1 / 2
     i9 = i1 * 1 / 2
@@ -56,7 +58,7 @@ def test_currents_of_the_committed_point(point):
     assert i["m9"] == i["m10"] == near(i9)
     assert i["m7"] == i["m8"] == near(i7) == i8
     assert i["idd"] == near(ib + 2 * i1 + i6 + i9 + i8)
-    assert i["idd"] == near(12e-6)
+    assert i["idd"] == near(18e-6)
 
 
 @pytest.mark.parametrize("group, counts, message", [
@@ -124,8 +126,8 @@ HOT = Corner("hot", 85.0, 0.8, 1e-11)
 HOTTER = Corner("hotter", 125.0, 0.8, 1e-11)
 
 BASE = Figures(corner=TYPICAL, r=1e6, first_stage=2.5, dc_gain=10 ** (62 / 20), gbw_hz=1.4e6,
-               zero_hz=3e6, damping=0.34, resistor_loop=1.4, cmrr=20.0, noise=1e-14,
-               offset=1e-3)
+               gbw_top_hz=1.1e6, zero_hz=3e6, damping=0.34, resistor_loop=0.8, cmrr=20.0,
+               noise=1e-14, offset=1e-3)
 
 
 def spread(**values):
@@ -137,7 +139,8 @@ def test_clean_figures_pass():
 
 
 LIMITS = [
-    ("gbw_hz", ota3.GBW_TARGET_HZ * (1 - 1e-6), ota3.GBW_TARGET_HZ, "GBW"),
+    ("gbw_hz", ota3.GBW_TARGET_HZ * (1 - 1e-6), ota3.GBW_TARGET_HZ, "GBW by (11) is"),
+    ("gbw_top_hz", ota3.GBW_TOP_TARGET_HZ * (1 - 1e-6), ota3.GBW_TOP_TARGET_HZ, "INP at 0.6 V"),
     ("dc_gain", 10 ** (57.5 / 20) * (1 - 1e-6), 10 ** (57.5 / 20), "A0"),
     ("first_stage", ota3.FIRST_STAGE_MIN * (1 - 1e-6), ota3.FIRST_STAGE_MIN, "first-stage"),
     ("damping", ota3.DAMPING_MIN * (1 - 1e-6), ota3.DAMPING_MIN, "damping"),
@@ -160,6 +163,7 @@ def test_z1_just_left_of_the_origin_passes():
 # first value is the worse one
 WORST = [
     ("gbw_hz", 1.0e6, 1.2e6, [COLD, TYPICAL]),
+    ("gbw_top_hz", 0.6e6, 0.7e6, [COLD, TYPICAL]),
     ("damping", 0.1, 0.2, [COLD, TYPICAL]),
     ("resistor_loop", 5.0, 3.0, [COLD, TYPICAL]),
     ("dc_gain", 10 ** (50 / 20), 10 ** (55 / 20), [HOT, HOTTER]),
@@ -219,6 +223,46 @@ def test_committed_point_meets_the_rules(point, corners, biases):
     assert max(point.pmos_input.width_um(device) for device in ("m1", "m2")) <= 9.0
 
 
+def test_cc1_is_set_by_the_top_of_the_input_range(point, biases):
+    assert ota3.INPUT_TOP_V == 0.6
+    vcm = min(item.gmb for item in biases) / (2 * math.pi * ota3.GBW_TARGET_HZ)
+    top = min(item.gmb_top for item in biases) / (2 * math.pi * ota3.GBW_TOP_TARGET_HZ)
+    assert top < vcm
+    assert point.cc1 == step_down(top, ota3.CAP_STEP_F)
+
+    # one step more CC1 takes (11) at 0.6 V just under its target
+    [found] = judge(replace(point, cc1=point.cc1 + ota3.CAP_STEP_F), biases)
+    assert "with INP at 0.6 V" in found and "under 1 MHz" in found
+
+
+def test_cc2_is_set_by_the_resistor_loop(point, biases):
+    assert ota3.RESISTOR_LOOP_MAX == 1.0
+    most = max((figures(point, item) for item in biases), key=lambda item: item.resistor_loop)
+    assert 0.95 < most.resistor_loop <= 1.0
+    assert most.corner.name == "ff_cold"
+
+    # one step less CC2 takes the resistor loop at ff_cold just past its bound
+    [found] = judge(replace(point, cc2=point.cc2 - ota3.CAP_STEP_F), biases)
+    assert "resistor loop" in found and "at ff_cold" in found and "above 1" in found
+
+
+def test_top_of_the_range_matches_input_range(point, biases, tables):
+    every = {item.corner.name: item for item in (figures(point, each) for each in biases)}
+    pairs = input_range(point, biases, tables, ota3.INPUT_TOP_V)
+    assert len(pairs) == 15
+    for name, gbw in pairs:
+        assert every[name].gbw_top_hz == near(gbw)
+        # the pair loses forward bias, so (11) falls from VCM
+        assert gbw < 0.5 * every[name].gbw_hz
+
+
+def test_held_gate_gmb_refuses_a_level_off_the_table(point, biases, tables):
+    item = biases[0]
+    table = tables[point.pmos_input.model]
+    with pytest.raises(TableError):
+        held_gate_gmb(table, point.pmos_input, item.corner, item.vgs3, item.vsg_mr, 0.65)
+
+
 def test_ringing_point_from_the_review_is_rejected(point, biases):
     found = judge(replace(point, r=1e6, cc2=100e-15), biases)
     assert any(word in message for message in found for word in ("damping", "resistor loop"))
@@ -241,6 +285,11 @@ def test_point_round_trip(tmp_path, point):
     assert read_point(path) == point
 
 
+def swap(key, value):
+    """An edit that sets the top-level key to value, whatever the committed point holds."""
+    return lambda text: re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+
+
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("r_ohm", "resistance"),
     lambda text: text.replace("l_um = 0.5", "length = 0.5"),
@@ -248,9 +297,9 @@ def test_point_round_trip(tmp_path, point):
     lambda text: text.replace("m5 = 1", "m5 = 1.5"),
     lambda text: text.replace("m5 = 1", 'm5 = "1"'),
     lambda text: text.replace("[nmos]", "[nmos"),
-    lambda text: text.replace("ib_a = 2e-06", 'ib_a = "2e-06"'),
-    lambda text: text.replace("r_ohm = 1.15e+06", "r_ohm = -1.15e+06"),
-    lambda text: text.replace("cc2_f = 5.2e-13", "cc2_f = 0"),
+    swap("ib_a", '"3e-06"'),
+    swap("r_ohm", "-850000"),
+    swap("cc2_f", "0"),
     lambda text: text.replace("m9 = 1", "m9 = 1\nm11 = 1"),
 ], ids=["missing key", "missing length", "zero count", "fractional count", "string count", "garbled",
         "string current", "negative resistor", "zero capacitor", "unknown device"])

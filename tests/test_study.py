@@ -1,24 +1,14 @@
 import math
 import re
+from dataclasses import replace
 
 import pytest
 
+from elect.blocks import Ota3
+from elect.blocks.ota3 import CAPACITOR_UNIT_UM, RESISTOR_SEGMENTS, RHIGH_END_OHM_UM
 from elect.sizing import ota3, study
+from elect.sizing.margins import Reading
 from elect.sizing.tables import SimulationError
-
-NODES = {
-    "XMR": ("IB IB VDD VCM", "pmos_input", "mr"),
-    "XM1": ("O1 IB VDD INP", "pmos_input", "m1"),
-    "XM2": ("O2 IB VDD INN", "pmos_input", "m2"),
-    "XM3": ("O1 G34 VSS VSS", "nmos", "m3"),
-    "XM4": ("O2 G34 VSS VSS", "nmos", "m4"),
-    "XM5": ("N2 O2 VSS VSS", "nmos", "m5"),
-    "XM6": ("N2 IB VDD VCM", "pmos_input", "m6"),
-    "XM7": ("OUT N2 VSS VSS", "nmos", "m7"),
-    "XM8": ("OUT N10 VDD VDD", "pmos_output", "m8"),
-    "XM9": ("N10 O2 VSS VSS", "nmos", "m9"),
-    "XM10": ("N10 N10 VDD VDD", "pmos_output", "m10"),
-}
 
 
 @pytest.fixture(scope="module")
@@ -31,23 +21,45 @@ def tt():
     return {corner.name: corner for corner in ota3.read_spec()}["tt"]
 
 
-def instances(text):
-    lines = text.splitlines()
-    assert lines[0] == ".subckt ota3_study INP INN OUT VCM IB VDD VSS"
-    assert lines[-1] == ".ends ota3_study"
-    found = {}
-    for line in lines[1:-1]:
+@pytest.fixture(scope="module")
+def tt_bias(point, tt):
+    return ota3.bias(point, tt, ota3.tables_for(point))
+
+
+def subcircuits(text):
+    """Ports and instance words of every subcircuit, by name."""
+    found, name = {}, None
+    for line in text.splitlines():
         words = line.split()
-        nodes = [word for word in words[1:] if "=" not in word]
-        values = dict(word.split("=") for word in words[1:] if "=" in word)
-        assert words[0] not in found
-        found[words[0]] = (nodes, values)
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            assert words[1] not in found
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        else:
+            assert name is not None, line
+            found[name][1].append(words)
     return found
+
+
+def primitive(found, role):
+    """Nets of the top's instance of one primitive, by the primitive's own ports."""
+    [words] = [words for words in found[study.SUBCIRCUIT][1] if words[0] == f"X{role.upper()}"]
+    ports, devices = found[words[-1]]
+    assert len(ports) == len(words) - 2
+    return dict(zip(ports, words[1:-1])), devices
 
 
 def micrometres(text):
     assert text.endswith("u")
     return float(text[:-1])
+
+
+def sizes(words):
+    return {key: value for key, value in (word.split("=") for word in words if "=" in word)}
 
 
 def kit_cmim(kit):
@@ -62,41 +74,71 @@ def kit_cmim(kit):
 
 # Netlist
 
-def test_netlist_devices(point):
-    found = instances(study.netlist(point))
-    assert len(found) == 15
-    for name, (nodes, group_name, device) in NODES.items():
-        group = getattr(point, group_name)
-        words, values = found[name]
-        assert " ".join(words[:4]) == nodes, name
-        assert words[4] == group.model
-        assert micrometres(values["w"]) == group.finger_um
-        assert micrometres(values["l"]) == group.l_um
-        assert values["ng"] == "1"
-        assert int(values["m"]) == group.counts[device]
+GRID_EDGE = {"r": 1150e3, "cc2": 1000e-15}
 
 
-def test_netlist_resistors(point):
-    found = instances(study.netlist(point))
-    for name, end in (("XR1", "O1"), ("XR2", "O2")):
-        words, values = found[name]
-        assert words == [end, "G34", "VSS", "rhigh"]
-        assert micrometres(values["w"]) == 0.5
-        assert micrometres(values["l"]) == pytest.approx(ota3.resistor_length_um(point.r), rel=1e-5)
-        assert "m" not in values
+def test_netlist_is_the_block(point):
+    text = study.netlist(point)
+    assert text == Ota3(point, name=study.SUBCIRCUIT).netlist()
+    found = subcircuits(text)
+    ports, lines = found[study.SUBCIRCUIT]
+    assert ports == ["INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS"]
+    assert lines and all(words[-1] in found for words in lines)
 
 
-def test_netlist_capacitors(point, kit):
+@pytest.mark.parametrize("change", [{}, GRID_EDGE], ids=["point", "grid edge"])
+def test_netlist_resistors_are_segmented(point, change):
+    variant = replace(point, **change)
+    nets, devices = primitive(subcircuits(study.netlist(variant)), "resistors")
+    ends = {net: port for port, net in nets.items()}
+    assert nets["VSS"] == "VSS"
+    for resistor, start in ((1, "O1"), (2, "O2")):
+        segments = {words[1]: words for words in devices if words[0].startswith(f"XR{resistor}_")}
+        assert len(segments) == RESISTOR_SEGMENTS
+
+        # one chain from O1 or O2 to G34, every segment on the substrate
+        node, ohms = ends[start], 0.0
+        for _ in range(RESISTOR_SEGMENTS):
+            words = segments.pop(node)
+            assert words[3:5] == ["VSS", "rhigh"]
+            width, length = micrometres(sizes(words)["w"]), micrometres(sizes(words)["l"])
+            assert width == ota3.RHIGH_WIDTH_UM
+            ohms += (ota3.RHIGH_SHEET_OHM * length / (width - ota3.RHIGH_NARROWING_UM)
+                     + RHIGH_END_OHM_UM / width)
+            node = words[2]
+        assert nets[node] == "G34" and not segments
+        assert ohms == pytest.approx(variant.r, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [{}, GRID_EDGE], ids=["point", "grid edge"])
+def test_netlist_capacitors_are_unit_arrays(point, kit, change):
+    variant = replace(point, **change)
     area, edge = kit_cmim(kit)
-    found = instances(study.netlist(point))
-    for name, nodes, design in (("XCC1", ["OUT", "O1"], point.cc1),
-                                ("XCC2", ["N2", "OUT"], point.cc2)):
-        words, values = found[name]
-        assert words == nodes + ["cap_cmim"]
-        width, length = micrometres(values["w"]), micrometres(values["l"])
-        assert width == length
-        kit_value = area * width * length + edge * 2 * (width + length)
-        assert kit_value == pytest.approx(design, rel=1e-3, abs=0)
+    nets, devices = primitive(subcircuits(study.netlist(variant)), "compensation")
+    units = {}
+    for words in devices:
+        pair = frozenset(nets.get(port, port) for port in words[1:3])
+        width, length = micrometres(sizes(words)["w"]), micrometres(sizes(words)["l"])
+        assert words[3] == "cap_cmim"
+        units[pair] = units.get(pair, 0) + area * width * length + edge * 2 * (width + length)
+
+    unit = area * CAPACITOR_UNIT_UM**2 + edge * 4 * CAPACITOR_UNIT_UM
+    assert set(units) <= {frozenset({"O1", "OUT"}), frozenset({"N2", "OUT"}), frozenset({"VSS"})}
+    for pair, design in (({"O1", "OUT"}, variant.cc1), ({"N2", "OUT"}, variant.cc2)):
+        assert abs(units[frozenset(pair)] - design) <= unit / 2
+
+
+def test_decks_hold_the_block_and_its_nets(point, tt, tt_bias):
+    deck = study.loop_deck(point, tt, None, tt_bias)
+    assert f"\n{study.netlist(point)}\n" in deck
+    assert f"\nXOTA inp inn out vcm ib vdd 0 {study.SUBCIRCUIT}\n" in deck
+
+    # every guess names a net of the top subcircuit
+    top = subcircuits(study.netlist(point))[study.SUBCIRCUIT][1]
+    nets = {net for words in top for net in words[1:-1]}
+    [line] = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    inside = re.findall(r"v\(xota\.(\w+)\)", line)
+    assert inside and {name.upper() for name in inside} <= nets
 
 
 # ngspice
@@ -129,3 +171,126 @@ def test_hand_figures_against_the_follower_at_tt(point, tt):
     loop = study.run_loop(point, tt)
     assert 20 * math.log10(hand.dc_gain) == pytest.approx(loop.a0_db, abs=3)
     assert hand.gbw_hz == pytest.approx(loop.gbw.value, rel=0.3)
+
+
+# INP level
+
+def test_input_level(tt):
+    assert study.input_level(tt, None) == 0.4
+    assert study.input_level(tt, 0.6) == 0.6
+    assert study.input_level(tt, 0.79) == 0.79
+
+
+@pytest.mark.parametrize("level", [0.79 + 1e-6, 0.8, 0.0, -0.1, math.nan, math.inf])
+def test_input_level_refuses_levels_out_of_range(tt, level):
+    with pytest.raises(ValueError, match="INP"):
+        study.input_level(tt, level)
+
+
+def test_decks_carry_the_level(point, tt, tt_bias):
+    loop = study.loop_deck(point, tt, 0.6, tt_bias)
+    assert loop.splitlines()[0].startswith("* OTA3 follower loop gain, tt, INP 0.6 V,")
+    assert "\nVINP inp 0 0.6\n" in loop
+    [nodeset] = [line for line in loop.splitlines() if line.startswith(".nodeset")]
+    assert nodeset.endswith(" v(out)=0.6")
+    assert f"v(xota.o2)={tt_bias.vgs3:.4g} " in nodeset
+    assert f"v(ib)={tt.vdd - tt_bias.vsg_mr:.4g} " in nodeset
+
+    step = study.step_deck(point, tt, 0.6, tt_bias)
+    assert "\nVINP inp 0 pwl(0 0.6 1e-06 0.6 1.01e-06 0.61)\n" in step
+    assert " v(out)=0.6" in step
+
+
+def test_decks_default_to_vcm(point, tt):
+    loop = study.loop_deck(point, tt)
+    assert "\nVINP inp 0 0.4\n" in loop
+    assert "v(xota.o1)=0.3 " in loop and " v(out)=0.4" in loop
+    assert "pwl(0 0.4 1e-06 0.4 1.01e-06 0.41)" in study.step_deck(point, tt)
+
+
+@pytest.mark.parametrize("deck", [study.loop_deck, study.step_deck])
+def test_decks_refuse_a_level_past_the_supply(point, tt, deck):
+    with pytest.raises(ValueError, match="INP"):
+        deck(point, tt, 0.8)
+
+
+def test_study_refuses_a_bad_level_before_running(point, tt):
+    with pytest.raises(ValueError, match="INP"):
+        study.study(point, [point.r], [point.cc2], [tt], jobs=1, levels=[0.6, 0.8])
+
+
+@pytest.mark.parametrize("argument", ["0.6,abc", "-0.1", "0", "nan", ",", "0.8"])
+def test_command_line_refuses_bad_levels(tmp_path, argument):
+    out = tmp_path / "study.csv"
+    with pytest.raises(SystemExit) as stop:
+        study.main([f"--inp={argument}", "--corners", "tt", "--out", str(out)])
+    assert stop.value.code == 2
+    assert not out.exists()
+
+
+def row(inp, corner, gbw, pm=80.0):
+    loop = study.Loop(60.0, Reading(gbw, False), Reading(pm, False), 1)
+    return study.Row(1e6, 4e-13, inp, corner, loop, 0.0, 1.5, 0.3)
+
+
+def test_row_line_holds_the_level():
+    line = row(0.6, "tt", 1.2e6).line()
+    fields = line.split(",")
+    assert len(fields) == len(study.HEADER.split(","))
+    assert study.HEADER.split(",")[2] == "inp_v"
+    assert fields[2:4] == ["0.6", "tt"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_summary_keeps_levels_apart_and_names_the_worse_corner(order):
+    pair = [row(0.6, "ss_hot", 1.0e6, pm=60.0), row(0.6, "ff_cold", 1.1e6, pm=70.0)]
+    rows = [row(0.4, "tt", 2.0e6, pm=90.0)] + (pair if order == 0 else pair[::-1])
+    vcm, top = study.summary(rows)
+    assert vcm.startswith("INP 0.4 V,") and "gbw 2.000 MHz (tt)" in vcm
+    assert top.startswith("INP 0.6 V,")
+    assert "gbw 1.000 MHz (ss_hot)" in top and "pm 60.0 deg (ss_hot)" in top
+
+
+def committed(name):
+    lines = (study.OUT.parent / name).read_text().splitlines()
+    assert lines[0] == "# written by python -m elect.sizing.study from ota3.toml; do not edit"
+    assert lines[1] == study.HEADER
+    return [dict(zip(study.HEADER.split(","), line.split(","), strict=True)) for line in lines[2:]]
+
+
+@pytest.mark.parametrize("name, levels", [("study_point.csv", ["0.4"]),
+                                          ("study_range.csv", ["0.55", "0.6"])])
+def test_committed_runs_of_the_point(point, name, levels):
+    rows = committed(name)
+    every = sorted(corner.name for corner in ota3.read_spec())
+    for level in levels:
+        assert sorted(row["corner"] for row in rows if row["inp_v"] == level) == every
+    for row in rows:
+        assert float(row["r_ohm"]) == point.r and float(row["cc2_f"]) == point.cc2
+        assert row["inp_v"] in levels
+
+
+def test_committed_grid_holds_the_resistor_loop_bound(point):
+    rows = committed("study.csv")
+    assert point.r in {float(row["r_ohm"]) for row in rows}
+    assert point.cc2 in {float(row["cc2_f"]) for row in rows}
+    assert {row["inp_v"] for row in rows} == {"0.4"}
+
+    inside = [row for row in rows if float(row["resistor_loop"]) <= ota3.RESISTOR_LOOP_MAX]
+    past = [row for row in rows
+            if ota3.RESISTOR_LOOP_MAX < float(row["resistor_loop"]) <= 1.05 * ota3.RESISTOR_LOOP_MAX]
+    assert inside and past
+    assert all(float(row["pm_deg"]) >= 45 and row["crossings"] == "1" for row in inside)
+    assert any(float(row["pm_deg"]) < 45 for row in past)
+
+
+def test_follower_at_the_top_of_the_range(point, tt, tt_bias):
+    # the pair loses forward bias above VCM, yet the follower stays faster than (11) there
+    hand = ota3.figures(point, tt_bias)
+    loop = study.run_loop(point, tt, ota3.INPUT_TOP_V, tt_bias)
+    print(f"follower GBW at {ota3.INPUT_TOP_V} V {loop.gbw.value / 1e6:.3f} MHz, "
+          f"(11) {hand.gbw_top_hz / 1e6:.3f} MHz")
+    assert not loop.gbw.at_bound
+    assert hand.gbw_top_hz < loop.gbw.value < 2 * hand.gbw_top_hz
+    assert loop.gbw.value < 0.7 * study.run_loop(point, tt, None, tt_bias).gbw.value
+    assert study.run_step(point, tt, ota3.INPUT_TOP_V, tt_bias) < 1

@@ -31,14 +31,31 @@ INPUT_WIDTH_MAX_UM = 9.0
 SUPPLY_BUDGET_A = 20e-6
 HOT_C = 85
 
-# Stability floors. The resistor loop tracks the follower's phase margin in
-# the schematic study of python -m elect.sizing.study (study.csv): at most 2
-# kept every run above 79 deg, up to 3 above 46 deg, and from 3.4 on some
-# runs fell under 45 deg. The damping of (10) does not track it here, because
-# (9a) and (9b) hold neither R nor the path through M9, M10 and M8, so it is
-# only held to a floor.
+# GBW by (11) at the top of the input range, with the gate of M1 held at
+# MR's. The input-range rows stop at INP 0.55 V, but the tables hold forward
+# body bias of 0, 0.2 and 0.4 V only, so the rule is read at 0.6 V, just past
+# the top of the range.
+INPUT_TOP_V = 0.6
+
+# The gbw row itself. In python -m elect.sizing.study --inp 0.55,0.6 of
+# 25 December 2026 at 02:12 UTC (study_range.csv) the follower ran 1.22 to
+# 1.38 times faster than (11) at 0.6 V, least at ff_cold, and its lowest GBW
+# was 1.29 MHz (fs_cold) there and 1.53 MHz (ss_hot) at 0.55 V.
+GBW_TOP_TARGET_HZ = 1.0e6
+
+# Stability floors. The damping of (10) holds neither R nor the path through
+# M9, M10 and M8, so it does not track the follower's phase margin and is
+# only held to a floor. The resistor loop does track it. In python -m
+# elect.sizing.study of 25 December 2026 at 02:12 UTC on the block netlist
+# (study.csv, R of 850 to 1150 kOhm and CC2 of 380 to 1000 fF at tt, tt_cold,
+# tt_hot and ff_cold), every run with a resistor loop of at most 1 kept at
+# least 59.8 deg and one unity crossing, and from 1.03 on some runs crossed
+# 0 dB again and fell to 37.7 deg and below. The bound was 2 against one long
+# rhigh, whose model lumps half its substrate capacitance at each end. The
+# block's 16 segments spread that capacitance along R, as the layout does,
+# and damp the loop much less.
 DAMPING_MIN = 0.25
-RESISTOR_LOOP_MAX = 2.0
+RESISTOR_LOOP_MAX = 1.0
 
 # rhigh as the kit's resistors_mod.lib and cornerRES.lib (res_typ) model it
 RHIGH_SHEET_OHM = 1360.0
@@ -130,6 +147,7 @@ class Bias:
     ro1: float
     ro2: float
     ro3: float
+    gmb_top: float
 
 
 @dataclass(frozen=True)
@@ -141,6 +159,7 @@ class Figures:
     first_stage: float
     dc_gain: float
     gbw_hz: float
+    gbw_top_hz: float
     zero_hz: float
     damping: float
     resistor_loop: float
@@ -259,7 +278,16 @@ def bias(point: DesignPoint, corner: Corner, tables: dict) -> Bias:
     m8 = device(pmos, q, "m8", 0.0, corner.vdd - vcm)
     return Bias(corner=corner, i1=i["m1"], vgs3=m3.vgs, vsg_mr=mr.vgs, gmb=m1.gmb, gm1=m1.gm, gm3=m3.gm,
                 gm5=m5.gm, gm7=m7.gm, ro1=1 / (m1.gds + m3.gds), ro2=1 / (m5.gds + m6.gds),
-                ro3=1 / (m7.gds + m8.gds))
+                ro3=1 / (m7.gds + m8.gds),
+                gmb_top=held_gate_gmb(pmos, p, corner, m3.vgs, mr.vgs, INPUT_TOP_V))
+
+
+def held_gate_gmb(table: DeviceTable, group: Group, corner: Corner, vgs3: float, vsg_mr: float,
+                  inp: float) -> float:
+    """gmb of M1 with INP at inp, its gate at MR's and its drain one VGS of M3 above VSS."""
+    finger = table.at_vgs(corner.name, group.l_um, group.finger_um, corner.vdd - inp,
+                          corner.vdd - vgs3, vsg_mr)
+    return finger.gmb * group.counts["m1"]
 
 
 def figures(point: DesignPoint, bias: Bias) -> Figures:
@@ -270,6 +298,7 @@ def figures(point: DesignPoint, bias: Bias) -> Figures:
         first_stage=eq.first_stage_gain(bias.gmb, r, bias.ro1),
         dc_gain=eq.dc_gain(bias.gmb, bias.gm5, bias.gm7, r, bias.ro1, bias.ro2, bias.ro3),
         gbw_hz=eq.gain_bandwidth(bias.gmb, point.cc1) / (2 * math.pi),
+        gbw_top_hz=eq.gain_bandwidth(bias.gmb_top, point.cc1) / (2 * math.pi),
         zero_hz=eq.zero(bias.gm3, bias.gm5, point.cc1, point.cc2) / (2 * math.pi),
         damping=eq.damping(bias.gm3, bias.gm5, bias.gm7, bias.ro2, point.cc1, point.cc2,
                            corner.cload),
@@ -330,6 +359,10 @@ def violations(every: list[Figures], input_widths_um: tuple = ()) -> list[str]:
     if least.gbw_hz < GBW_TARGET_HZ:
         found.append(f"GBW by (11) is {least.gbw_hz / 1e6:.3f} MHz at {least.corner.name}, "
                      f"under {GBW_TARGET_HZ / 1e6:g} MHz")
+    least = min(every, key=lambda item: item.gbw_top_hz)
+    if least.gbw_top_hz < GBW_TOP_TARGET_HZ:
+        found.append(f"GBW by (11) with INP at {INPUT_TOP_V:g} V is {least.gbw_top_hz / 1e6:.3f} "
+                     f"MHz at {least.corner.name}, under {GBW_TOP_TARGET_HZ / 1e6:g} MHz")
     least = min(hot, key=lambda item: item.dc_gain)
     if eq.to_db(least.dc_gain) < DC_GAIN_HOT_DB:
         found.append(f"A0 by (8a) is {eq.to_db(least.dc_gain):.2f} dB at {least.corner.name}, "
@@ -368,10 +401,11 @@ def size_family(family: DesignPoint, corners: list[Corner], tables: dict) -> Des
     biases = [bias(family, corner, tables) for corner in corners]
     hot = [item for item in biases if item.corner.temp >= HOT_C]
 
-    # CC1 from the lowest gmb, rounded down so that (11) keeps its target
-    gmb = min(item.gmb for item in biases)
-    point = replace(family, cc1=step_down(gmb / (2 * math.pi * GBW_TARGET_HZ), CAP_STEP_F),
-                    cc2=CAP_STEP_F)
+    # CC1 from the lowest gmb at VCM and at the top of the input range,
+    # rounded down so that (11) keeps both targets
+    cc1 = min(min(item.gmb for item in biases) / (2 * math.pi * GBW_TARGET_HZ),
+              min(item.gmb_top for item in biases) / (2 * math.pi * GBW_TOP_TARGET_HZ))
+    point = replace(family, cc1=step_down(cc1, CAP_STEP_F), cc2=CAP_STEP_F)
 
     # the least R that holds both gains at every hot corner, with rhigh at 85 C
     r = R_STEP_OHM
@@ -496,11 +530,8 @@ def input_range(point: DesignPoint, biases: list[Bias], tables: dict, inp: float
     pmos, group = tables[point.pmos_input.model], point.pmos_input
     found = []
     for item in biases:
-        corner = item.corner
-        finger = pmos.at_vgs(corner.name, group.l_um, group.finger_um, corner.vdd - inp,
-                             corner.vdd - item.vgs3, item.vsg_mr)
-        gmb = finger.gmb * group.counts["m1"]
-        found.append((corner.name, eq.gain_bandwidth(gmb, point.cc1) / (2 * math.pi)))
+        gmb = held_gate_gmb(pmos, group, item.corner, item.vgs3, item.vsg_mr, inp)
+        found.append((item.corner.name, eq.gain_bandwidth(gmb, point.cc1) / (2 * math.pi)))
     return found
 
 
@@ -524,20 +555,22 @@ def report(point: DesignPoint, corners: list[Corner], tables: dict) -> str:
     lines.append(f"area: capacitors {area['capacitors']:.0f} um2, resistors {area['resistors']:.0f} um2")
     lines.append("")
     lines.append(f"{'corner':8s} {'VGS3':>5s} {'gmb':>5s} {'gm1':>5s} {'gm3':>5s} {'gm5':>5s} "
-                 f"{'gm7':>5s} {'ro1':>5s} {'R':>5s} {'Ad1':>4s} {'A0':>4s} {'GBW':>4s} {'z1':>4s} "
-                 f"{'zeta':>4s} {'RL':>4s} {'CMRR':>4s} {'noise':>5s} {'Vos':>4s}")
+                 f"{'gm7':>5s} {'ro1':>5s} {'R':>5s} {'Ad1':>4s} {'A0':>4s} {'GBW':>4s} "
+                 f"{'GBWt':>4s} {'z1':>4s} {'zeta':>4s} {'RL':>4s} {'CMRR':>4s} {'noise':>5s} "
+                 f"{'Vos':>4s}")
     lines.append(f"{'':8s} {'V':>5s} {'uA/V':>5s} {'uA/V':>5s} {'uA/V':>5s} {'uA/V':>5s} "
                  f"{'uA/V':>5s} {'kOhm':>5s} {'kOhm':>5s} {'':>4s} {'dB':>4s} {'MHz':>4s} "
-                 f"{'MHz':>4s} {'':>4s} {'':>4s} {'dB':>4s} {'nV':>5s} {'mV':>4s}")
+                 f"{'MHz':>4s} {'MHz':>4s} {'':>4s} {'':>4s} {'dB':>4s} {'nV':>5s} {'mV':>4s}")
     for item, fig in zip(biases, every):
         lines.append(
             f"{item.corner.name:8s} {item.vgs3:5.3f} {item.gmb * 1e6:5.2f} {item.gm1 * 1e6:5.1f} "
             f"{item.gm3 * 1e6:5.1f} {item.gm5 * 1e6:5.1f} {item.gm7 * 1e6:5.1f} "
             f"{item.ro1 / 1e3:5.0f} {fig.r / 1e3:5.0f} {fig.first_stage:4.2f} "
-            f"{eq.to_db(fig.dc_gain):4.1f} {fig.gbw_hz / 1e6:4.2f} {fig.zero_hz / 1e6:4.2f} "
-            f"{fig.damping:4.2f} {fig.resistor_loop:4.2f} {eq.to_db(fig.cmrr):4.1f} "
+            f"{eq.to_db(fig.dc_gain):4.1f} {fig.gbw_hz / 1e6:4.2f} {fig.gbw_top_hz / 1e6:4.2f} "
+            f"{fig.zero_hz / 1e6:4.2f} {fig.damping:4.2f} {fig.resistor_loop:4.2f} {eq.to_db(fig.cmrr):4.1f} "
             f"{math.sqrt(fig.noise) * 1e9:5.0f} {fig.offset * 1e3:4.1f}")
-    for inp in (0.6, 0.8):
+    lines.append(f"GBWt is GBW by (11) with INP at {INPUT_TOP_V:g} V and MR's gate held")
+    for inp in (INPUT_TOP_V, 0.8):
         pairs = input_range(point, biases, tables, inp)
         low = min(pairs, key=lambda pair: pair[1])
         lines.append(f"GBW by (11) with INP at {inp:g} V: {low[1] / 1e6:.2f} MHz at {low[0]}, "

@@ -1,4 +1,5 @@
-"""Follower loop gain and step response of OTA3 over R, CC2 and corners, in ngspice.
+"""Follower loop gain and step response of the OTA3 block netlist in ngspice, over R, CC2,
+INP levels and corners.
 
 Each row of the CSV puts the simulated margin beside the resistor loop and
 damping that the sizing in ota3.py computes for the same R and CC2.
@@ -13,16 +14,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from elect.blocks import Ota3
 from elect.sizing import ota3
 from elect.sizing.margins import Reading, crossings, gain_bandwidth, parse_wrdata, phase_margin
 from elect.sizing.tables import SimulationError, run_deck
 
 OUT = Path(__file__).resolve().parent / "study.csv"
-HEADER = "r_ohm,cc2_f,corner,a0_db,gbw_hz,pm_deg,crossings,ring_mv,resistor_loop,damping"
+HEADER = "r_ohm,cc2_f,inp_v,corner,a0_db,gbw_hz,pm_deg,crossings,ring_mv,resistor_loop,damping"
 JOBS = 6
-
-# cap_cmim sidewall, cornerCAP.lib and capacitors_mod.lib (CJSW)
-CMIM_EDGE_F_PER_UM = 40e-18
+SUBCIRCUIT = "ota3_study"
 
 # benches
 AC_POINTS_PER_DECADE = 200
@@ -34,22 +34,6 @@ STEP_EDGE_S = 10e-9
 TRAN_STEP_S = 5e-9
 TRAN_STOP_S = 20e-6
 RING_FROM_S = 19e-6
-
-# name, group, drain, gate, source, bulk
-DEVICES = (
-    ("mr", "pmos_input", "IB", "IB", "VDD", "VCM"),
-    ("m1", "pmos_input", "O1", "IB", "VDD", "INP"),
-    ("m2", "pmos_input", "O2", "IB", "VDD", "INN"),
-    ("m3", "nmos", "O1", "G34", "VSS", "VSS"),
-    ("m4", "nmos", "O2", "G34", "VSS", "VSS"),
-    ("m5", "nmos", "N2", "O2", "VSS", "VSS"),
-    ("m6", "pmos_input", "N2", "IB", "VDD", "VCM"),
-    ("m7", "nmos", "OUT", "N2", "VSS", "VSS"),
-    ("m8", "pmos_output", "OUT", "N10", "VDD", "VDD"),
-    ("m9", "nmos", "N10", "O2", "VSS", "VSS"),
-    ("m10", "pmos_output", "N10", "N10", "VDD", "VDD"),
-)
-
 
 @dataclass(frozen=True)
 class Loop:
@@ -65,6 +49,7 @@ class Loop:
 class Row:
     r: float
     cc2: float
+    inp: float
     corner: str
     loop: Loop
     ring_mv: float
@@ -73,44 +58,53 @@ class Row:
 
     def line(self) -> str:
         return ",".join([
-            f"{self.r:.6g}", f"{self.cc2:.6g}", self.corner, f"{self.loop.a0_db:.3f}",
-            f"{self.loop.gbw.value:.6g}", f"{self.loop.pm.value:.3f}", str(self.loop.crossings),
-            f"{self.ring_mv:.4g}", f"{self.resistor_loop:.4f}", f"{self.damping:.4f}"])
-
-
-def cmim_side_um(capacitance: float) -> float:
-    """Side of the square cap_cmim plate whose area and edge give the capacitance."""
-    area, edge = ota3.CMIM_F_PER_UM2, 4 * CMIM_EDGE_F_PER_UM
-    return (-edge + math.sqrt(edge**2 + 4 * area * capacitance)) / (2 * area)
+            f"{self.r:.6g}", f"{self.cc2:.6g}", f"{self.inp:.6g}", self.corner,
+            f"{self.loop.a0_db:.3f}", f"{self.loop.gbw.value:.6g}", f"{self.loop.pm.value:.3f}",
+            str(self.loop.crossings), f"{self.ring_mv:.4g}", f"{self.resistor_loop:.4f}",
+            f"{self.damping:.4f}"])
 
 
 def netlist(point: ota3.DesignPoint) -> str:
-    lines = [".subckt ota3_study INP INN OUT VCM IB VDD VSS"]
-    for name, group_name, drain, gate, source, bulk in DEVICES:
-        group = getattr(point, group_name)
-        lines.append(f"X{name.upper()} {drain} {gate} {source} {bulk} {group.model} "
-                     f"w={group.finger_um:g}u l={group.l_um:g}u ng=1 m={group.counts[name]}")
-
-    length = ota3.resistor_length_um(point.r)
-    for name, end in (("XR1", "O1"), ("XR2", "O2")):
-        lines.append(f"{name} {end} G34 VSS rhigh w={ota3.RHIGH_WIDTH_UM:g}u l={length:.6g}u")
-
-    for name, plus, minus, capacitance in (("XCC1", "OUT", "O1", point.cc1),
-                                           ("XCC2", "N2", "OUT", point.cc2)):
-        side = cmim_side_um(capacitance)
-        lines.append(f"{name} {plus} {minus} cap_cmim w={side:.6g}u l={side:.6g}u")
-    lines.append(".ends ota3_study")
-    return "\n".join(lines)
+    """The block netlist under the name the benches instantiate."""
+    return Ota3(point, name=SUBCIRCUIT).netlist()
 
 
 def process(corner: ota3.Corner) -> str:
     return corner.name.split("_")[0]
 
 
-def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, inp: str, inn: str) -> list[str]:
+def input_level(corner: ota3.Corner, inp: float | None) -> float:
+    """INP in V, VCM when inp is None."""
+    level = corner.vdd / 2 if inp is None else inp
+    if not (math.isfinite(level) and 0 < level and level + STEP_V <= corner.vdd + 1e-12):
+        raise ValueError(f"INP of {level!r} V at {corner.name} must lie above 0 V and leave "
+                         f"room under VDD for the {STEP_V * 1e3:g} mV step, so at most "
+                         f"{corner.vdd - STEP_V:g} V")
+    return level
+
+
+def nodeset(corner: ota3.Corner, level: float, bias: ota3.Bias | None) -> str:
+    """Starting guesses for the operating point, from the hand bias where there is one.
+
+    Without a guess near the bias the operating point falls back on gmin
+    stepping, whose notes on stderr run_deck takes for a failure. The fixed
+    guesses did so at ss_cold with IB at 3 uA and INP at 0.6 V. The hand bias
+    also settles closer to a run at tight tolerances, within 0.01 % in GBW
+    where the fixed guesses were up to 0.9 % off.
+    """
+    first = 0.3 if bias is None else bias.vgs3
+    gate = corner.vdd - (0.3 if bias is None else bias.vsg_mr)
+    return (f".nodeset v(xota.o1)={first:.4g} v(xota.o2)={first:.4g} v(xota.g34)={first:.4g} "
+            f"v(xota.n2)={first:.4g} v(xota.n10)={corner.vdd - 0.45:g} v(ib)={gate:.4g} "
+            f"v(out)={level:g}")
+
+
+def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, level: float, inp: str,
+          inn: str, bias: ota3.Bias | None) -> list[str]:
     """Title, models, the amplifier as a follower around INP, and its supplies."""
     return [
-        f"* OTA3 {title}, {corner.name}, R {point.r:.6g} ohm, CC2 {point.cc2:.6g} F",
+        f"* OTA3 {title}, {corner.name}, INP {level:g} V, R {point.r:.6g} ohm, "
+        f"CC2 {point.cc2:.6g} F",
         f".lib cornerMOSlv.lib mos_{process(corner)}",
         ".lib cornerRES.lib res_typ",
         ".lib cornerCAP.lib cap_typ",
@@ -122,19 +116,18 @@ def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, inp: str, in
         f"VCM vcm 0 {corner.vdd / 2:g}",
         f"IIB ib 0 {point.ib:.6g}",
         inp,
-        f"XOTA inp {inn} out vcm ib vdd 0 ota3_study",
+        f"XOTA inp {inn} out vcm ib vdd 0 {SUBCIRCUIT}",
         f"CL out 0 {corner.cload:.6g}",
-
-        # Without a guess near the bias the operating point falls back on gmin
-        # stepping, whose notes on stderr run_deck takes for a failure.
-        f".nodeset v(xota.o1)=0.3 v(xota.o2)=0.3 v(xota.g34)=0.3 v(xota.n2)=0.3 "
-        f"v(xota.n10)={corner.vdd - 0.45:g} v(ib)={corner.vdd - 0.3:g} v(out)={corner.vdd / 2:g}",
+        nodeset(corner, level, bias),
     ]
 
 
-def loop_deck(point: ota3.DesignPoint, corner: ota3.Corner) -> str:
+def loop_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
+              bias: ota3.Bias | None = None) -> str:
     # LF closes the follower at DC only, and CF drives INN from VX for the AC
-    lines = bench("follower loop gain", point, corner, f"VINP inp 0 {corner.vdd / 2:g}", "inn")
+    level = input_level(corner, inp)
+    lines = bench("follower loop gain", point, corner, level, f"VINP inp 0 {level:g}", "inn",
+                  bias)
     lines += [
         "LF out inn 1g",
         "CF inn x 1",
@@ -151,11 +144,12 @@ def loop_deck(point: ota3.DesignPoint, corner: ota3.Corner) -> str:
     return "\n".join(lines)
 
 
-def step_deck(point: ota3.DesignPoint, corner: ota3.Corner) -> str:
-    low = corner.vdd / 2
+def step_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
+              bias: ota3.Bias | None = None) -> str:
+    low = input_level(corner, inp)
     pwl = (f"pwl(0 {low:g} {STEP_AT_S:g} {low:g} {STEP_AT_S + STEP_EDGE_S:g} "
            f"{low + STEP_V:g})")
-    lines = bench("follower step", point, corner, f"VINP inp 0 {pwl}", "out")
+    lines = bench("follower step", point, corner, low, f"VINP inp 0 {pwl}", "out", bias)
     lines += [
         ".control",
         "set num_threads=1",
@@ -175,23 +169,26 @@ def step_deck(point: ota3.DesignPoint, corner: ota3.Corner) -> str:
     return "\n".join(lines)
 
 
-def loop_gain(point: ota3.DesignPoint, corner: ota3.Corner):
-    text = run_deck(loop_deck(point, corner), "loop.txt")
+def loop_gain(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
+              bias: ota3.Bias | None = None):
+    text = run_deck(loop_deck(point, corner, inp, bias), "loop.txt")
     try:
         return parse_wrdata(text, f"loop gain at {corner.name}")
     except ValueError as error:
         raise SimulationError(str(error)) from error
 
 
-def run_loop(point: ota3.DesignPoint, corner: ota3.Corner) -> Loop:
-    freq, gain = loop_gain(point, corner)
+def run_loop(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
+             bias: ota3.Bias | None = None) -> Loop:
+    freq, gain = loop_gain(point, corner, inp, bias)
     down = sum(1 for item in crossings(freq, gain) if item.down)
     return Loop(a0_db=float(20 * math.log10(abs(gain[0]))), gbw=gain_bandwidth(freq, gain),
                 pm=phase_margin(freq, gain), crossings=down)
 
 
-def run_step(point: ota3.DesignPoint, corner: ota3.Corner) -> float:
-    text = run_deck(step_deck(point, corner), "step.txt")
+def run_step(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
+             bias: ota3.Bias | None = None) -> float:
+    text = run_deck(step_deck(point, corner, inp, bias), "step.txt")
     found = re.fullmatch(r"\s*ring_mv\s*=\s*(\S+)\s*", text)
     try:
         ring = float(found.group(1)) if found else math.nan
@@ -202,17 +199,24 @@ def run_step(point: ota3.DesignPoint, corner: ota3.Corner) -> float:
     return ring
 
 
-def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = JOBS) -> list[Row]:
+def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = JOBS,
+          levels=(None,)) -> list[Row]:
+    """One row for every INP level, R, CC2 and corner, where a level of None is VCM.
+
+    The resistor loop and damping are the sizing's figures at VCM, whatever the level.
+    """
     tables = ota3.tables_for(point)
     biases = {corner.name: ota3.bias(point, corner, tables) for corner in corners}
-    cases = [(r, cc2, corner) for r in resistors for cc2 in capacitors for corner in corners]
+    cases = [(input_level(corner, inp), r, cc2, corner) for inp in levels for r in resistors
+             for cc2 in capacitors for corner in corners]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = []
-        for r, cc2, corner in cases:
+        for level, r, cc2, corner in cases:
             variant = replace(point, r=r, cc2=cc2)
-            futures.append((pool.submit(run_loop, variant, corner),
-                            pool.submit(run_step, variant, corner)))
+            seed = biases[corner.name]
+            futures.append((pool.submit(run_loop, variant, corner, level, seed),
+                            pool.submit(run_step, variant, corner, level, seed)))
         try:
             results = [(loop.result(), step.result()) for loop, step in futures]
         except BaseException:
@@ -222,22 +226,23 @@ def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = J
             raise
 
     rows = []
-    for (r, cc2, corner), (loop, ring) in zip(cases, results):
+    for (level, r, cc2, corner), (loop, ring) in zip(cases, results):
         figures = ota3.figures(replace(point, r=r, cc2=cc2), biases[corner.name])
-        rows.append(Row(r, cc2, corner.name, loop, ring, figures.resistor_loop, figures.damping))
+        rows.append(Row(r, cc2, level, corner.name, loop, ring, figures.resistor_loop,
+                        figures.damping))
     return rows
 
 
 def summary(rows: list[Row]) -> list[str]:
     lines = []
-    for r, cc2 in dict.fromkeys((row.r, row.cc2) for row in rows):
-        group = [row for row in rows if (row.r, row.cc2) == (r, cc2)]
+    for inp, r, cc2 in dict.fromkeys((row.inp, row.r, row.cc2) for row in rows):
+        group = [row for row in rows if (row.inp, row.r, row.cc2) == (inp, r, cc2)]
         pm = min(group, key=lambda row: row.loop.pm.value)
         gbw = min(group, key=lambda row: row.loop.gbw.value)
         ring = max(group, key=lambda row: row.ring_mv)
         a0 = min(group, key=lambda row: row.loop.a0_db)
         rl = max(group, key=lambda row: row.resistor_loop)
-        line = (f"R {r / 1e3:.0f} kOhm, CC2 {cc2 * 1e15:.0f} fF: "
+        line = (f"INP {inp:g} V, R {r / 1e3:.0f} kOhm, CC2 {cc2 * 1e15:.0f} fF: "
                 f"pm {pm.loop.pm.value:.1f} deg ({pm.corner}), "
                 f"gbw {gbw.loop.gbw.value / 1e6:.3f} MHz ({gbw.corner}), "
                 f"ring {ring.ring_mv:.3g} mV ({ring.corner}), "
@@ -271,6 +276,8 @@ def main(argv=None) -> int:
     parser.add_argument("--r", type=values, help="R values in ohm, comma separated")
     parser.add_argument("--cc2", type=values, help="CC2 values in F, comma separated")
     parser.add_argument("--corners", help="corner names, comma separated (default every corner)")
+    parser.add_argument("--inp", type=values,
+                        help="INP levels of the follower in V, comma separated (default VCM)")
     parser.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs")
     parser.add_argument("--out", type=Path, default=OUT, help="CSV to write")
     arguments = parser.parse_args(argv)
@@ -288,10 +295,17 @@ def main(argv=None) -> int:
             parser.error(f"unknown corners {', '.join(unknown)}, expected some of "
                          f"{', '.join(by_name)}")
         corners = [by_name[name] for name in names]
+    levels = arguments.inp or [None]
+    for corner in corners:
+        for inp in levels:
+            try:
+                input_level(corner, inp)
+            except ValueError as error:
+                parser.error(f"--inp: {error}")
 
     start = time.monotonic()
     rows = study(point, arguments.r or [point.r], arguments.cc2 or [point.cc2], corners,
-                 arguments.jobs)
+                 arguments.jobs, levels)
     write_rows(rows, arguments.out, arguments.point)
     for line in summary(rows):
         print(line)
