@@ -1,6 +1,6 @@
 * OTA3 loop gain of the unity-gain follower by Tian's probe, then a 10 mV step
 .param vinp={vdd/2}
-.param ib=2u
+.param ib=3u
 
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}

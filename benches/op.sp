@@ -1,6 +1,6 @@
 * OTA3 operating point as a unity-gain follower
 .param vinp={vdd/2}
-.param ib=2u
+.param ib=3u
 
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}

@@ -1,4 +1,4 @@
-* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 40, 16, 34 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 28, 23, 39 dummies
 * written by python -m elect build
 .subckt ota3_compensation T1 B1 T2 B2 VSS
 XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
@@ -29,18 +29,6 @@ XC1_25 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_26 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_27 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_28 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_29 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_30 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_31 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_32 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_33 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_34 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_35 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_36 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_37 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_38 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_39 T1 B1 cap_cmim w=4.595u l=4.595u
-XC1_40 T1 B1 cap_cmim w=4.595u l=4.595u
 XC2_1 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_2 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_3 T2 B2 cap_cmim w=4.595u l=4.595u
@@ -57,6 +45,13 @@ XC2_13 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_14 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_15 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_16 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_17 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_18 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_19 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_20 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_21 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_22 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_23 T2 B2 cap_cmim w=4.595u l=4.595u
 XD1 VSS VSS cap_cmim w=4.595u l=4.595u
 XD2 VSS VSS cap_cmim w=4.595u l=4.595u
 XD3 VSS VSS cap_cmim w=4.595u l=4.595u
@@ -91,4 +86,9 @@ XD31 VSS VSS cap_cmim w=4.595u l=4.595u
 XD32 VSS VSS cap_cmim w=4.595u l=4.595u
 XD33 VSS VSS cap_cmim w=4.595u l=4.595u
 XD34 VSS VSS cap_cmim w=4.595u l=4.595u
+XD35 VSS VSS cap_cmim w=4.595u l=4.595u
+XD36 VSS VSS cap_cmim w=4.595u l=4.595u
+XD37 VSS VSS cap_cmim w=4.595u l=4.595u
+XD38 VSS VSS cap_cmim w=4.595u l=4.595u
+XD39 VSS VSS cap_cmim w=4.595u l=4.595u
 .ends

@@ -6,7 +6,7 @@ MACRO ota3_resistors
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_resistors 0 0 ;
-  SIZE 25.420 BY 25.990 ;
+  SIZE 25.420 BY 20.195 ;
   PIN A1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -51,61 +51,61 @@ MACRO ota3_resistors
     LAYER Metal1 ;
       RECT 12.140 1.830 13.280 2.090 ;
       RECT 11.560 1.390 13.860 1.650 ;
-      RECT 0.180 0.540 0.540 25.450 ;
-      RECT 24.880 0.540 25.240 25.450 ;
-      RECT 0.180 25.450 25.240 25.810 ;
-      RECT 21.660 24.490 22.800 24.750 ;
-      RECT 12.820 24.490 13.280 24.750 ;
-      RECT 14.860 24.490 15.320 24.750 ;
-      RECT 12.920 24.750 13.180 24.930 ;
-      RECT 14.960 24.750 15.220 24.930 ;
-      RECT 12.920 24.930 15.220 25.190 ;
-      RECT 15.540 24.490 16.000 24.750 ;
-      RECT 17.580 24.490 18.040 24.750 ;
-      RECT 15.640 24.750 15.900 24.930 ;
-      RECT 17.680 24.750 17.940 24.930 ;
-      RECT 15.640 24.930 17.940 25.190 ;
-      RECT 18.260 24.490 18.720 24.750 ;
-      RECT 20.300 24.490 20.760 24.750 ;
-      RECT 18.360 24.750 18.620 24.930 ;
-      RECT 20.400 24.750 20.660 24.930 ;
-      RECT 18.360 24.930 20.660 25.190 ;
-      RECT 20.980 24.490 21.440 24.750 ;
-      RECT 23.020 24.490 23.480 24.750 ;
-      RECT 21.080 24.750 21.340 24.930 ;
-      RECT 23.120 24.750 23.380 24.930 ;
-      RECT 21.080 24.930 23.380 25.190 ;
-      RECT 23.700 24.490 24.160 24.750 ;
-      RECT 13.500 24.490 14.640 24.750 ;
-      RECT 23.800 24.750 24.060 25.450 ;
-      RECT 16.220 24.490 17.360 24.750 ;
-      RECT 18.940 24.490 20.080 24.750 ;
-      RECT 5.340 24.490 6.480 24.750 ;
-      RECT 8.060 24.490 9.200 24.750 ;
-      RECT 10.780 24.490 11.920 24.750 ;
-      RECT 1.940 24.490 2.400 24.750 ;
-      RECT 3.980 24.490 4.440 24.750 ;
-      RECT 2.040 24.750 2.300 24.930 ;
-      RECT 4.080 24.750 4.340 24.930 ;
-      RECT 2.040 24.930 4.340 25.190 ;
-      RECT 4.660 24.490 5.120 24.750 ;
-      RECT 6.700 24.490 7.160 24.750 ;
-      RECT 4.760 24.750 5.020 24.930 ;
-      RECT 6.800 24.750 7.060 24.930 ;
-      RECT 4.760 24.930 7.060 25.190 ;
-      RECT 7.380 24.490 7.840 24.750 ;
-      RECT 9.420 24.490 9.880 24.750 ;
-      RECT 7.480 24.750 7.740 24.930 ;
-      RECT 9.520 24.750 9.780 24.930 ;
-      RECT 7.480 24.930 9.780 25.190 ;
-      RECT 10.100 24.490 10.560 24.750 ;
-      RECT 1.260 24.490 1.720 24.750 ;
-      RECT 12.140 24.490 12.600 24.750 ;
-      RECT 10.200 24.750 10.460 24.930 ;
-      RECT 1.360 24.750 1.620 25.450 ;
-      RECT 12.240 24.750 12.500 24.930 ;
-      RECT 10.200 24.930 12.500 25.190 ;
-      RECT 2.620 24.490 3.760 24.750 ;
+      RECT 0.180 0.540 0.540 19.655 ;
+      RECT 24.880 0.540 25.240 19.655 ;
+      RECT 0.180 19.655 25.240 20.015 ;
+      RECT 21.660 18.695 22.800 18.955 ;
+      RECT 12.820 18.695 13.280 18.955 ;
+      RECT 14.860 18.695 15.320 18.955 ;
+      RECT 12.920 18.955 13.180 19.135 ;
+      RECT 14.960 18.955 15.220 19.135 ;
+      RECT 12.920 19.135 15.220 19.395 ;
+      RECT 15.540 18.695 16.000 18.955 ;
+      RECT 17.580 18.695 18.040 18.955 ;
+      RECT 15.640 18.955 15.900 19.135 ;
+      RECT 17.680 18.955 17.940 19.135 ;
+      RECT 15.640 19.135 17.940 19.395 ;
+      RECT 18.260 18.695 18.720 18.955 ;
+      RECT 20.300 18.695 20.760 18.955 ;
+      RECT 18.360 18.955 18.620 19.135 ;
+      RECT 20.400 18.955 20.660 19.135 ;
+      RECT 18.360 19.135 20.660 19.395 ;
+      RECT 20.980 18.695 21.440 18.955 ;
+      RECT 23.020 18.695 23.480 18.955 ;
+      RECT 21.080 18.955 21.340 19.135 ;
+      RECT 23.120 18.955 23.380 19.135 ;
+      RECT 21.080 19.135 23.380 19.395 ;
+      RECT 23.700 18.695 24.160 18.955 ;
+      RECT 13.500 18.695 14.640 18.955 ;
+      RECT 23.800 18.955 24.060 19.655 ;
+      RECT 16.220 18.695 17.360 18.955 ;
+      RECT 18.940 18.695 20.080 18.955 ;
+      RECT 5.340 18.695 6.480 18.955 ;
+      RECT 8.060 18.695 9.200 18.955 ;
+      RECT 10.780 18.695 11.920 18.955 ;
+      RECT 1.940 18.695 2.400 18.955 ;
+      RECT 3.980 18.695 4.440 18.955 ;
+      RECT 2.040 18.955 2.300 19.135 ;
+      RECT 4.080 18.955 4.340 19.135 ;
+      RECT 2.040 19.135 4.340 19.395 ;
+      RECT 4.660 18.695 5.120 18.955 ;
+      RECT 6.700 18.695 7.160 18.955 ;
+      RECT 4.760 18.955 5.020 19.135 ;
+      RECT 6.800 18.955 7.060 19.135 ;
+      RECT 4.760 19.135 7.060 19.395 ;
+      RECT 7.380 18.695 7.840 18.955 ;
+      RECT 9.420 18.695 9.880 18.955 ;
+      RECT 7.480 18.955 7.740 19.135 ;
+      RECT 9.520 18.955 9.780 19.135 ;
+      RECT 7.480 19.135 9.780 19.395 ;
+      RECT 10.100 18.695 10.560 18.955 ;
+      RECT 1.260 18.695 1.720 18.955 ;
+      RECT 12.140 18.695 12.600 18.955 ;
+      RECT 10.200 18.955 10.460 19.135 ;
+      RECT 1.360 18.955 1.620 19.655 ;
+      RECT 12.240 18.955 12.500 19.135 ;
+      RECT 10.200 19.135 12.500 19.395 ;
+      RECT 2.620 18.695 3.760 18.955 ;
       RECT 11.460 1.830 11.920 2.090 ;
       RECT 2.025 1.285 2.315 1.575 ;
       RECT 2.040 1.575 2.300 1.830 ;

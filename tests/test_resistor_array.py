@@ -255,8 +255,8 @@ def test_ports_labelled_at_the_edges(draw, primitive):
 #   and the rmod_rhigh model card by 0.04 um more (xw = -0.04)
 #   each end adds rz = rzspec / w, with rzspec = 80e-6 ohm m
 # so a segment is 1360 * l / (w - 0.08) + 2 * 80 / w ohm, w and l in um.
-# For the cell, w = 0.5 and l = 22.1: 1360 * 22.1 / 0.42 = 71562 ohm of body
-# and 2 * 160 = 320 ohm of ends, 71882 ohm a segment and 1150.1 kOhm for 16.
+# For the cell, w = 0.5 and l = 16.305: 1360 * 16.305 / 0.42 = 52799 ohm of body
+# and 2 * 160 = 320 ohm of ends, 53119 ohm a segment and 849.9 kOhm for 16.
 SHEET_OHM = 1360.0
 SUBCIRCUIT_NARROWING_UM = 0.04
 MODEL_NARROWING_UM = 0.04

@@ -60,7 +60,7 @@ class Ota3:
                               fingers=p.counts["m1"], outer_ring=True),
             # MR (A) and M6 (B), each in a VCM well of its own
             "bias": BulkPair(f"{self.name}_bias", w=p.width_um("mr"), l=p.l_um,
-                             fingers=p.counts["mr"], fingers_b=p.counts["m6"]),
+                             fingers=p.counts["mr"], fingers_b=p.counts["m6"], outer_ring=True),
             # M3 (A) and M4 (B)
             "load": Pair(f"{self.name}_load_pair", model=n.model, finger=n.finger_um, l=n.l_um,
                          units=(n.counts["m3"], n.counts["m4"]), pattern="common_centroid",
@@ -89,7 +89,7 @@ class Ota3:
         groups = self.groups()
         nets = {
             "input": "O1 O2 IB VDD INP INN VSS VDD",
-            "bias": "IB N2 IB VDD VCM VCM VSS",
+            "bias": "IB N2 IB VDD VCM VCM VSS VDD",
             "load": "O1 O2 G34 VSS VSS",
             "second": "N2 N10 O2 VSS VSS",
             "sink": "OUT N2 VSS VSS",
