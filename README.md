@@ -8,7 +8,7 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, 
 
     pip install -e '.[test]'
 
-Build every cell into `build/gds`, `build/spice` and `build/lef`:
+Build every cell into `build/gds`, `build/spice` and `build/lef`, and the OTA3 block netlist into `build/spice/ota3.spice`:
 
     make
 
@@ -18,7 +18,7 @@ Run the tests and the sign-off run:
 
 `make test` runs pytest and then `signoff run signoff/ota3.toml`, and fails when either fails. Only a sign-off run whose last line is `SIGNOFF PASS` means signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 
-`make views` copies the built netlists and LEF macros over the committed ones in `cells/` and `lef/`. The sign-off run checks that the two agree.
+`make views` copies the built netlists and LEF macros over the committed ones in `cells/` and `lef/`. The sign-off run checks that the two agree. Every build gives the kit's PCell loader a temporary folder of its own, because the loader writes its preprocessed modules under fixed names, so builds can run side by side (the sign-off faults do).
 
 ## The lock
 
@@ -36,8 +36,46 @@ and never edit the copy. `signoff lock` compares the two. `signoff/pending` is t
     python -m elect.sizing.ota3            # size OTA3, print its hand figures, write ota3.toml
     python -m elect.sizing.ota3 --check    # hand figures of the committed design point
     python -m elect.sizing.study           # follower loop gain and step of the design point in ngspice
+    python -m elect.sizing.study --inp 0.6 # the same with INP at 0.6 V
 
 The tables, the design point and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and the whole design point and compares them with the committed files.
+
+## OTA3 block
+
+`Ota3` (`elect/blocks/ota3.py`) takes the design point and builds the amplifier from one primitive for each device group. `python -m elect build` writes its netlist, `cells/ota3.spice`, which holds the subcircuit of every group followed by `.subckt ota3 INP INN OUT VCM IB VDD VSS`. The top subcircuit holds instances of the groups and nothing else. Every size comes from `elect/sizing/ota3.toml`, so a resized design point rebuilds the netlist, and `ota3_load_pair`, `ota3_output_pair`, `ota3_resistors` and `ota3_compensation` in the cell list are taken from the block, so that the laid-out groups are always the ones that it simulates.
+
+| Instance | Group | Primitive | Devices |
+|---|---|---|---|
+| XINPUT | `ota3_input` | `BulkPair`, n+ ring | M1 (A, well on INP) and M2 (B, well on INN) |
+| XBIAS | `ota3_bias` | `BulkPair` with `fingers_b`, n+ ring | MR (A, diode on IB) and M6 (B), each in a VCM well of its own |
+| XLOAD | `ota3_load_pair` | `Pair`, common centroid | M3 and M4 on G34 |
+| XSECOND | `ota3_second` | `Mirror` | M5 (N2) and M9 (N10) on O2 |
+| XSINK | `ota3_sink` | `Mirror` | M7 on N2 |
+| XOUTPUT | `ota3_output_pair` | `Pair` | M8 and the diode M10 on N10 |
+| XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
+| XCOMPENSATION | `ota3_compensation` | `CapacitorArray` | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
+
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. The groups `ota3_input`, `ota3_bias`, `ota3_second` and `ota3_sink` are not laid out yet, so they are not in the cell list, and the block itself is listed with `layout = ""`, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item.
+
+The resistor segments matter for stability. The kit's rhigh model puts half of a resistor's substrate capacitance at each end, so one long resistor hides the delay along it, while 16 segments spread it as the layout does. With 16 segments the loop through CC1, R, M5 and CC2 is much less damped: the design point of 24 December (IB 2 uA, R 1150 kOhm, CC1 1300 fF, CC2 520 fF) kept 108.0 deg of phase margin at ff_cold as one resistor (`python -m elect.sizing.study` at 23:13 UTC on 24 December 2026) and 13.6 deg as 16 segments, with three unity crossings (a sign-off run of the block at 01:38 UTC on 25 December 2026, on the schematic). `doc/ota3_sizing.rst` gives the study that now runs on the block netlist.
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{vinp}` sets INP and defaults to VCM. Sign-off runs them at all 15 corners, and the rows over the input range run them again at INP of 0.4, 0.5 and 0.55 V. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| `op.sp` | unity-gain follower | `idd_ua`, `vos_sys_mv` (OUT less INP) |
+| `ac.sp` | open loop, DC held by 1 GH from OUT to INN, INN grounded for AC by 1 F, AC on INP and then on INN | `dc_gain_db` at 1 Hz, `gbw_inp_mhz`, `gbw_inn_mhz` |
+| `loop.sp` | follower with Tian's probe in the feedback wire, 200 points a decade from 1 Hz to 1 GHz, then a 10 mV step | `gbw_mhz`, `pm_deg`, `gain_margin_db`, `crossings`, `ring_mv` |
+
+`python3 -m elect.post ac` and `python3 -m elect.post loop` are the benches' post scripts. They read the complex gains that the decks write into the run folder and find every unity crossing. GBW is the lowest downward crossing, the phase margin is the least over every downward crossing with the phase wrapped into -180 to 180 deg and negative when the phase passes 180 deg above 0 dB, and the gain margin is the least distance under 0 dB where the phase passes 180 deg. Where there is no crossing the figure is taken at the end of the sweep, so a run always gives a number. A missing or garbled file fails the run.
+
+To run one bench on the schematic while designing:
+
+    signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at vinp=0.55
+
+Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that the fault build turns into a new `cells/ota3.spice` with `make views`.
 
 ## Cells
 
@@ -49,14 +87,14 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S VDD |
 | `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD |
-| `ota3_resistors` | `ResistorArray(w=0.5, l=22.1, segments=16, resistors=2)` | R1 and R2, 1150.1 kOhm each at tt | A1 B1 A2 B2 VSS |
-| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(40, 16), rows=7, space=1.44)` | CC1 (1.296 pF) and CC2 (0.518 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
+| `ota3_resistors` | `ResistorArray(w=0.5, l=16.305, segments=16, resistors=2)` | R1 and R2, 849.9 kOhm each at tt | A1 B1 A2 B2 VSS |
+| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(28, 23), rows=7, space=1.44)` | CC1 (0.907 pF) and CC2 (0.745 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
-Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them, and `make test` runs the geometry checks below on every built cell. Every cell is extracted with wire resistance (`parasitics = "rc"`).
+Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them, and `make test` runs the geometry checks below on every built cell. Every cell is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
-`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. With `outer_ring=True` a second ring, n+ in an n-well on VDD, closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and the cell gains the port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2.
+`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. `fingers_b` gives B a finger count of its own (MR and M6 of OTA3 are 2 and 1 fingers), and each well is then as wide as its device. It can't be combined with `split`. With `outer_ring=True` a second ring, n+ in an n-well on VDD, closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and the cell gains the port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2.
 
 `Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie. The body port of Mirror and Pair is named after the supply that OTA3 ties it to, VSS for NMOS and VDD for PMOS, so that the geometry checks below can tell a supply well from a bulk-driven one.
 
@@ -66,7 +104,7 @@ Sizes are in um. The first four cells were sized before the design point existed
 
 `ResistorArray` draws resistors of rhigh from equal straight segments, each one kit PCell with no bends, joined in series by our own Metal1. The segments are interleaved along one row in mirrored groups, ABBA ABBA for two resistors and ABCCBA for three, so that every resistor sees the same gradient, and with an even segment count all have the same centroid. Within a group the links of the inner resistors nest inside those of the outer ones, so every link stays on Metal1. A dummy segment at each end of the row has both ends tied to the p+ substrate ring, which is the VSS port and the body of every segment. The A end of each resistor leaves on a Metal2 track at the left edge and the B end at the right edge.
 
-A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm at tt by hand: the kit's rhigh narrows the body by 0.08 um and adds 80 ohm um at each end. For `ota3_resistors` that is 71.88 kOhm a segment, and an ngspice `.op` of the netlist gives the same 1150.1 kOhm for each resistor. Note that sign-off LVS merges the segments of each resistor into one device before it compares sizes, and it drops the dummies on both sides, so only `tests/test_resistor_array.py` checks them.
+A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm at tt by hand: the kit's rhigh narrows the body by 0.08 um and adds 80 ohm um at each end. For `ota3_resistors` that is 53.12 kOhm a segment and 849.87 kOhm a resistor, and an ngspice `.op` of the netlist (the deck of `tests/test_resistor_array.py`, run at 02:27 UTC on 25 December 2026) gives 849.87 kOhm for each. Note that sign-off LVS merges the segments of each resistor into one device before it compares sizes, and it drops the dummies on both sides, so only `tests/test_resistor_array.py` checks them.
 
 `CapacitorArray` places cap_cmim units of one size, drawn by the kit's cmim PCell, in a grid of `rows` rows. The capacitors take the grid column by column in snake order, up one column and down the next, so that the units of each capacitor are neighbours. A ring of dummy units closes the grid, and any slots left at the end of the grid are dummies too. `dummies=False` leaves both out. Neighbouring units of one capacitor are joined by 2 um straps on TopMetal1 for the top plates and on Metal5 for the bottom plates. The dummies have both plates on VSS, tied by a TopVia1 in every strap between two dummies. Each capacitor's ports are labelled over its first unit, the top plate (T1, T2, ...) on TopMetal1 and the bottom plate (B1, B2, ...) on Metal5. VSS is labelled on both plates of a corner dummy.
 
