@@ -24,37 +24,37 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With the thesis sizes (L = 1 um, CC2 = 30 fF) the loop gain comes back above 0 dB after its first crossing and crosses again with the phase beyond -180 deg. The follower rings, and a margin read from the unwrapped phase at the highest crossing passes it.
      - Every margin is wrapped into -180 to 180 deg and the smallest over all downward crossings is reported, from at least 200 points a decade. The ringing row bounds the follower output after a 10 mV step.
      - A pytest case at CC2 = 30 fF that must read under the margin limit and fail the ringing row, and the ringing row at every corner.
-     - Waits under ``roadmap:bench:loop``.
+     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -22.7 deg and 38.9 mV of ringing at tt. The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the schematic (``doc/ota3_benches.rst``) and waits for the layout under ``ota3:spec:ringing``.
    * - DR2
      - high
      - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
      - CC2 is sized together with R, within a capacitor budget of about 2.5 pF, and the ringing row of DR1 catches what the AC probe misses.
      - The ringing row, and a sizing test that rejects the 100 fF point.
-     - The sizing rejects R = 1 MOhm with CC2 = 100 fF by its resistor-loop rule (``tests/test_sizing.py``), and CC2 of the design point comes from that rule (``doc/ota3_sizing.rst``). The ringing row waits under ``roadmap:bench:loop``.
+     - The sizing rejects R = 1 MOhm with CC2 = 100 fF by its resistor-loop rule (``tests/test_sizing.py``), and CC2 of the design point comes from that rule (``doc/ota3_sizing.rst``). The rule was first set on a study netlist with each resistor as one rhigh, whose model lumps its capacitance at the ends. On the block netlist, with 16 segments, the loop rang far more (13.6 deg at ff_cold for the earlier point), so the study now runs the block netlist and the rule holds the resistor loop to 1. The ringing row runs at every corner on the schematic and waits for the layout under ``ota3:spec:ringing``.
    * - DR3
      - high
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The dc_gain row waits under ``roadmap:bench:ac``.
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The dc_gain row is met on the schematic at every corner, least 61.58 dB at ss_hot, and waits for the layout under ``ota3:spec:dc_gain``.
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
      - MR gets a VCM n-well of its own, and the signed-off benches print figures of the ports only.
      - The mr_body_vdd fault, which should raise the supply current to 62 to 74 uA.
-     - Waits under ``roadmap:layout:ota3`` and ``roadmap:bench:op``.
+     - MR and M6 are separate devices of ``ota3_bias``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 55.6 to 67.7 uA over the corners (``doc/ota3_benches.rst``). The layout half waits under ``roadmap:layout:ota3``.
    * - DR5
      - medium
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
      - Each mirror group is built from one unit finger with whole-count ratios, fingers stay within the model's 10 um, and the systematic offset is held by our own test.
      - The parameter tests of the primitives, and the systematic-offset test at tt.
-     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The sizing builds each mirror group from one unit finger in whole counts, from tables taken per finger width. The offset test waits under ``roadmap:check:systematic_offset``.
+     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The sizing builds each mirror group from one unit finger in whole counts, from tables taken per finger width. The ``systematic_offset`` row holds the follower's offset within 5 mV at tt, -0.041 mV on the schematic, and catches m6_narrow_offset at 26.1 mV.
    * - DR6
      - medium
      - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
      - GBW is taken from the loop bench, the ac bench prints both paths, and the Verilog-A model has two paths that are checked against both and against the loop.
      - The Verilog-A comparison test.
-     - Waits under ``roadmap:view:verilog_a`` and ``roadmap:bench:ac``.
+     - The loop bench gives GBW, and the ac bench prints both paths (2.405 MHz through INP and 2.266 MHz through INN at tt, ``doc/ota3_benches.rst``). The Verilog-A model waits under ``roadmap:view:verilog_a``.
    * - DR7
      - medium
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
@@ -66,7 +66,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter waits under ``roadmap:bench:loop``, and the six other planned entries wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, r_short_gain and the layout halves wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -78,7 +78,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
      - Power densities are compared within 1.5 against a first-stage noise bench, the whole-amplifier ratio is only printed, and the sizing uses simulated noise.
      - The noise cross-check in pytest.
-     - The sizing prints (12) at every corner and does not size by it. The comparison waits under ``roadmap:check:hand_figures`` and ``roadmap:bench:noise``.
+     - The sizing prints (12) at every corner and does not size by it. The comparison waits under ``roadmap:bench:noise``.
    * - DR11
      - medium
      - Read as the largest current into INP, the bulk-current figure is a tiny positive value at INP = VDD, while more than the limit flows out of INP at the low end of the input range at 85 C. The row would print as met.
@@ -109,11 +109,11 @@ What runs today
 
 The library holds six primitives in ``elect/primitives/``. GuardRing draws a closed p+ or n+ tap ring around a box, and every other primitive draws its rings through it. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells, and the input pair cells add an n+ ring on VDD around it. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
 
-The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``) backs its stability rule. The OTA3 netlist and its signed-off benches are not built yet.
+The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, backs its stability rule. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at all 15 corners and over the input range up to 0.55 V (``doc/ota3_benches.rst``).
 
 ``make test`` of 25 December 2026 at 00:14 UTC ran 545 pytest cases, all passing, then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run on the same cells: ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror, ota3_load_pair and ota3_output_pair from Pair, ota3_resistors from ResistorArray and ota3_compensation from CapacitorArray. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
 
-No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Every other test in the table waits for the OTA3 netlist, its benches or its layout.
+No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout, the views or the stretch benches.
 
 Further cases
 =============
@@ -135,4 +135,4 @@ A second reading of the plan raised two more cases. Neither has been simulated, 
    * - R2.2
      - No bench shows the amplifier over its specified input range of 0.4 to 0.8 V, because op and loop sit at VCM. At INP = 0.7 V the input bodies lose 0.3 V of forward bias while MR and M6 keep theirs. The current and gmb of the pair then fall and the first stage goes out of balance.
      - Run op and loop at several INP levels from VCM up to the highest level that OUT can follow, at every corner. Print the output error, GBW and phase margin, and size for the worst.
-     - ``roadmap:bench:op``, ``roadmap:bench:loop`` and ``roadmap:bench:icmr``
+     - Done on the schematic: the op, ac and loop benches run at INP of 0.4, 0.5 and 0.55 V at every corner, and the design point was resized for the top level (``doc/ota3_benches.rst``). 0.55 V is the highest level whose DC gain holds 55 dB at every corner. The rest of the range waits under ``roadmap:bench:icmr``.

@@ -55,7 +55,7 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
 | XCOMPENSATION | `ota3_compensation` | `CapacitorArray` | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
 
-R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. The groups `ota3_input`, `ota3_bias`, `ota3_second` and `ota3_sink` are not laid out yet, so they are not in the cell list, and the block itself is listed with `layout = ""`, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item.
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. The groups `ota3_input`, `ota3_bias`, `ota3_second` and `ota3_sink` are not laid out yet, so they are not in the cell list, and the block itself is listed with `layout = ""`, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item. Built as cells in a copy of the project outside CI (25 December 2026, 02:20 UTC), those four groups passed the kit's DRC, LVS, the LEF check and extraction in `signoff run --only drc,lvs,lef,pex`, and every check of `python -m elect check`.
 
 The resistor segments matter for stability. The kit's rhigh model puts half of a resistor's substrate capacitance at each end, so one long resistor hides the delay along it, while 16 segments spread it as the layout does. With 16 segments the loop through CC1, R, M5 and CC2 is much less damped: the design point of 24 December (IB 2 uA, R 1150 kOhm, CC1 1300 fF, CC2 520 fF) kept 108.0 deg of phase margin at ff_cold as one resistor (`python -m elect.sizing.study` at 23:13 UTC on 24 December 2026) and 13.6 deg as 16 segments, with three unity crossings (a sign-off run of the block at 01:38 UTC on 25 December 2026, on the schematic). `doc/ota3_sizing.rst` gives the study that now runs on the block netlist.
 
