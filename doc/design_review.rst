@@ -111,7 +111,7 @@ The library holds six primitives in ``elect/primitives/``. GuardRing draws a clo
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, backs its stability rule. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at all 15 corners and over the input range up to 0.55 V (``doc/ota3_benches.rst``).
 
-``make test`` of 25 December 2026 at 00:14 UTC ran 545 pytest cases, all passing, then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run on the same cells: ota3_input_pair and ota3_input_pair_abba from BulkPair, ota3_nmos_mirror and ota3_pmos_mirror from Mirror, ota3_load_pair and ota3_output_pair from Pair, ota3_resistors from ResistorArray and ota3_compensation from CapacitorArray. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance. The guard_ring_spacing fault was caught by the kit DRC. The spec and goals items failed only on their rows in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 25 December 2026 at 02:30 UTC ran 723 pytest cases, all passing, then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance, and the guard_ring_spacing fault was caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at all 15 corners, and over the input range at 0.4, 0.5 and 0.55 V. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout, the views or the stretch benches.
 
