@@ -11,6 +11,7 @@ from pathlib import Path
 
 from elect import post
 from elect.kit import Kit
+from elect.sizing.tables import ngspice_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -56,7 +57,7 @@ def figures(stdout: str) -> dict:
 
 
 def deck(bench: str, netlist: Path, process: str, temp: float, params: dict, extra: str = "") -> str:
-    models = Kit().root / "libs.tech" / "ngspice" / "models"
+    models = ngspice_folder() / "models"
     values = ".param " + " ".join(f"{name}={value:g}" for name, value in params.items())
     body = bench.rstrip().splitlines()
     if body and body[-1].strip().lower() == ".end":
@@ -92,9 +93,10 @@ def run(bench: str, outputs=(), post_bench: str | None = None, process: str = "t
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
     kit = Kit()
+    setup = ngspice_folder()
     with tempfile.TemporaryDirectory(prefix="ota3_bench_") as name:
         folder = Path(name)
-        shutil.copy(kit.root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        shutil.copy(setup / ".spiceinit", folder / ".spiceinit")
         netlist = CELLS
         if cells is not None:
             netlist = folder / "cells.spice"
