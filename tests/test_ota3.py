@@ -568,3 +568,130 @@ def test_run_fails_on_an_error_line():
 def test_run_fails_on_a_missing_output():
     with pytest.raises(BenchError, match="absent.txt"):
         run(bench_text("op"), outputs=("absent.txt",), temp=TEMP_C)
+
+
+# Common-mode rejection
+
+CMRR_TOLERANCE_DB = 3.0
+
+
+@pytest.fixture(scope="module")
+def cmrr():
+    return run(bench_text("cmrr"), temp=TEMP_C).figures
+
+
+def test_cmrr_by_2_10(small, point, cmrr):
+    # The common mode reaches O2 through 1 / gm3 and the differential signal
+    # through R // ro1, so ro1 enters as it does in (2-8).
+    d = small
+    r = ota3.resistor_at(point.r, TEMP_C)
+    ro1 = 1 / (d["m1"]["gds"] + d["m3"]["gds"])
+    hand = eq.first_stage_cmrr(d["m3"]["gm"], eq.parallel(r, ro1))
+    printed = eq.first_stage_cmrr(d["m3"]["gm"], r)
+    print(f"\nCMRR by (2-10) with R // ro1 {eq.to_db(hand):.2f} dB, with R alone {eq.to_db(printed):.2f} dB "
+          f"(gm3 {1e6 * d['m3']['gm']:.2f} uA/V, R {r / 1e3:.0f} kOhm, ro1 {ro1 / 1e3:.0f} kOhm), "
+          f"cmrr bench {cmrr['cmrr_db']:.2f} dB (Ad {cmrr['ad_db']:.2f} dB, Acm {cmrr['acm_db']:.2f} dB)")
+    assert within_db(hand, cmrr["cmrr_db"], CMRR_TOLERANCE_DB)
+
+
+# Step response
+
+SLEW_TOLERANCE = 0.30
+STEP_MEAS_TOLERANCE = 0.02
+CLOAD_F = PARAMS["cload"]
+
+# ngspice's own measures of the two edges, put after the wrdata line of the step deck
+STEP_MEASURES = """
+meas tran down_begin find v(out) at=0.99u
+meas tran down_final find v(out) at=20.99u
+meas tran up_final find v(out) at=40.99u
+let down_step = down_final - down_begin
+let up_step = up_final - down_final
+let d10 = down_begin + 0.1 * down_step
+let d90 = down_begin + 0.9 * down_step
+let u10 = down_final + 0.1 * up_step
+let u90 = down_final + 0.9 * up_step
+meas tran td10 when v(out)=$&d10 fall=1 from=1u to=21u
+meas tran td90 when v(out)=$&d90 fall=1 from=1u to=21u
+meas tran tu10 when v(out)=$&u10 rise=1 from=21u to=41u
+meas tran tu90 when v(out)=$&u90 rise=1 from=21u to=41u
+let meas_sr_minus = 0.8 * abs(down_step) / (td90 - td10) / 1e6
+let meas_sr_plus = 0.8 * abs(up_step) / (tu90 - tu10) / 1e6
+echo "meas_sr_minus = $&meas_sr_minus"
+echo "meas_sr_plus = $&meas_sr_plus"
+let down_band = 0.01 * abs(down_step)
+let up_band = 0.01 * abs(up_step)
+let d_high = down_final + down_band
+let u_high = up_final + up_band
+let u_low = up_final - up_band
+meas tran td_out when v(out)=$&d_high cross=last from=1u to=20.99u
+meas tran tu_high when v(out)=$&u_high cross=last from=21u to=40.99u
+meas tran tu_low when v(out)=$&u_low cross=last from=21u to=40.99u
+let meas_settle_minus = 1e9 * (td_out - 1u)
+let meas_settle_plus = 1e9 * (max(tu_high, tu_low) - 21u)
+echo "meas_settle_minus = $&meas_settle_minus"
+echo "meas_settle_plus = $&meas_settle_plus"
+"""
+
+
+@pytest.fixture(scope="module")
+def step():
+    text = bench_text("step")
+    anchor = "wrdata step.txt v(in) v(out)\n"
+    assert text.count(anchor) == 1
+    return run(text.replace(anchor, anchor + STEP_MEASURES.lstrip()), outputs=("step.txt",),
+               post_bench="step", temp=TEMP_C).figures
+
+
+def test_step_figures_by_meas(step):
+    print(f"\nstep post: SR+ {step['sr_plus_vus']:.3f} V/us, SR- {step['sr_minus_vus']:.3f} V/us, "
+          f"settling+ {step['settle_plus_ns']:.0f} ns, settling- {step['settle_minus_ns']:.0f} ns; "
+          f"meas: SR+ {step['meas_sr_plus']:.3f}, SR- {step['meas_sr_minus']:.3f}, "
+          f"settling+ {step['meas_settle_plus']:.0f}, settling- {step['meas_settle_minus']:.0f}")
+
+    # the edges differ by more than the tolerance, so that a swap is caught
+    for name in ("sr", "settle"):
+        plus, minus = step[f"meas_{name}_plus"], step[f"meas_{name}_minus"]
+        assert not within_fraction(plus, minus, 2 * STEP_MEAS_TOLERANCE)
+
+    for name in ("sr_plus", "sr_minus", "settle_plus", "settle_minus"):
+        unit = "vus" if name.startswith("sr") else "ns"
+        assert within_fraction(step[f"{name}_{unit}"], step[f"meas_{name}"], STEP_MEAS_TOLERANCE), name
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the output stage is class AB, so its current is not its quiescent 6 uA during an edge: at tt M7 "
+    "sinks up to 20.0 uA on the falling edge and M8 sources up to 46.1 uA on the rising one, while "
+    "CC2 carries at most 1.38 uA from N2 on the falling edge; 6 uA / 10 pF gives 0.6 V/us against "
+    "1.51 (rising) and 1.23 V/us (falling)"))
+def test_slew_rate_by_output_current(point, step):
+    hand_vus = ota3.currents(point)["m7"] / CLOAD_F / 1e6
+    print(f"\nslew rate by the output stage's current over CL {hand_vus:.3f} V/us, step bench "
+          f"SR+ {step['sr_plus_vus']:.3f}, SR- {step['sr_minus_vus']:.3f} V/us")
+    assert within_fraction(hand_vus, step["sr_plus_vus"], SLEW_TOLERANCE)
+    assert within_fraction(hand_vus, step["sr_minus_vus"], SLEW_TOLERANCE)
+
+
+@pytest.mark.parametrize("tolerance", [SLEW_TOLERANCE, STEP_MEAS_TOLERANCE])
+def test_within_fraction_of_the_step(tolerance):
+    bench = 1.23
+    assert within_fraction(bench * (1 + 0.99 * tolerance), bench, tolerance)
+    assert within_fraction(bench * (1 - 0.99 * tolerance), bench, tolerance)
+    assert not within_fraction(bench * (1 + 1.01 * tolerance), bench, tolerance)
+    assert not within_fraction(bench * (1 - 1.01 * tolerance), bench, tolerance)
+    assert not within_fraction(2 * bench, bench, tolerance)
+    assert not within_fraction(bench / 2, bench, tolerance)
+    assert not within_fraction(-bench, bench, tolerance)
+    assert not within_fraction(math.nan, bench, tolerance)
+
+
+def test_within_db_of_the_cmrr():
+    hand = 10 ** (17.6 / 20)
+    assert within_db(hand, 17.6 + 0.99 * CMRR_TOLERANCE_DB, CMRR_TOLERANCE_DB)
+    assert within_db(hand, 17.6 - 0.99 * CMRR_TOLERANCE_DB, CMRR_TOLERANCE_DB)
+    assert not within_db(hand, 17.6 + 1.01 * CMRR_TOLERANCE_DB, CMRR_TOLERANCE_DB)
+    assert not within_db(hand, 17.6 - 1.01 * CMRR_TOLERANCE_DB, CMRR_TOLERANCE_DB)
+    assert not within_db(2 * hand, 17.6, CMRR_TOLERANCE_DB)
+    assert not within_db(hand / 2, 17.6, CMRR_TOLERANCE_DB)
+    assert not within_db(-hand, 17.6, CMRR_TOLERANCE_DB)
+    assert not within_db(hand, -17.6, CMRR_TOLERANCE_DB)

@@ -1,0 +1,17 @@
+* OTA3 input offset of the unity-gain follower, one mismatch sample a run
+.param vinp={vdd/2}
+.param ib=3u
+
+VDD vdd 0 {vdd}
+VCM vcm 0 {vdd/2}
+IIB ib 0 {ib}
+VINP inp 0 {vinp}
+XDUT inp out out vcm ib vdd 0 ota3
+CL out 0 {cload}
+
+.control
+op
+let vos_mv = 1e3 * (v(out) - v(inp))
+echo "vos_mv = $&vos_mv"
+.endc
+.end
