@@ -72,31 +72,31 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
      - The crossing runs include the ac bench, and the sizing keeps 57.5 dB at the worst hot corner.
      - The report of the crossing study.
-     - The sizing keeps 57.5 dB by (8a) at every 85 C corner. The crossing runs wait under ``roadmap:study:crossings``.
+     - The sizing keeps 57.5 dB by (8a) at every 85 C corner. The crossing runs on the schematic (``doc/ota3_crossings.rst``) ran op, ac and loop. ff at 85 C on 0.76 V with low passives keeps 60.47 dB at VCM but reads 53.54 dB with INP at 0.55 V, and 54.88 dB with typical passives. The low passives cost 1.3 dB there, less than the 2.2 dB of the finding, and the low supply 2.0 dB. The miss is listed under ``roadmap:study:crossings``.
    * - DR10
      - medium
      - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
      - Power densities are compared within 1.5 against a first-stage noise bench, the whole-amplifier ratio is only printed, and the sizing uses simulated noise.
      - The noise cross-check in pytest.
-     - The sizing prints (12) at every corner and does not size by it. The comparison waits under ``roadmap:bench:noise``.
+     - The sizing prints (12) at every corner and does not size by it. ``tests/test_ota3_hand.py`` compares the power density of (12) with a first-stage noise bench at 3 MHz and reads 0.53, so the case is a listed miss. The kit's PMOS model sets FNTO to 1.85, which gives M1 about twice the channel noise that (12) assumes, and PSP adds induced gate noise. (13) reads 0.20 of the whole amplifier's power at 1 MHz, printed only. The input_noise stretch row is met on the schematic, 184.1 nV/rtHz at ss_hot.
    * - DR11
      - medium
      - Read as the largest current into INP, the bulk-current figure is a tiny positive value at INP = VDD, while more than the limit flows out of INP at the low end of the input range at 85 C. The row would print as met.
      - The figure is the largest magnitude of the INP current.
      - A pytest point against a hand calculation of the junction current.
-     - Waits under ``roadmap:bench:icmr``.
+     - The icmr bench reports the largest magnitude of the INP current over 0.4 V to VDD, 3.33 nA at ff_hot, which meets the stretch row on the schematic. The hand figure of the junction from the kit's saturation currents reads 0.043 of the simulated current at 27 C, because the model passes nearly all of it at the gate edge through its recombination terms, so that pytest case is a listed miss (``tests/test_ota3_hand.py``).
    * - DR12
      - low
      - gm3 ro1 / 2 bounds the first-stage CMRR near 21 dB at L = 1 um however large R is, so a sizer that holds the CMRR row never converges.
      - CMRR is left out of the sizing and listed as a stretch miss from the start.
      - The cmrr bench and its stretch row.
-     - The sizing leaves CMRR out and prints (2-10), 24 to 29 dB for the design point. ``stretch:ota3:cmrr`` is listed with those figures as its reason, and the bench waits under ``roadmap:bench:cmrr``.
+     - The sizing leaves CMRR out. The cmrr bench reads 16.47 to 19.12 dB over the corners, least at ss_hot, and ``stretch:ota3:cmrr`` is listed with it. (2-10) with R // ro1 gives 17.62 dB at tt against 17.96 dB from the bench, within the 3 dB of ``tests/test_ota3.py``. With R alone it gives 26.36 dB, so ro1, not R, bounds the first stage.
    * - DR13
      - low
      - At full forward bias the input junctions pass 0.35 nA per micron at 85 C, so a 12 um input device exceeds the bulk-current limit at the hot corners.
      - The input devices stay at or under 9 um wide and take their matching area from L. M3 and M4 get about 29 um2 of gate for the offset row.
      - The bulk_current and offset_sigma rows.
-     - The sizing refuses input devices wider than 9 um. M3 and M4 have 8 um2 of gate each, not 29, because M1 and M2 alone already spread the offset past 5 mV (``doc/ota3_sizing.rst``). The rows wait under ``roadmap:bench:icmr`` and ``roadmap:bench:offset``.
+     - The sizing refuses input devices wider than 9 um. M3 and M4 have 8 um2 of gate each, not 29, because M1 and M2 alone already spread the offset past 5 mV (``doc/ota3_sizing.rst``). The offset bench reads a spread of 8.12 mV over 40 mismatch samples at tt, listed under ``stretch:ota3:offset_sigma``, and the bulk current 3.33 nA at most, which meets its stretch row.
    * - DR14
      - low
      - Our wide-metal check left out M1.f, so two Metal1 lines 10.5 um wide over 15 um at 0.4 um spacing pass it while the kit flags them.
@@ -109,16 +109,16 @@ What runs today
 
 The library holds six primitives in ``elect/primitives/``. GuardRing draws a closed p+ or n+ tap ring around a box, and every other primitive draws its rings through it. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells, and the input pair cells add an n+ ring on VDD around it. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
 
-The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, backs its stability rule. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at all 15 corners and over the input range up to 0.55 V (``doc/ota3_benches.rst``).
+The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, backs its stability rule. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at all 15 corners and over the input range up to 0.55 V (``doc/ota3_benches.rst``). The cmrr, psrr, noise, icmr and offset benches measure the stretch rows, the step bench gives the slew rate and settling time, and ``doc/ota3_crossings.rst`` runs op, ac and loop at the crossings of the passive corners.
 
-``make test`` of 25 December 2026 at 02:30 UTC ran 723 pytest cases, all passing, then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance, and the guard_ring_spacing fault was caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at all 15 corners, and over the input range at 0.4, 0.5 and 0.55 V. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 25 December 2026 at 03:18 UTC ran 788 pytest cases, 785 passing and 3 strict xfail cases listed as misses (the slew rate by the output stage's current, the noise of (12) and the junction current by hand), then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance, and the guard_ring_spacing fault was caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at all 15 corners, and over the input range at 0.4, 0.5 and 0.55 V. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN.
 
-No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout, the views or the stretch benches.
+No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 
 Further cases
 =============
 
-A second reading of the plan raised two more cases. Neither has been simulated, because the parts they need are not built.
+A second reading of the plan raised two more cases. Both have since been simulated on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ A second reading of the plan raised two more cases. Neither has been simulated, 
    * - R2.1
      - The crossing study pairs high resistors only with high capacitors and low with low. It never runs high R against low CC2, which is the worst case for the inner loop near 15 MHz, nor low R against high capacitors.
      - Add high R with low capacitors and low R with high capacitors, at ss and ff, -20 C and 85 C, and repeat the study on the extracted netlist.
-     - ``roadmap:study:crossings``
+     - Run on the schematic (``doc/ota3_crossings.rst``). High R against low capacitors at ff and -20 C reads 20.5 deg with three unity crossings, as the case foresaw. Three capacitor trials did not give a point that the sizing rules pass. The miss and the run on the extracted netlist wait under ``roadmap:study:crossings``.
    * - R2.2
      - No bench shows the amplifier over its specified input range of 0.4 to 0.8 V, because op and loop sit at VCM. At INP = 0.7 V the input bodies lose 0.3 V of forward bias while MR and M6 keep theirs. The current and gmb of the pair then fall and the first stage goes out of balance.
      - Run op and loop at several INP levels from VCM up to the highest level that OUT can follow, at every corner. Print the output error, GBW and phase margin, and size for the worst.
-     - Done on the schematic: the op, ac and loop benches run at INP of 0.4, 0.5 and 0.55 V at every corner, and the design point was resized for the top level (``doc/ota3_benches.rst``). 0.55 V is the highest level whose DC gain holds 55 dB at every corner. The rest of the range waits under ``roadmap:bench:icmr``.
+     - Done on the schematic: the op, ac and loop benches run at INP of 0.4, 0.5 and 0.55 V at every corner, and the design point was resized for the top level (``doc/ota3_benches.rst``). 0.55 V is the highest level whose DC gain holds 55 dB at every corner. The icmr bench sweeps INP up to VDD at every corner, and the follower's error there reaches 97 to 146 mV at 0.8 V.

@@ -61,15 +61,21 @@ The resistor segments matter for stability. The kit's rhigh model puts half of a
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{vinp}` sets INP and defaults to VCM. Sign-off runs them at all 15 corners, and the rows over the input range run them again at INP of 0.4, 0.5 and 0.55 V. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{vinp}` sets INP and defaults to VCM. Sign-off runs the benches of the rows at all 15 corners, and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again at INP of 0.4, 0.5 and 0.55 V. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
 
 | Bench | Set-up | Figures |
 |---|---|---|
 | `op.sp` | unity-gain follower | `idd_ua`, `vos_sys_mv` (OUT less INP) |
 | `ac.sp` | open loop, DC held by 1 GH from OUT to INN, INN grounded for AC by 1 F, AC on INP and then on INN | `dc_gain_db` at 1 Hz, `gbw_inp_mhz`, `gbw_inn_mhz` |
 | `loop.sp` | follower with Tian's probe in the feedback wire, 200 points a decade from 1 Hz to 1 GHz, then a 10 mV step | `gbw_mhz`, `pm_deg`, `gain_margin_db`, `crossings`, `ring_mv` |
+| `cmrr.sp` | open loop with the DC servo of `ac.sp`, AC on both inputs in opposite phase and then in phase | `cmrr_db`, `ad_db`, `acm_db` at 1 Hz |
+| `psrr.sp` | follower, AC on VDD and then on the VSS port | `psrr_plus_db`, `psrr_minus_db` at 1 Hz |
+| `noise.sp` | open loop with the DC servo, `.noise` on OUT referred to INP | `vn_1mhz_nv` |
+| `icmr.sp` | follower, INP swept from VDD less `{icmr_span}` to VDD in 10 mV steps | `ibulk_max_na` (largest magnitude of the INP current), `follow_max_mv` |
+| `offset.sp` | follower `.op`, run by sign-off over 40 mismatch samples at tt | `vos_mv`, signed |
+| `step.sp` | unity-gain inverter with 100 kOhm input and feedback resistors, IN stepped 400 mV up and back around VCM | `sr_plus_vus`, `sr_minus_vus`, `settle_plus_ns`, `settle_minus_ns` (1 %) |
 
-`python3 -m elect.post ac` and `python3 -m elect.post loop` are the benches' post scripts. They read the complex gains that the decks write into the run folder and find every unity crossing. GBW is the lowest downward crossing, the phase margin is the least over every downward crossing with the phase wrapped into -180 to 180 deg and negative when the phase passes 180 deg above 0 dB, and the gain margin is the least distance under 0 dB where the phase passes 180 deg. Where there is no crossing the figure is taken at the end of the sweep, so a run always gives a number. A missing or garbled file fails the run.
+`python3 -m elect.post ac`, `loop` and `step` are the benches' post scripts. The first two read the complex gains that the decks write into the run folder and find every unity crossing. GBW is the lowest downward crossing, the phase margin is the least over every downward crossing with the phase wrapped into -180 to 180 deg and negative when the phase passes 180 deg above 0 dB, and the gain margin is the least distance under 0 dB where the phase passes 180 deg. Where there is no crossing the figure is taken at the end of the sweep, so a run always gives a number. `step` reads the two edges of the inverter's output, each from the sample before its input edge to the last sample before the next, and gives the 10 to 90 % slew rate and the 1 % settling time. A missing or garbled file fails the run.
 
 To run one bench on the schematic while designing:
 
