@@ -45,7 +45,7 @@ The cases are named after process, temperature, the supply where it is not 0.8 V
 Runs
 ====
 
-The runs were made outside CI on 25 December 2026 from 02:48 to 02:49 UTC. They ran in a copy of the project at commit 4cfeae6 with ``../shared`` beside it, under signoff 1.6c and ngspice-45. Each run is on the schematic and has an output folder of its own:
+The runs were made outside CI on 25 December 2026 from 02:48 to 02:49 UTC. They ran in a copy of the project at commit 4cfeae6, under signoff 1.6c and ngspice-45. Each run is on the schematic and has an output folder of its own:
 
 .. code-block:: sh
 

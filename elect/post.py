@@ -1,4 +1,4 @@
-"""Crossings and margins of the ac and loop benches, read from the gains that their decks write.
+"""Figures of the ac, loop and step benches, read from the files that their decks write.
 
 signoff runs ``python3 -m elect.post BENCH`` in the project root after each
 run of the deck, with the run folder in SIGNOFF_DIR, and judges the
@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from elect.sizing.margins import crossings, gain_bandwidth, phase_crossings, phase_margin, read_wrdata
+from elect.sizing.margins import (crossings, gain_bandwidth, phase_crossings, phase_margin, read_wrdata,
+                                  wrdata_rows)
 
 # the ac bench's first point, where the DC gain is read
 DC_HZ = 1.0
@@ -69,20 +70,13 @@ def read_step(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
         text = path.read_text()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 4 or values[0] != values[2]:
-            raise ValueError(f"{path.name}:{number}: cannot read {line!r} as time, input, time, output")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path.name} holds {len(rows)} points")
-    table = np.array(rows)
+    table = wrdata_rows(text, ("time", "input", "time", "output"), path.name)
+    mismatched = np.flatnonzero(table[:, 0] != table[:, 2])
+    if len(mismatched):
+        raise ValueError(f"{path.name}: cannot read row {mismatched[0] + 1} as time, input, time, output, "
+                         "the two times differ")
+    if len(table) < 2:
+        raise ValueError(f"{path.name} holds {len(table)} points")
     time = table[:, 0]
     if not np.all(np.isfinite(table)) or np.any(np.diff(time) <= 0):
         raise ValueError(f"{path.name} must be finite with time rising")

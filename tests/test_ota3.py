@@ -134,6 +134,9 @@ def devices(netlist: str) -> list[dict]:
                 "model": model, "drain": drain, "gate": gate, "source": source, "bulk": bulk,
                 "w_um": spice_number(values["w"]) * 1e6 * int(values.get("m", "1")),
                 "l_um": spice_number(values["l"]) * 1e6,
+                "instance_w_um": spice_number(values["w"]) * 1e6,
+                "ng": int(values.get("ng", "1")),
+                "m": int(values.get("m", "1")),
             })
     return found
 

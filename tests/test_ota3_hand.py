@@ -139,16 +139,6 @@ def device_junctions(w: float, fingers: int, kit: dict) -> tuple:
     return tuple((area, perimeter - gate, gate) for area, perimeter in (source, drain))
 
 
-def unit_size(netlist: str, unit: dict) -> tuple:
-    """(w in m, ng, m) of one unit of roles(), as its group's subcircuit writes it."""
-    _, instance, name, _ = unit["name"].split(".")
-    cells = subcircuits(netlist)
-    group = next(words[-1] for words in cells["ota3"][1] if words[0].lower() == instance)
-    words = next(words for words in cells[group][1] if words[0].lower() == name)
-    values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-    return spice_number(values["w"]), int(values.get("ng", "1")), int(values.get("m", "1"))
-
-
 # Benches
 
 @pytest.fixture(scope="module")
@@ -192,11 +182,11 @@ def test_pair_noise_by_13_against_the_amplifier(small):
     "the model's M1 source junction passes 30.7 pA at 0.4 V forward, 29.3 pA of it at the gate edge, "
     "which JUNCAP2 draws from its SRH and trap-assisted terms (IDSATRGAT is 0 in the kit). The ideal "
     "bottom and STI parts are 1.33 pA by hand and 1.38 pA in the model, so hand over bench is 0.043"))
-def test_bulk_current_by_the_junction(netlist, units, low_end):
+def test_bulk_current_by_the_junction(units, low_end):
     kit = kit_junction()
     forward = PARAMS["vdd"] - VINP_LOW
     source_part = bottom_part = drain_part = 0.0
-    for w, fingers, parallel in (unit_size(netlist, unit) for unit in units["m1"]):
+    for w, fingers, parallel in ((1e-6 * unit["instance_w_um"], unit["ng"], unit["m"]) for unit in units["m1"]):
         source, drain = device_junctions(w, fingers, kit)
         source_part += parallel * junction_current(forward, *source, kit, TEMP_C)
         bottom_part += parallel * junction_current(forward, source[0], 0, 0, kit, TEMP_C)

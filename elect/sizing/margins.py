@@ -138,11 +138,10 @@ def read_wrdata(path) -> tuple[np.ndarray, np.ndarray]:
     return parse_wrdata(text, str(path))
 
 
-def parse_wrdata(text: str, source: str = "wrdata") -> tuple[np.ndarray, np.ndarray]:
-    """Frequency and complex gain from ngspice wrdata of one complex vector.
+def wrdata_rows(text: str, what: tuple, source: str = "wrdata") -> np.ndarray:
+    """The lines of ngspice wrdata as a table with one column for each name in what.
 
-    Each line holds the frequency, the real part and the imaginary part, with
-    no header because wr_vecnames is left unset.
+    There is no header, because wr_vecnames is left unset.
     """
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -152,10 +151,15 @@ def parse_wrdata(text: str, source: str = "wrdata") -> tuple[np.ndarray, np.ndar
             values = [float(word) for word in line.split()]
         except ValueError:
             values = []
-        if len(values) != 3:
-            raise ValueError(f"{source}:{number}: cannot read {line!r} as frequency, real, imaginary")
+        if len(values) != len(what):
+            raise ValueError(f"{source}:{number}: cannot read {line!r} as {', '.join(what)}")
         rows.append(values)
-    if not rows:
+    return np.array(rows).reshape(len(rows), len(what))
+
+
+def parse_wrdata(text: str, source: str = "wrdata") -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and complex gain from ngspice wrdata of one complex vector."""
+    table = wrdata_rows(text, ("frequency", "real", "imaginary"), source)
+    if not len(table):
         raise ValueError(f"{source} holds no data")
-    table = np.array(rows)
     return checked(table[:, 0], table[:, 1] + 1j * table[:, 2])
