@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect.draw import Painter, grid_down, grid_up, middle, nm, um
+from elect.draw import Painter, grid_up, middle, nm, um
 from elect.kit import RULES
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -98,7 +98,13 @@ def gate_strip(painter: Painter, gates: list[tuple[int, int]], top: int) -> tupl
     centre = middle(bar0, bar1)
     size = painter.rule("Cnt.a")
     painter.contacts(left + enclosure, centre - size // 2, right - enclosure, centre + size // 2)
+    # A short single gate leaves the strip under the Metal1 area rule (M1.d),
+    # so the strip grows about its centre until it holds that area.
     half = TRACK_HALF
+    least = -(-round(painter.kit.rule("M1.d") * 1e6) // (2 * half))
+    if right - left < least:
+        grow = grid_up(-(-(least - (right - left)) // 2))
+        left, right = left - grow, right + grow
     strip = (left, centre - half, right, centre + half)
     painter.box("Metal1.drawing", *strip)
     return strip

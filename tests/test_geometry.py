@@ -175,6 +175,26 @@ def test_gate_strip_spans_gates_in_either_order(kit):
     assert (forward[0], forward[2]) == (0, 2000)
 
 
+@pytest.mark.parametrize("span, width", [(130, 320), (310, 320), (315, 315), (2000, 2000)])
+def test_gate_strip_grows_to_the_metal1_area(kit, span, width):
+    layout = new_layout()
+    paint = Painter(kit, layout, layout.create_cell("strip"))
+
+    strip = rows.gate_strip(paint, [(1000, 1000 + span)], 0)
+    assert strip[2] - strip[0] == width
+    assert strip[0] + strip[2] == 2000 + span
+    assert width * (strip[3] - strip[1]) >= kit.rule("M1.d") * 1e6
+
+
+@pytest.mark.parametrize("primitive", CELLS, ids=[cell.name for cell in CELLS])
+def test_every_metal1_piece_meets_the_area_rule(primitive, kit, tmp_path):
+    layout = read_gds(primitive, tmp_path)
+    metal = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layers["Metal1.drawing"]))).merged()
+    small = [piece.bbox() for piece in metal.each() if piece.area() < kit.rule("M1.d") * 1e6]
+
+    assert small == []
+
+
 @pytest.mark.parametrize("primitive", CELLS, ids=[cell.name for cell in CELLS])
 def test_written_gds_on_grid(primitive, tmp_path):
     layout = read_gds(primitive, tmp_path)

@@ -172,8 +172,6 @@ class Pair(Primitive):
         paint = Painter(self.kit, layout, cell)
         finger, length = nm(self.finger), nm(self.l)
         placement = self.placement
-        least_strip = -(-round(paint.kit.rule("M1.d") * 1e6) // (2 * TRACK_HALF))
-        least_strip = 2 * grid_up(-(-least_strip // 2))
 
         if self.nmos:
             left = bottom = RING + RING_SPACE
@@ -202,10 +200,6 @@ class Pair(Primitive):
                 paint.via1(source, rows.track_y(device_bottom, 0))
                 paint.via1(drain, rows.track_y(device_bottom, drain_track))
                 centre = middle(strip[0], strip[2])
-                if strip[2] - strip[0] < least_strip:
-                    # a short gate leaves the strip under the Metal1 area rule (M1.d)
-                    paint.box("Metal1.drawing", centre - least_strip // 2, strip[1],
-                              centre + least_strip // 2, strip[3])
                 if unit == "d":
                     # gate tied to the source column beside it
                     column = device.columns[0]
