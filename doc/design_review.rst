@@ -60,13 +60,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
      - Only cells with devices are signed off alone, every NMOS primitive draws its own substrate tie, and a passive array uses ``parasitics = "c"`` only where Magic's resistance extraction fails on it.
      - DRC and LVS of every cell listed in ``signoff/ota3.toml``.
-     - Runs today on the eight listed cells. GuardRing is signed off only inside the cells that draw their rings through it. The tie of an NMOS Mirror or Pair is checked by the kit's LU.b rule, by ``tests/test_geometry.py`` and by the substrate_ties check of ``python -m elect check``. Magic's resistance extraction ran on both passive arrays, so every cell is extracted with ``parasitics = "rc"``.
+     - Runs today on the eighteen listed cells, ten of them edge cells at the low end of each primitive's range. GuardRing is signed off only inside the cells that draw their rings through it. The tie of an NMOS Mirror or Pair is checked by the kit's LU.b rule, by ``tests/test_geometry.py`` and by the substrate_ties check of ``python -m elect check``. Magic's resistance extraction ran on both passive arrays of OTA3. ``edge_capacitor_small``, a single MIM unit whose ports are its two plates, has no wire for a resistor, so it alone is extracted with ``parasitics = "c"``.
    * - DR8
      - medium
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, r_short_gain and the layout halves wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, r_short_gain and the layout halves wait under ``roadmap:layout:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -111,7 +111,7 @@ The library holds six primitives in ``elect/primitives/``. GuardRing draws a clo
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, and the procedure that sizes OTA3 from the locked specification into ``elect/sizing/ota3.toml``. Its rules and hand figures are in ``doc/ota3_sizing.rst``. A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, backs its stability rule. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at all 15 corners and over the input range up to 0.55 V (``doc/ota3_benches.rst``). The cmrr, psrr, noise, icmr and offset benches measure the stretch rows, the step bench gives the slew rate and settling time, and ``doc/ota3_crossings.rst`` runs op, ac and loop at the crossings of the passive corners.
 
-``make test`` of 25 December 2026 at 03:18 UTC ran 788 pytest cases, 785 passing and 3 strict xfail cases listed as misses (the slew rate by the output stage's current, the noise of (12) and the junction current by hand), then ``python -m elect check`` on the eight built cells, which passed all 32 checks, and then the sign-off run. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction with wire resistance, and the guard_ring_spacing fault was caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at all 15 corners, and over the input range at 0.4, 0.5 and 0.55 V. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN.
+``make test`` of 25 December 2026 at 03:39 UTC ran 854 pytest cases, 851 passing and 3 strict xfail cases listed as misses (the slew rate by the output stage's current, the noise of (12) and the junction current by hand), then ``python -m elect check`` on the eighteen built cells, which passed all 72 checks, and then the sign-off run. Every cell passed the kit DRC, LVS against its committed netlist, the LEF check, the rebuilt check and extraction, and the guard_ring_spacing and gate_strip_area faults were caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at all 15 corners, and over the input range at 0.4, 0.5 and 0.55 V. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

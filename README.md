@@ -96,7 +96,24 @@ Our own rows in `signoff/ota3.toml` hold the binding limits over the input range
 | `ota3_resistors` | `ResistorArray(w=0.5, l=16.305, segments=16, resistors=2)` | R1 and R2, 849.9 kOhm each at tt | A1 B1 A2 B2 VSS |
 | `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(28, 23), rows=7, space=1.44)` | CC1 (0.907 pF) and CC2 (0.745 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
-Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` fault on them, and `make test` runs the geometry checks below on every built cell. Every cell is extracted with wire resistance (`parasitics = "rc"`).
+The edge cells draw each primitive at the low end of its range, where its spaces and areas are tightest: the shortest gate (0.13 um), the narrowest finger that still holds the cell's Metal2 tracks (0.895 um for two tracks, 1.395 um for three), the fewest fingers or units, the shortest and narrowest rhigh segment and the smallest MIM unit. Each is a signed-off cell like the others, so that a change to a primitive that breaks its range shows up in the kit's DRC and LVS of every run. The upper ends draw the same spaces around larger shapes and have no cell of their own. Areas are from the sign-off run of 03:35 UTC on 25 December 2026.
+
+| Cell | Primitive | Edge | Area (um2) |
+|---|---|---|---|
+| `edge_bulk_pair_short` | `BulkPair(w=0.895, l=0.13, fingers=1, outer_ring=True)` | one finger a well at the shortest gate | 76.84 |
+| `edge_bulk_pair_abba_short` | `BulkPair(w=2.79, l=0.13, fingers=2, split=True, outer_ring=True)` | one-finger A wells in ABBA, three tracks | 112.59 |
+| `edge_pair_nmos_short` | `Pair(sg13_lv_nmos, finger=1.395, l=0.13, units=(2, 1))` | fewest units of an interdigitated row, dABAd | 31.80 |
+| `edge_pair_pmos_short` | `Pair(sg13_lv_pmos, finger=1.395, l=0.13, units=(2, 2), pattern="common_centroid", joined=True)` | fewest units in two rows | 39.15 |
+| `edge_mirror_nmos_short` | `Mirror(sg13_lv_nmos, finger=0.895, l=0.13, ratios=(1,), dummies=0)` | a single gate in its ring | 10.61 |
+| `edge_mirror_pmos_short` | `Mirror(sg13_lv_pmos, finger=0.895, l=0.13, ratios=(1,), dummies=0)` | a single gate in its well | 3.87 |
+| `edge_resistor_short` | `ResistorArray(w=0.5, l=0.96, segments=1, resistors=1)` | one segment at the kit's rhigh minimum | 19.27 |
+| `edge_resistors_short` | `ResistorArray(w=0.5, l=0.96, segments=2, resistors=2)` | the shortest segments with their links | 30.94 |
+| `edge_capacitor_small` | `CapacitorArray(w=2.4, l=2.4, counts=(1,), rows=1, space=1.76, dummies=False)` | one unit of the smallest side | 12.96 |
+| `edge_capacitors_small` | `CapacitorArray(w=2.4, l=2.4, counts=(2, 1), rows=2, space=1.76)` | the smallest units at the least space, with dummies | 258.57 |
+
+`edge_capacitor_small` is extracted without wire resistance (`parasitics = "c"`), because each of its ports is a whole plate with no wire on it, and Magic writes no resistor for it.
+
+Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` and `gate_strip_area` faults on them, and `make test` runs the geometry checks below on every built cell. Every cell but `edge_capacitor_small` is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
@@ -116,7 +133,7 @@ A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm a
 
 The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 4.595 um unit of `ota3_compensation` this is 1.44 um, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
 
-The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
+The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge, so a finger must hold its tracks: 0.895 um for two tracks and 0.5 um more for each further one. The gate strip above a row is one contact row under a Metal1 strip 0.29 um tall. Over a single gate of 0.31 um or less that strip would hold less than the 0.09 um2 of M1.d, so it is widened about the gate until it holds that area (to 0.32 um for any gate up to 0.3 um), in BulkPair, Mirror and Pair alike. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
 
 ## Geometry checks
 
