@@ -18,7 +18,7 @@ Run the tests and the sign-off run:
 
 `make test` runs pytest and then `signoff run signoff/ota3.toml`, and fails when either fails. Only a sign-off run whose last line is `SIGNOFF PASS` means signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 
-`make views` copies the built netlists and LEF macros over the committed ones in `cells/` and `lef/`. The sign-off run checks that the two agree. Every build gives the kit's PCell loader a temporary folder of its own, because the loader writes its preprocessed modules under fixed names, so builds can run side by side (the sign-off faults do).
+`make views` copies the built netlists and LEF macros over the committed ones in `cells/` and `lef/`. The sign-off run checks that the two agree. Every build gives the kit's PCell loader a temporary folder of its own, because the loader writes its preprocessed modules under fixed names, so builds can run side by side (the sign-off faults do). `tests/test_pcell_temp.py` checks that the loader writes none of its modules into the system temp folder, and starts 16 builds in rounds of four that share one temp folder and begin their PCell loads together. Without the folder of its own, the second test failed in each of 20 runs on 25 December 2026, with 3 to 10 of the 16 builds failing in the first six.
 
 ## The lock
 
