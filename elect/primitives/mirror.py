@@ -5,14 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm, um
-from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
-from elect.primitives.guard_ring import GuardRing
-from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
-
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-UNIT_SPACE = 210    # Activ to Activ between units (Act.b)
-RING_SPACE = 600    # NMOS Activ to ring Activ: the ring's pSD stays 0.3 um off every gate (pSD.j)
+from elect.draw import Painter, middle, nm
+from elect.primitive import check_count, spice_um
+from elect.primitives.units import UNIT_SPACE, UnitRow
 
 
 def row_order(ratios: tuple[int, ...]) -> list[int]:
@@ -31,19 +26,12 @@ def row_order(ratios: tuple[int, ...]) -> list[int]:
 
 
 @dataclass(frozen=True)
-class Mirror(Primitive):
-    model: str = "sg13_lv_nmos"
-    finger: float = 2.0
-    l: float = 1.0
+class Mirror(UnitRow):
     ratios: tuple = (1, 1)
     dummies: int = 1
 
     def __post_init__(self):
         super().__post_init__()
-        if self.model not in MODELS:
-            raise ValueError(f"model = {self.model!r} is not one of {', '.join(MODELS)}")
-        check_finger("finger", self.finger)
-        check_length("l", self.l)
         if not isinstance(self.ratios, tuple) or not self.ratios:
             raise ValueError(f"ratios = {self.ratios!r} must be a tuple of whole unit counts such as (1, 4)")
         for index, count in enumerate(self.ratios):
@@ -55,17 +43,8 @@ class Mirror(Primitive):
                              f"allowed {rows.least_finger_um(tracks)} to 10 um for {len(self.ratios)} outputs")
 
     @property
-    def nmos(self) -> bool:
-        return self.model == "sg13_lv_nmos"
-
-    @property
     def ports(self) -> list[str]:
         return [f"D{index + 1}" for index in range(len(self.ratios))] + ["G", "S", self.body]
-
-    @property
-    def body(self) -> str:
-        """The body port, named after the supply that OTA3 ties it to."""
-        return "VSS" if self.nmos else "VDD"
 
     @property
     def units(self) -> list[int | None]:
@@ -90,12 +69,7 @@ class Mirror(Primitive):
         finger, length = nm(self.finger), nm(self.l)
 
         # units along one row, above a ring (NMOS) or a well tie (PMOS)
-        if self.nmos:
-            left = RING + RING_SPACE
-            device_bottom = RING + RING_SPACE
-        else:
-            left = WELL
-            device_bottom = WELL + TAP + TAP_GAP
+        left, device_bottom = self.origin
         devices = []
         x = left
         for _ in self.units:
@@ -105,23 +79,7 @@ class Mirror(Primitive):
         row_right = devices[-1].activ.right
         device_top = device_bottom + finger
         strip = rows.gate_strip(paint, [gate for device in devices for gate in device.gates], device_top)
-
-        # body tie
-        if self.nmos:
-            right = row_right + RING_SPACE
-            top = grid_up(max(device_top + RING_SPACE, strip[3] + RING_CLEAR))
-            inner = (RING + RING_SPACE, RING + RING_SPACE, right - RING_SPACE, top - RING_SPACE)
-            ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
-                             width=um(RING), kind="p", spacing=um(RING_SPACE), net=self.body)
-            ring.place(paint)
-            start, _, end, _ = ring.extent_nm
-        else:
-            width = row_right + WELL
-            start, end = 0, width
-            paint.box("NWell.drawing", 0, 0, width, device_top + WELL)
-            tie = (left, WELL, row_right, WELL + TAP)
-            paint.tap("n", *tie)
-            paint.label(self.body, 1, *tie)
+        start, end, edge = self.tie(paint, row_right, device_top, strip[3])
 
         # tracks: source first, then one for each output
         gate_y = middle(strip[1], strip[3])
@@ -137,7 +95,6 @@ class Mirror(Primitive):
 
         # ports at the left edge
         half = rows.TRACK_HALF
-        edge = RING if self.nmos else left
         for index, net in enumerate(["S"] + self.ports[:len(self.ratios)]):
             y = rows.track_y(device_bottom, index)
             paint.label(net, 2, start, y - half, edge, y + half)

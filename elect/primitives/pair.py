@@ -6,15 +6,12 @@ from fractions import Fraction
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm, um
-from elect.primitive import Primitive, check_count, check_finger, check_length, spice_um
-from elect.primitives.guard_ring import GuardRing
-from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, TRACK_HALF, TRACK_PITCH, WELL
+from elect.draw import Painter, middle, nm
+from elect.primitive import check_count, spice_um
+from elect.primitives.units import UNIT_SPACE, UnitRow
+from elect.rows import TRACK_HALF, TRACK_PITCH
 
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PATTERNS = ("interdigitated", "common_centroid")
-UNIT_SPACE = 210    # Activ to Activ between units (Act.b)
-RING_SPACE = 600    # NMOS Activ to ring Activ: the ring's pSD stays 0.3 um off every gate (pSD.j)
 ROW_GAP = 1300      # Activ top of one row to Activ bottom of the next, over its gate tracks
 JOIN_PITCH = 500    # Metal3 straps that join the tracks of two rows
 
@@ -82,7 +79,7 @@ def read_placement(pattern: str) -> list[str]:
 
 
 @dataclass(frozen=True)
-class Pair(Primitive):
+class Pair(UnitRow):
     """Devices A and B with their own drains and gates and one source.
 
     pattern is 'interdigitated' (one row), 'common_centroid' (two rows, AB
@@ -90,9 +87,6 @@ class Pair(Primitive):
     units. dummies sets the dummy units at each row end of a named pattern.
     """
 
-    model: str = "sg13_lv_nmos"
-    finger: float = 2.0
-    l: float = 1.0
     units: tuple = (2, 2)
     pattern: str = "interdigitated"
     dummies: int = 1
@@ -100,10 +94,6 @@ class Pair(Primitive):
 
     def __post_init__(self):
         super().__post_init__()
-        if self.model not in MODELS:
-            raise ValueError(f"model = {self.model!r} is not one of {', '.join(MODELS)}")
-        check_finger("finger", self.finger)
-        check_length("l", self.l)
         if not isinstance(self.units, tuple) or len(self.units) != 2:
             raise ValueError(f"units = {self.units!r} must be a tuple of two whole unit counts such as (2, 2)")
         for index, count in enumerate(self.units):
@@ -123,10 +113,6 @@ class Pair(Primitive):
                              f"allowed {rows.least_finger_um(3)} to 10 um")
 
     @property
-    def nmos(self) -> bool:
-        return self.model == "sg13_lv_nmos"
-
-    @property
     def placement(self) -> list[str]:
         """The units of each row from left to right, lowest row first."""
         ends = "d" * self.dummies
@@ -143,11 +129,6 @@ class Pair(Primitive):
     @property
     def ports(self) -> list[str]:
         return ["DA", "DB", *self.gates, "S", self.body]
-
-    @property
-    def body(self) -> str:
-        """The body port, named after the supply that OTA3 ties it to."""
-        return "VSS" if self.nmos else "VDD"
 
     def nets(self, unit: str) -> tuple[str, str, str]:
         """Drain, gate and source of a unit."""
@@ -173,10 +154,7 @@ class Pair(Primitive):
         finger, length = nm(self.finger), nm(self.l)
         placement = self.placement
 
-        if self.nmos:
-            left = bottom = RING + RING_SPACE
-        else:
-            left, bottom = WELL, WELL + TAP + TAP_GAP
+        left, bottom = self.origin
 
         # rows of units, each with its source and drain tracks over the Activ
         # and its gate tracks above the gate strips
@@ -218,23 +196,7 @@ class Pair(Primitive):
             highest = max(highest, gate_a + (len(self.gates) - 1) * TRACK_PITCH + TRACK_HALF)
         device_top = bottom + len(placement) * (finger + ROW_GAP) - ROW_GAP
 
-        # body: a p+ ring for NMOS, an n-well with its tie for PMOS
-        if self.nmos:
-            right = row_right + RING_SPACE
-            top = grid_up(max(device_top + RING_SPACE, highest + RING_CLEAR))
-            inner = (RING + RING_SPACE, RING + RING_SPACE, right - RING_SPACE, top - RING_SPACE)
-            ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
-                             width=um(RING), kind="p", spacing=um(RING_SPACE), net=self.body)
-            ring.place(paint)
-            start, _, end, _ = ring.extent_nm
-            edge = RING
-        else:
-            width = row_right + WELL
-            paint.box("NWell.drawing", 0, 0, width, device_top + WELL)
-            tie = (left, WELL, row_right, WELL + TAP)
-            paint.tap("n", *tie)
-            paint.label(self.body, 1, *tie)
-            start, end, edge = 0, width, left
+        start, end, edge = self.tie(paint, row_right, device_top, highest)
 
         # Two rows are joined by Metal3 straps left of the cell, one for each net.
         if len(placement) > 1:
