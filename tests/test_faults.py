@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+PLANTED = sorted((ROOT / "tests" / "planted").glob("*.patch"))
 
 
 def test_every_listed_fault_has_its_patch():
@@ -14,12 +15,12 @@ def test_every_listed_fault_has_its_patch():
     assert PATCHES
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("patch", PATCHES + PLANTED, ids=lambda path: path.stem)
 def test_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("patch", PATCHES + PLANTED, ids=lambda path: path.stem)
 def test_patch_applies_to_the_sources(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
                             cwd=ROOT, capture_output=True, text=True)

@@ -24,6 +24,8 @@ RETURN_RATIO_HZ = 100e3
 GAIN_TOLERANCE_DB = 3.0
 GBW_TOLERANCE = 0.30
 IDD_TOLERANCE = 0.10
+SLEW_TOLERANCE = 0.30
+STEP_MEAS_TOLERANCE = 0.02
 
 # study break against the Tian probe
 LOOP_GBW_TOLERANCE = 0.05
@@ -468,7 +470,8 @@ def test_within_db(hand, bench_db, agrees):
     assert within_db(hand, bench_db, GAIN_TOLERANCE_DB) is agrees
 
 
-@pytest.mark.parametrize("tolerance", [GBW_TOLERANCE, IDD_TOLERANCE, LOOP_GBW_TOLERANCE])
+@pytest.mark.parametrize("tolerance", [GBW_TOLERANCE, IDD_TOLERANCE, LOOP_GBW_TOLERANCE, SLEW_TOLERANCE,
+                                       STEP_MEAS_TOLERANCE])
 def test_within_fraction(tolerance):
     bench = 1.6
     assert within_fraction(bench * (1 + 0.99 * tolerance), bench, tolerance)
@@ -599,8 +602,6 @@ def test_cmrr_by_2_10(small, point, cmrr):
 
 # Step response
 
-SLEW_TOLERANCE = 0.30
-STEP_MEAS_TOLERANCE = 0.02
 CLOAD_F = PARAMS["cload"]
 
 # ngspice's own measures of the two edges, put after the wrdata line of the step deck
@@ -673,19 +674,6 @@ def test_slew_rate_by_output_current(point, step):
           f"SR+ {step['sr_plus_vus']:.3f}, SR- {step['sr_minus_vus']:.3f} V/us")
     assert within_fraction(hand_vus, step["sr_plus_vus"], SLEW_TOLERANCE)
     assert within_fraction(hand_vus, step["sr_minus_vus"], SLEW_TOLERANCE)
-
-
-@pytest.mark.parametrize("tolerance", [SLEW_TOLERANCE, STEP_MEAS_TOLERANCE])
-def test_within_fraction_of_the_step(tolerance):
-    bench = 1.23
-    assert within_fraction(bench * (1 + 0.99 * tolerance), bench, tolerance)
-    assert within_fraction(bench * (1 - 0.99 * tolerance), bench, tolerance)
-    assert not within_fraction(bench * (1 + 1.01 * tolerance), bench, tolerance)
-    assert not within_fraction(bench * (1 - 1.01 * tolerance), bench, tolerance)
-    assert not within_fraction(2 * bench, bench, tolerance)
-    assert not within_fraction(bench / 2, bench, tolerance)
-    assert not within_fraction(-bench, bench, tolerance)
-    assert not within_fraction(math.nan, bench, tolerance)
 
 
 def test_within_db_of_the_cmrr():

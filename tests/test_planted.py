@@ -29,18 +29,6 @@ def test_planted_patches_exist():
     assert [patch.name for patch in PATCHES] == ["guard_ring_gap.patch"]
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
-def test_planted_patch_says_it_is_a_test_bug(patch):
-    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
-
-
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
-def test_planted_patch_applies_to_the_sources(patch):
-    result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
 @pytest.mark.parametrize("patched", [False, True], ids=["as_built", "ring_gap"])
 def test_ring_gap_fails_the_ring_check(tmp_path, patched):
     copy = copy_project(tmp_path)
