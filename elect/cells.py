@@ -17,9 +17,9 @@ def cells() -> list:
     groups = Ota3(read_point()).groups()
     return [
         # M1 and M2 of OTA3
-        BulkPair("ota3_input_pair", w=9.0, l=1.0, fingers=2, outer_ring=True),
+        BulkPair("ota3_input_pair", w=9.0, l=1.0, fingers=2),
         # the same pair in ABBA wells, the layout that trades area for matching
-        BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True, outer_ring=True),
+        BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True),
         # the NMOS pseudo-mirror group
         Mirror("ota3_nmos_mirror", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
         # M10 and M8 in their shared VDD well as a Mirror; ota3_output_pair below
@@ -39,9 +39,8 @@ def edges() -> list:
     shortest, side = LENGTH_UM[0], LEAST_SIDE_UM
     stripe, segment = STRIPE_UM[0], SEGMENT_UM[0]
     return [
-        BulkPair("edge_bulk_pair_short", w=two, l=shortest, fingers=1, outer_ring=True),
-        BulkPair("edge_bulk_pair_abba_short", w=2 * three, l=shortest, fingers=2, split=True,
-                 outer_ring=True),
+        BulkPair("edge_bulk_pair_short", w=two, l=shortest, fingers=1),
+        BulkPair("edge_bulk_pair_abba_short", w=2 * three, l=shortest, fingers=2, split=True),
         Pair("edge_pair_nmos_short", model="sg13_lv_nmos", finger=three, l=shortest, units=(2, 1)),
         Pair("edge_pair_pmos_short", model="sg13_lv_pmos", finger=three, l=shortest, units=(2, 2),
              pattern="common_centroid", joined=True),

@@ -182,7 +182,9 @@ def test_split_refuses_unequal_fingers():
 
 def test_unequal_wells_drawn_to_their_devices(draw, kit):
     drawing = draw(BulkPair("pair", w=9.0, l=0.5, fingers=2, fingers_b=1))
-    wells = sorted(drawing.region("NWell.drawing").each(), key=lambda polygon: polygon.bbox().left)
+    # the outer n+ ring's well is the one with a hole
+    wells = sorted((well for well in drawing.region("NWell.drawing").merged().each() if well.holes() == 0),
+                   key=lambda polygon: polygon.bbox().left)
     widths = [polygon.bbox().width() for polygon in wells]
     assert len(wells) == 2
     assert widths[0] > widths[1]

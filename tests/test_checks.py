@@ -125,12 +125,24 @@ def test_bulk_pair_figures_match_its_drawing(tmp_path, kit):
     layout = read_gds(path, kit)
     flat = Flat(kit, layout, layout.top_cells()[0])
 
+    # the wells are 2.0 um apart and the outer n+ ring's well 1.8 um (NW.b1) from them
     wells = BY_NAME["nwell_separation"].check(flat, Options())
-    assert wells.passed and abs(wells.figures["least"] - 2000) < 0.5
-    assert sorted(wells.nets) == ["BA", "BB"]
+    assert wells.passed and abs(wells.figures["least"] - 1800) < 0.5
+    assert sorted(wells.nets) in (["BA", "VDD"], ["BB", "VDD"])
     rings = BY_NAME["guard_rings"].check(flat, Options(inputs=frozenset()))
     assert rings.passed, rings.summary
     assert abs(rings.figures["p+ ring"] - RING_SPACE) < 0.5
+
+
+def test_bulk_pair_of_the_review_passes_the_ring_check(tmp_path, kit):
+    # review case DR18: drawn without its n+ ring, this pair failed guard_rings
+    pair = BulkPair("pair", w=6.75, l=2.105, fingers=1)
+    path = tmp_path / "pair.gds"
+    write_gds(pair, path)
+    layout = read_gds(path, kit)
+    rings = BY_NAME["guard_rings"].check(Flat(kit, layout, layout.top_cells()[0]), Options())
+    assert rings.passed, rings.summary
+    assert rings.figures["n+ ring"] is not None
 
 
 # the command

@@ -17,6 +17,12 @@ def p_ring(drawing) -> db.Region:
     return (ring - drawing.region("NWell.drawing")).merged()
 
 
+def device_wells(drawing) -> db.Region:
+    # the outer n+ ring's well is the one n-well with a hole; the rest are the devices' bodies
+    wells = drawing.region("NWell.drawing").merged()
+    return db.Region([well for well in wells.each() if well.holes() == 0])
+
+
 def n_activ(drawing) -> db.Region:
     return drawing.region("Activ.drawing") - drawing.region("pSD.drawing")
 
@@ -70,14 +76,16 @@ def read_gds(primitive, tmp_path) -> db.Layout:
 
 
 def test_bulk_pair_has_two_wells_apart(draw, kit):
-    wells = draw(BulkPair("pair")).region("NWell.drawing")
+    drawing = draw(BulkPair("pair"))
+    wells = device_wells(drawing)
 
     assert wells.count() == 2
+    assert drawing.region("NWell.drawing").merged().count() == 3
     assert wells.space_check(nm(kit.rule("NW.b1"))).is_empty()
 
 
 def test_split_bulk_pair_has_three_wells_apart(draw, kit):
-    wells = draw(BulkPair("pair", w=9.0, fingers=4, split=True)).region("NWell.drawing")
+    wells = device_wells(draw(BulkPair("pair", w=9.0, fingers=4, split=True)))
 
     assert wells.count() == 3
     assert wells.space_check(nm(kit.rule("NW.b1"))).is_empty()
@@ -92,7 +100,7 @@ def test_well_space_check_sees_close_wells():
                          ids=["pair", "split"])
 def test_each_well_closed_in_p_ring(draw, kit, primitive):
     drawing = draw(primitive)
-    wells, ring = drawing.region("NWell.drawing"), p_ring(drawing)
+    wells, ring = device_wells(drawing), p_ring(drawing)
 
     assert enclosed(wells, ring)
     assert ring.separation_check(wells, nm(kit.rule("NW.f"))).is_empty()

@@ -128,8 +128,8 @@ def test_label_on_the_bottom_side(draw, kit):
     assert text.y < holes(activ(drawing))[0].bottom
 
 
-def test_input_pair_outer_ring_keeps_nw_b1_from_the_input_wells(draw, kit):
-    pair = BulkPair("pair", w=9.0, fingers=4, split=True, outer_ring=True)
+def test_bulk_pair_n_ring_keeps_nw_b1_from_the_input_wells(draw, kit):
+    pair = BulkPair("pair", w=9.0, fingers=4, split=True)
     drawing = draw(pair)
     wells = drawing.region("NWell.drawing")
     assert wells.count() == 4
@@ -149,12 +149,6 @@ def test_input_pair_outer_ring_keeps_nw_b1_from_the_input_wells(draw, kit):
     assert inputs.bbox().inside(holes(n_ring)[0])
     assert pair.ports[-1] == "VDD"
     assert "VDD" in {text.string for _, text in drawing.texts()}
-
-
-def test_input_pair_without_outer_ring_has_no_vdd(draw):
-    drawing = draw(BulkPair("pair"))
-    assert "VDD" not in {text.string for _, text in drawing.texts()}
-    assert all(not polygon.holes() for polygon in drawing.region("NWell.drawing").each())
 
 
 def test_n_ring_windows_keep_their_wells_apart():

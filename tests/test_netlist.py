@@ -25,8 +25,8 @@ def kit_device(model: str) -> bool:
 
 
 def test_bulk_pair_port_order():
-    assert subckt_line(BulkPair("pair").netlist()) == [".subckt", "pair", "DA", "DB", "G", "S", "BA", "BB", "VSS"]
-    assert subckt_line(BulkPair("pair", outer_ring=True).netlist())[-2:] == ["VSS", "VDD"]
+    assert subckt_line(BulkPair("pair").netlist()) == [".subckt", "pair", "DA", "DB", "G", "S", "BA", "BB", "VSS",
+                                                       "VDD"]
 
 
 def test_mirror_port_order():

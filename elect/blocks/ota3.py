@@ -57,10 +57,10 @@ class Ota3:
         return {
             # M1 (A) and M2 (B), their wells on INP and INN
             "input": BulkPair(f"{self.name}_input", w=p.width_um("m1"), l=p.l_um,
-                              fingers=p.counts["m1"], outer_ring=True),
+                              fingers=p.counts["m1"]),
             # MR (A) and M6 (B), each in a VCM well of its own
             "bias": BulkPair(f"{self.name}_bias", w=p.width_um("mr"), l=p.l_um,
-                             fingers=p.counts["mr"], fingers_b=p.counts["m6"], outer_ring=True),
+                             fingers=p.counts["mr"], fingers_b=p.counts["m6"]),
             # M3 (A) and M4 (B)
             "load": Pair(f"{self.name}_load_pair", model=n.model, finger=n.finger_um, l=n.l_um,
                          units=(n.counts["m3"], n.counts["m4"]), pattern="common_centroid",

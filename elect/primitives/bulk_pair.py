@@ -23,7 +23,9 @@ class BulkPair(Primitive):
     fingers_b: finger count of B, the same as A when left out
     well_space: n-well to n-well spacing
     split: A halved into a well at each end, B in the middle (ABBA)
-    outer_ring: an n+ ring on VDD around the p+ ring
+
+    An n+ ring on VDD always closes around the p+ ring, because both wells are
+    bulk-driven inputs to the geometry checks, which want that ring around them.
     """
 
     w: float = 9.0
@@ -32,7 +34,6 @@ class BulkPair(Primitive):
     fingers_b: int | None = None
     well_space: float = 1.8
     split: bool = False
-    outer_ring: bool = False
 
     def __post_init__(self):
         super().__post_init__()
@@ -42,9 +43,8 @@ class BulkPair(Primitive):
             if self.split and self.fingers_b != self.fingers:
                 raise ValueError(f"fingers_b = {self.fingers_b} must equal fingers = {self.fingers} "
                                  "when split into ABBA wells")
-        for flag in ("split", "outer_ring"):
-            if not isinstance(getattr(self, flag), bool):
-                raise ValueError(f"{flag} = {getattr(self, flag)!r} is not True or False")
+        if not isinstance(self.split, bool):
+            raise ValueError(f"split = {self.split!r} is not True or False")
         if self.split and self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers} must be even when split into ABBA wells")
         check_range("w", self.w, 0.15, 10.0 * self.fingers)
@@ -64,8 +64,7 @@ class BulkPair(Primitive):
 
     @property
     def ports(self) -> list[str]:
-        ports = ["DA", "DB", "G", "S", "BA", "BB", "VSS"]
-        return ports + ["VDD"] if self.outer_ring else ports
+        return ["DA", "DB", "G", "S", "BA", "BB", "VSS", "VDD"]
 
     @property
     def wells(self) -> list[tuple[str, int]]:
@@ -81,9 +80,8 @@ class BulkPair(Primitive):
             width = round(self.finger * fingers, 6)
             devices.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
                            f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
-        title = f"BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS"
-        if self.outer_ring:
-            title += " and an n+ ring on VDD"
+        title = (f"BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring "
+                 "on VSS and an n+ ring on VDD")
         return self.subckt(title, devices)
 
     def draw(self, layout: db.Layout) -> db.Cell:
@@ -121,16 +119,14 @@ class BulkPair(Primitive):
         ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
                          width=um(RING), kind="p", spacing=um(RING_SPACE), net="VSS", bars=tuple(bars))
         ring.place(paint)
-        edge = ring.extent_nm
 
         # The n+ ring's well stays NW.b1 from the input wells beside it.
-        if self.outer_ring:
-            spacing = nm(self.kit.rule("NW.b1")) - RING_SPACE - RING + nm(self.kit.rule("NW.e"))
-            outer = GuardRing(f"{self.name}_outer_ring", kit=self.kit,
-                              inner=tuple(um(value) for value in ring.activ_nm), width=um(RING),
-                              kind="n", spacing=um(spacing), net="VDD")
-            outer.place(paint)
-            edge = outer.extent_nm
+        spacing = nm(self.kit.rule("NW.b1")) - RING_SPACE - RING + nm(self.kit.rule("NW.e"))
+        outer = GuardRing(f"{self.name}_outer_ring", kit=self.kit,
+                          inner=tuple(um(value) for value in ring.activ_nm), width=um(RING),
+                          kind="n", spacing=um(spacing), net="VDD")
+        outer.place(paint)
+        edge = outer.extent_nm
 
         # source and drain tracks over the Activ, gate track over the strips,
         # reaching past the rings to the cell edge
