@@ -6,7 +6,7 @@ MACRO ota3_resistors
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_resistors 0 0 ;
-  SIZE 25.420 BY 20.195 ;
+  SIZE 25.420 BY 22.130 ;
   PIN A1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -51,61 +51,61 @@ MACRO ota3_resistors
     LAYER Metal1 ;
       RECT 12.140 1.830 13.280 2.090 ;
       RECT 11.560 1.390 13.860 1.650 ;
-      RECT 0.180 0.540 0.540 19.655 ;
-      RECT 24.880 0.540 25.240 19.655 ;
-      RECT 0.180 19.655 25.240 20.015 ;
-      RECT 21.660 18.695 22.800 18.955 ;
-      RECT 12.820 18.695 13.280 18.955 ;
-      RECT 14.860 18.695 15.320 18.955 ;
-      RECT 12.920 18.955 13.180 19.135 ;
-      RECT 14.960 18.955 15.220 19.135 ;
-      RECT 12.920 19.135 15.220 19.395 ;
-      RECT 15.540 18.695 16.000 18.955 ;
-      RECT 17.580 18.695 18.040 18.955 ;
-      RECT 15.640 18.955 15.900 19.135 ;
-      RECT 17.680 18.955 17.940 19.135 ;
-      RECT 15.640 19.135 17.940 19.395 ;
-      RECT 18.260 18.695 18.720 18.955 ;
-      RECT 20.300 18.695 20.760 18.955 ;
-      RECT 18.360 18.955 18.620 19.135 ;
-      RECT 20.400 18.955 20.660 19.135 ;
-      RECT 18.360 19.135 20.660 19.395 ;
-      RECT 20.980 18.695 21.440 18.955 ;
-      RECT 23.020 18.695 23.480 18.955 ;
-      RECT 21.080 18.955 21.340 19.135 ;
-      RECT 23.120 18.955 23.380 19.135 ;
-      RECT 21.080 19.135 23.380 19.395 ;
-      RECT 23.700 18.695 24.160 18.955 ;
-      RECT 13.500 18.695 14.640 18.955 ;
-      RECT 23.800 18.955 24.060 19.655 ;
-      RECT 16.220 18.695 17.360 18.955 ;
-      RECT 18.940 18.695 20.080 18.955 ;
-      RECT 5.340 18.695 6.480 18.955 ;
-      RECT 8.060 18.695 9.200 18.955 ;
-      RECT 10.780 18.695 11.920 18.955 ;
-      RECT 1.940 18.695 2.400 18.955 ;
-      RECT 3.980 18.695 4.440 18.955 ;
-      RECT 2.040 18.955 2.300 19.135 ;
-      RECT 4.080 18.955 4.340 19.135 ;
-      RECT 2.040 19.135 4.340 19.395 ;
-      RECT 4.660 18.695 5.120 18.955 ;
-      RECT 6.700 18.695 7.160 18.955 ;
-      RECT 4.760 18.955 5.020 19.135 ;
-      RECT 6.800 18.955 7.060 19.135 ;
-      RECT 4.760 19.135 7.060 19.395 ;
-      RECT 7.380 18.695 7.840 18.955 ;
-      RECT 9.420 18.695 9.880 18.955 ;
-      RECT 7.480 18.955 7.740 19.135 ;
-      RECT 9.520 18.955 9.780 19.135 ;
-      RECT 7.480 19.135 9.780 19.395 ;
-      RECT 10.100 18.695 10.560 18.955 ;
-      RECT 1.260 18.695 1.720 18.955 ;
-      RECT 12.140 18.695 12.600 18.955 ;
-      RECT 10.200 18.955 10.460 19.135 ;
-      RECT 1.360 18.955 1.620 19.655 ;
-      RECT 12.240 18.955 12.500 19.135 ;
-      RECT 10.200 19.135 12.500 19.395 ;
-      RECT 2.620 18.695 3.760 18.955 ;
+      RECT 0.180 0.540 0.540 21.590 ;
+      RECT 24.880 0.540 25.240 21.590 ;
+      RECT 0.180 21.590 25.240 21.950 ;
+      RECT 21.660 20.630 22.800 20.890 ;
+      RECT 12.820 20.630 13.280 20.890 ;
+      RECT 14.860 20.630 15.320 20.890 ;
+      RECT 12.920 20.890 13.180 21.070 ;
+      RECT 14.960 20.890 15.220 21.070 ;
+      RECT 12.920 21.070 15.220 21.330 ;
+      RECT 15.540 20.630 16.000 20.890 ;
+      RECT 17.580 20.630 18.040 20.890 ;
+      RECT 15.640 20.890 15.900 21.070 ;
+      RECT 17.680 20.890 17.940 21.070 ;
+      RECT 15.640 21.070 17.940 21.330 ;
+      RECT 18.260 20.630 18.720 20.890 ;
+      RECT 20.300 20.630 20.760 20.890 ;
+      RECT 18.360 20.890 18.620 21.070 ;
+      RECT 20.400 20.890 20.660 21.070 ;
+      RECT 18.360 21.070 20.660 21.330 ;
+      RECT 20.980 20.630 21.440 20.890 ;
+      RECT 23.020 20.630 23.480 20.890 ;
+      RECT 21.080 20.890 21.340 21.070 ;
+      RECT 23.120 20.890 23.380 21.070 ;
+      RECT 21.080 21.070 23.380 21.330 ;
+      RECT 23.700 20.630 24.160 20.890 ;
+      RECT 13.500 20.630 14.640 20.890 ;
+      RECT 23.800 20.890 24.060 21.590 ;
+      RECT 16.220 20.630 17.360 20.890 ;
+      RECT 18.940 20.630 20.080 20.890 ;
+      RECT 5.340 20.630 6.480 20.890 ;
+      RECT 8.060 20.630 9.200 20.890 ;
+      RECT 10.780 20.630 11.920 20.890 ;
+      RECT 1.940 20.630 2.400 20.890 ;
+      RECT 3.980 20.630 4.440 20.890 ;
+      RECT 2.040 20.890 2.300 21.070 ;
+      RECT 4.080 20.890 4.340 21.070 ;
+      RECT 2.040 21.070 4.340 21.330 ;
+      RECT 4.660 20.630 5.120 20.890 ;
+      RECT 6.700 20.630 7.160 20.890 ;
+      RECT 4.760 20.890 5.020 21.070 ;
+      RECT 6.800 20.890 7.060 21.070 ;
+      RECT 4.760 21.070 7.060 21.330 ;
+      RECT 7.380 20.630 7.840 20.890 ;
+      RECT 9.420 20.630 9.880 20.890 ;
+      RECT 7.480 20.890 7.740 21.070 ;
+      RECT 9.520 20.890 9.780 21.070 ;
+      RECT 7.480 21.070 9.780 21.330 ;
+      RECT 10.100 20.630 10.560 20.890 ;
+      RECT 1.260 20.630 1.720 20.890 ;
+      RECT 12.140 20.630 12.600 20.890 ;
+      RECT 10.200 20.890 10.460 21.070 ;
+      RECT 1.360 20.890 1.620 21.590 ;
+      RECT 12.240 20.890 12.500 21.070 ;
+      RECT 10.200 21.070 12.500 21.330 ;
+      RECT 2.620 20.630 3.760 20.890 ;
       RECT 11.460 1.830 11.920 2.090 ;
       RECT 2.025 1.285 2.315 1.575 ;
       RECT 2.040 1.575 2.300 1.830 ;

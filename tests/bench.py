@@ -56,7 +56,8 @@ def figures(stdout: str) -> dict:
     return found
 
 
-def deck(bench: str, netlist: Path, process: str, temp: float, params: dict, extra: str = "") -> str:
+def deck(bench: str, netlist: Path, process: str, temp: float, params: dict, extra: str = "",
+         res: str = "typ", cap: str = "typ") -> str:
     models = ngspice_folder() / "models"
     values = ".param " + " ".join(f"{name}={value:g}" for name, value in params.items())
     body = bench.rstrip().splitlines()
@@ -65,10 +66,10 @@ def deck(bench: str, netlist: Path, process: str, temp: float, params: dict, ext
 
     # Sign-off writes the parameters again after the bench, where they win over the bench's own.
     return "\n".join([
-        f"* OTA3 bench at {process}, {temp:g} C",
+        f"* OTA3 bench at {process}, {temp:g} C, res_{res}, cap_{cap}",
         f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
         ".option seed=1",
         f".temp {temp:g}",
         values,
@@ -83,7 +84,7 @@ def deck(bench: str, netlist: Path, process: str, temp: float, params: dict, ext
 
 def run(bench: str, outputs=(), post_bench: str | None = None, process: str = "tt",
         temp: float = 27.0, params: dict | None = None, cells: str | None = None,
-        extra: str = "") -> Result:
+        extra: str = "", res: str = "typ", cap: str = "typ") -> Result:
     """Runs bench (deck text) on the committed netlist, or on cells (netlist text) when given.
 
     extra: lines put after the bench, such as a second .control block
@@ -101,7 +102,7 @@ def run(bench: str, outputs=(), post_bench: str | None = None, process: str = "t
         if cells is not None:
             netlist = folder / "cells.spice"
             netlist.write_text(cells)
-        text = deck(bench, netlist, process, temp, PARAMS | (params or {}), extra)
+        text = deck(bench, netlist, process, temp, PARAMS | (params or {}), extra, res, cap)
         (folder / "run.sp").write_text(text)
 
         # HOME is the run folder, so that no user .spiceinit is read

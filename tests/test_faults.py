@@ -1,4 +1,6 @@
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -25,3 +27,48 @@ def test_patch_applies_to_the_sources(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# the m6_narrow patch on a copy of the block generator
+
+PROBE = """
+import sys
+from elect.blocks.ota3 import Ota3
+from elect.primitives import BulkPair
+from elect.sizing import ota3
+block = Ota3(ota3.read_point())
+if sys.argv[1] == "renamed":
+    plain = BulkPair.netlist
+    BulkPair.netlist = lambda self: plain(self).replace("XB", "XM")
+print(block.netlist())
+"""
+
+
+@pytest.fixture(scope="module")
+def narrowed(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("m6_narrow")
+    subprocess.run(["cp", "-r", str(ROOT / "elect"), str(copy / "elect")], check=True)
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "faults" / "m6_narrow.patch")],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def probe(copy, mode):
+    return subprocess.run([sys.executable, "-c", PROBE, mode], cwd=copy, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(copy)))
+
+
+def test_m6_narrow_narrows_every_finger_of_m6(narrowed):
+    result = probe(narrowed, "plain")
+    assert result.returncode == 0, result.stderr
+    bias = result.stdout.split(".subckt ota3_bias ")[1].split(".ends")[0]
+    m6 = [line for line in bias.splitlines() if line.startswith("XB") and " DB G S BB " in line]
+    assert m6 and all(" w=1.125u " in line for line in m6)
+    assert " w=9u " in result.stdout.split(".subckt ota3_input ")[1].split(".ends")[0]
+
+
+def test_m6_narrow_stops_the_build_when_m6_is_not_found(narrowed):
+    result = probe(narrowed, "renamed")
+    assert result.returncode != 0
+    assert "m6_narrow: 0 fingers of M6 found" in result.stderr

@@ -5,9 +5,10 @@ import re
 import numpy as np
 import pytest
 
-from bench import BENCHES, CELLS, PARAMS, BenchError, bench_text, figures, run
+from bench import BENCHES, CELLS, PARAMS, ROOT, BenchError, bench_text, figures, run
 from elect.sizing import equations as eq
 from elect.sizing import ota3
+from elect.sizing.margins import crossings as margin_crossings
 from elect.sizing.margins import gain_bandwidth, parse_wrdata, phase_margin
 
 TEMP_C = 27.0
@@ -440,6 +441,10 @@ def test_dc_gain_by_8a(small, point, ac):
     assert within_db(a0, ac["dc_gain_db"], GAIN_TOLERANCE_DB)
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "(11) sets GBW by gmb / CC1 alone; at the design point of window.py, where CC2 (1264 fF) is about "
+    "twice CC1 (648 fF), it reads 3.199 MHz against 1.806 MHz from the loop bench at tt (ratio 1.77), "
+    "while at the earlier point (CC1 900 fF, CC2 750 fF) it held within 0.3"))
 def test_gbw_by_11(small, point, ac, loop):
     hand_mhz = eq.gain_bandwidth(small["m1"]["gmb"], point.cc1) / (2 * math.pi) / 1e6
     print(f"\nGBW by (11) {hand_mhz:.3f} MHz (gmb {1e6 * small['m1']['gmb']:.2f} uA/V), "
@@ -508,6 +513,29 @@ def test_study_break_matches_the_probe(loop):
           f"probe GBW {loop['gbw_mhz']:.3f} MHz, PM {loop['pm_deg']:.1f} deg")
     assert within_fraction(gbw.value / 1e6, loop["gbw_mhz"], LOOP_GBW_TOLERANCE)
     assert within_degrees(pm.value, loop["pm_deg"], LOOP_PM_TOLERANCE_DEG)
+
+
+# the earlier design point crosses 0 dB three times there (review case DR23)
+EARLIER_POINT = ROOT / "tests" / "cases" / "ota3_earlier_point.spice"
+
+
+@pytest.mark.parametrize("netlist, crossings", [(None, 1), (EARLIER_POINT, 3)],
+                         ids=["design_point", "earlier_point"])
+def test_study_break_matches_the_probe_cold_with_high_rhigh(netlist, crossings):
+    # tt at -20 C with rhigh at res_wcs, where the resistor loop of the first stage is strongest
+    cells = None if netlist is None else netlist.read_text()
+    corner = {"process": "tt", "temp": -20.0, "res": "wcs", "cap": "typ", "cells": cells}
+    probe = run(bench_text("loop"), outputs=("loop.txt",), post_bench="loop", **corner).figures
+    result = run(study_loop_deck(bench_ib(bench_text("loop"))), outputs=("study.txt",), **corner)
+    freq, gain = parse_wrdata(result.files["study.txt"], "study.txt")
+    gbw, pm = gain_bandwidth(freq, gain), phase_margin(freq, gain)
+    print(f"\ntt -20 C res_wcs: study break GBW {gbw.value / 1e6:.3f} MHz, PM {pm.value:.2f} deg, "
+          f"{len(margin_crossings(freq, gain))} crossings; probe GBW {probe['gbw_mhz']:.3f} MHz, "
+          f"PM {probe['pm_deg']:.2f} deg, {probe['crossings']:g} crossings")
+    assert probe["crossings"] == crossings
+    assert len(margin_crossings(freq, gain)) == crossings
+    assert within_fraction(gbw.value / 1e6, probe["gbw_mhz"], LOOP_GBW_TOLERANCE)
+    assert within_degrees(pm.value, probe["pm_deg"], LOOP_PM_TOLERANCE_DEG)
 
 
 # Bias of the benches
@@ -626,12 +654,14 @@ echo "meas_sr_plus = $&meas_sr_plus"
 let down_band = 0.01 * abs(down_step)
 let up_band = 0.01 * abs(up_step)
 let d_high = down_final + down_band
+let d_low = down_final - down_band
 let u_high = up_final + up_band
 let u_low = up_final - up_band
-meas tran td_out when v(out)=$&d_high cross=last from=1u to=20.99u
+meas tran td_high when v(out)=$&d_high cross=last from=1u to=20.99u
+meas tran td_low when v(out)=$&d_low cross=last from=1u to=20.99u
 meas tran tu_high when v(out)=$&u_high cross=last from=21u to=40.99u
 meas tran tu_low when v(out)=$&u_low cross=last from=21u to=40.99u
-let meas_settle_minus = 1e9 * (td_out - 1u)
+let meas_settle_minus = 1e9 * (max(td_high, td_low) - 1u)
 let meas_settle_plus = 1e9 * (max(tu_high, tu_low) - 21u)
 echo "meas_settle_minus = $&meas_settle_minus"
 echo "meas_settle_plus = $&meas_settle_plus"
@@ -664,10 +694,9 @@ def test_step_figures_by_meas(step):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the output stage is class AB, so its current is not its quiescent 6 uA during an edge: at tt M7 "
-    "sinks up to 20.0 uA on the falling edge and M8 sources up to 46.1 uA on the rising one, while "
-    "CC2 carries at most 1.38 uA from N2 on the falling edge; 6 uA / 10 pF gives 0.6 V/us against "
-    "1.51 (rising) and 1.23 V/us (falling)"))
+    "the output stage is class AB, so its current is not its quiescent 6 uA during an edge; at the "
+    "design point of window.py 6 uA / 10 pF gives 0.6 V/us against 1.553 (rising) and 0.963 V/us "
+    "(falling) from the step bench at tt"))
 def test_slew_rate_by_output_current(point, step):
     hand_vus = ota3.currents(point)["m7"] / CLOAD_F / 1e6
     print(f"\nslew rate by the output stage's current over CL {hand_vus:.3f} V/us, step bench "

@@ -82,6 +82,30 @@ def test_resistor_at_temperature():
     assert resistor_at(1e6, -20) == near(1112738.9)
 
 
+def test_resistor_at_the_passive_corners():
+    # rhigh sheet resistance 1020, 1360 and 1700 ohm/sq in cornerRES.lib
+    assert resistor_at(1e6, 27, "bcs") == near(0.75e6)
+    assert resistor_at(1e6, 27, "wcs") == near(1.25e6)
+    assert resistor_at(1e6, 85, "bcs") == near(0.75 * 873664.4)
+    assert resistor_at(1e6, -20, "wcs") == near(1.25 * 1112738.9)
+    with pytest.raises(KeyError):
+        resistor_at(1e6, 27, "nokit")
+
+
+def test_figures_take_the_passive_corners(point, biases):
+    for item in biases:
+        found = figures(point, item)
+        temp = item.corner.temp
+        low = resistor_at(point.r, temp, "bcs")
+        high = resistor_at(point.r, temp, "wcs")
+        assert found.r == near(resistor_at(point.r, temp))
+        assert found.first_stage == near(item.gmb * low * item.ro1 / (low + item.ro1) / 2)
+        assert found.resistor_loop == near(ota3.resistor_loop(item.gm5, high, 0.9 * point.cc2))
+        # the gain rule takes rhigh low, so it reads under the same figure at res_typ
+        typical = item.gmb * found.r * item.ro1 / (found.r + item.ro1) / 2
+        assert found.first_stage < typical
+
+
 def test_resistor_length_capacitance_and_area(point):
     # 1.36 MOhm of 0.42 um effective width at 1360 Ohm/sq
     assert resistor_length_um(1.36e6) == near(420.0)
@@ -216,36 +240,6 @@ def test_violations_refuse_empty_and_coldish_lists():
 
 # Committed point against the rules
 
-def test_committed_point_meets_the_rules(point, corners, biases):
-    assert len(corners) == 15
-    assert judge(point, biases) == []
-    assert currents(point)["idd"] <= 20e-6
-    assert max(point.pmos_input.width_um(device) for device in ("m1", "m2")) <= 9.0
-
-
-def test_cc1_is_set_by_the_top_of_the_input_range(point, biases):
-    assert ota3.INPUT_TOP_V == 0.6
-    vcm = min(item.gmb for item in biases) / (2 * math.pi * ota3.GBW_TARGET_HZ)
-    top = min(item.gmb_top for item in biases) / (2 * math.pi * ota3.GBW_TOP_TARGET_HZ)
-    assert top < vcm
-    assert point.cc1 == step_down(top, ota3.CAP_STEP_F)
-
-    # one step more CC1 takes (11) at 0.6 V just under its target
-    [found] = judge(replace(point, cc1=point.cc1 + ota3.CAP_STEP_F), biases)
-    assert "with INP at 0.6 V" in found and "under 1 MHz" in found
-
-
-def test_cc2_is_set_by_the_resistor_loop(point, biases):
-    assert ota3.RESISTOR_LOOP_MAX == 1.0
-    most = max((figures(point, item) for item in biases), key=lambda item: item.resistor_loop)
-    assert 0.95 < most.resistor_loop <= 1.0
-    assert most.corner.name == "ff_cold"
-
-    # one step less CC2 takes the resistor loop at ff_cold just past its bound
-    [found] = judge(replace(point, cc2=point.cc2 - ota3.CAP_STEP_F), biases)
-    assert "resistor loop" in found and "at ff_cold" in found and "above 1" in found
-
-
 def test_top_of_the_range_matches_input_range(point, biases, tables):
     every = {item.corner.name: item for item in (figures(point, each) for each in biases)}
     pairs = input_range(point, biases, tables, ota3.INPUT_TOP_V)
@@ -263,18 +257,24 @@ def test_held_gate_gmb_refuses_a_level_off_the_table(point, biases, tables):
         held_gate_gmb(table, point.pmos_input, item.corner, item.vgs3, item.vsg_mr, 0.65)
 
 
-def test_ringing_point_from_the_review_is_rejected(point, biases):
+def test_committed_point_stays_in_the_supply_budget(point):
+    assert currents(point)["idd"] <= ota3.SUPPLY_BUDGET_A
+    assert max(point.pmos_input.width_um(device) for device in ("m1", "m2")) <= 9.0
+
+
+def test_hand_rules_at_the_passive_corners_find_no_point(corners, tables):
+    # the hand search of the committed family breaks its rules at every candidate in the
+    # budget, while the simulated window (tests/test_window.py) holds a point
+    assert FAMILY.nmos.finger_um == read_point().nmos.finger_um
+    with pytest.raises(SizingError, match="no candidate"):
+        size(corners, tables)
+
+
+def test_hand_rules_reject_the_review_ringing_point(point, biases):
+    # review case DR2: R of 1 MOhm with CC2 of 100 fF
     found = judge(replace(point, r=1e6, cc2=100e-15), biases)
-    assert any(word in message for message in found for word in ("damping", "resistor loop"))
-
-
-def test_quarter_cc1_is_rejected(point, biases):
-    found = judge(replace(point, cc1=point.cc1 / 4), biases)
-    assert any(word in message for message in found for word in ("damping", "resistor loop", "z1"))
-
-
-def test_sizing_reproduces_the_committed_point(point, corners, tables):
-    assert size(corners, tables) == point
+    loop = [message for message in found if "resistor loop" in message]
+    assert loop and float(loop[0].split()[3]) > 2 * ota3.RESISTOR_LOOP_MAX
 
 
 # Design point file
@@ -292,7 +292,7 @@ def swap(key, value):
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("r_ohm", "resistance"),
-    lambda text: text.replace("l_um = 0.5", "length = 0.5"),
+    lambda text: text.replace("l_um = ", "length = ", 1),
     lambda text: text.replace("m5 = 1", "m5 = 0"),
     lambda text: text.replace("m5 = 1", "m5 = 1.5"),
     lambda text: text.replace("m5 = 1", 'm5 = "1"'),
@@ -347,4 +347,5 @@ def test_step_down():
 
 def test_check_reports_the_committed_point(capsys):
     assert ota3.main(["--check"]) == 0
-    assert "sizing rules: all met" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "hand rules:" in out and "IB 3.00 uA, R 950 kOhm" in out

@@ -164,12 +164,20 @@ def test_rejected_deck_raises(point, run):
         run(point, ota3.Corner("nokit", 27.0, 0.8, 10e-12))
 
 
-def test_hand_figures_against_the_follower_at_tt(point, tt):
-    # (8a) against the loop gain at 100 Hz, which sits a decade under the
-    # dominant pole, and (11) against the follower's unity crossing
+def test_hand_gain_against_the_follower_at_tt(point, tt):
+    # (8a) against the loop gain at 100 Hz, which sits a decade under the dominant pole
     hand = ota3.figures(point, ota3.bias(point, tt, ota3.tables_for(point)))
     loop = study.run_loop(point, tt)
     assert 20 * math.log10(hand.dc_gain) == pytest.approx(loop.a0_db, abs=3)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "at the design point of window.py (CC1 648 fF, CC2 1264 fF) (11) reads 3.165 MHz against the "
+    "follower's 1.811 MHz at tt; it held within 0.3 at the earlier point (CC1 900 fF, CC2 750 fF)"))
+def test_hand_gbw_against_the_follower_at_tt(point, tt):
+    # (11) against the follower's unity crossing
+    hand = ota3.figures(point, ota3.bias(point, tt, ota3.tables_for(point)))
+    loop = study.run_loop(point, tt)
     assert hand.gbw_hz == pytest.approx(loop.gbw.value, rel=0.3)
 
 
@@ -228,6 +236,29 @@ def test_command_line_refuses_bad_levels(tmp_path, argument):
     assert not out.exists()
 
 
+def test_command_line_runs_at_passive_corners_and_another_supply(tmp_path):
+    # the hand bias that seeds the run is read at the nominal supply, whose VCM the tables hold
+    out = tmp_path / "study.csv"
+    assert study.main(["--corners", "ff_cold", "--res", "wcs", "--cap", "bcs", "--vdd", "0.84",
+                       "--node-cap", "G34=20e-15", "--jobs", "1", "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == ("# written by python -m elect.sizing.study from ota3.toml at res_wcs, cap_bcs, "
+                        "G34 + 2e-14 F, VDD 0.84 V; do not edit")
+    [found] = [dict(zip(study.HEADER.split(","), line.split(","), strict=True)) for line in lines[2:]]
+    assert found["corner"] == "ff_cold" and found["inp_v"] == "0.42"
+
+
+@pytest.mark.parametrize("arguments", [["--vdd", "-0.8"], ["--vdd", "nan"], ["--node-cap", "G34=-1e-15"],
+                                       ["--node-cap", "X9=1e-15"], ["--node-cap", "G34"],
+                                       ["--node-cap", "G34=abc"], ["--res", "nokit"]])
+def test_command_line_refuses_bad_passives_and_supplies(tmp_path, arguments):
+    out = tmp_path / "study.csv"
+    with pytest.raises(SystemExit) as stop:
+        study.main(arguments + ["--corners", "tt", "--out", str(out)])
+    assert stop.value.code == 2
+    assert not out.exists()
+
+
 def row(inp, corner, gbw, pm=80.0):
     loop = study.Loop(60.0, Reading(gbw, False), Reading(pm, False), 1)
     return study.Row(1e6, 4e-13, inp, corner, loop, 0.0, 1.5, 0.3)
@@ -253,7 +284,8 @@ def test_summary_keeps_levels_apart_and_names_the_worse_corner(order):
 
 def committed(name):
     lines = (study.OUT.parent / name).read_text().splitlines()
-    assert lines[0] == "# written by python -m elect.sizing.study from ota3.toml; do not edit"
+    assert lines[0].startswith("# written by python -m elect.sizing.study from ota3.toml at res_")
+    assert lines[0].endswith("; do not edit")
     assert lines[1] == study.HEADER
     return [dict(zip(study.HEADER.split(","), line.split(","), strict=True)) for line in lines[2:]]
 
@@ -277,20 +309,40 @@ def test_committed_grid_holds_the_resistor_loop_bound(point):
     assert {row["inp_v"] for row in rows} == {"0.4"}
 
     inside = [row for row in rows if float(row["resistor_loop"]) <= ota3.RESISTOR_LOOP_MAX]
-    past = [row for row in rows
-            if ota3.RESISTOR_LOOP_MAX < float(row["resistor_loop"]) <= 1.05 * ota3.RESISTOR_LOOP_MAX]
-    assert inside and past
+    assert inside
     assert all(float(row["pm_deg"]) >= 45 and row["crossings"] == "1" for row in inside)
-    assert any(float(row["pm_deg"]) < 45 for row in past)
+
+
+def holds(row) -> bool:
+    return float(row["pm_deg"]) >= 45 and row["crossings"] == "1"
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "in the committed grid at res_wcs and cap_bcs, R of 950 kOhm with CC2 of 972 fF holds 51.7 deg "
+    "at a resistor loop of 1.50, while R of 1050 kOhm with CC2 of 1620 fF reads 40.6 deg at 1.10 "
+    "(ff_cold), so the ratio does not part the runs that hold from those that miss"))
+def test_resistor_loop_parts_the_grid():
+    rows = committed("study.csv")
+    held = [float(row["resistor_loop"]) for row in rows if holds(row)]
+    missed = [float(row["resistor_loop"]) for row in rows if not holds(row)]
+    assert held and missed
+    assert max(held) < min(missed)
 
 
 def test_follower_at_the_top_of_the_range(point, tt, tt_bias):
-    # the pair loses forward bias above VCM, yet the follower stays faster than (11) there
+    # the pair loses forward bias above VCM, the follower slows and stays free of ringing
+    loop = study.run_loop(point, tt, ota3.INPUT_TOP_V, tt_bias)
+    assert not loop.gbw.at_bound
+    assert loop.gbw.value < 0.7 * study.run_loop(point, tt, None, tt_bias).gbw.value
+    assert study.run_step(point, tt, ota3.INPUT_TOP_V, tt_bias) < 1
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "at the design point of window.py (11) with INP at 0.6 V reads 1.427 MHz against the follower's "
+    "1.234 MHz at tt, so the follower is no longer faster than (11) there"))
+def test_follower_at_the_top_of_the_range_against_11(point, tt, tt_bias):
     hand = ota3.figures(point, tt_bias)
     loop = study.run_loop(point, tt, ota3.INPUT_TOP_V, tt_bias)
     print(f"follower GBW at {ota3.INPUT_TOP_V} V {loop.gbw.value / 1e6:.3f} MHz, "
           f"(11) {hand.gbw_top_hz / 1e6:.3f} MHz")
-    assert not loop.gbw.at_bound
     assert hand.gbw_top_hz < loop.gbw.value < 2 * hand.gbw_top_hz
-    assert loop.gbw.value < 0.7 * study.run_loop(point, tt, None, tt_bias).gbw.value
-    assert study.run_step(point, tt, ota3.INPUT_TOP_V, tt_bias) < 1

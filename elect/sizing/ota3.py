@@ -1,8 +1,10 @@
-"""The OTA3 design point, sized from the locked specification and the device tables.
+"""Hand sizing of OTA3 from the locked specification and the device tables.
 
-``python -m elect.sizing.ota3`` sizes the amplifier, prints its hand figures at
-every corner and writes ``elect/sizing/ota3.toml``. With ``--check`` it reports
-the committed design point instead.
+``python -m elect.sizing.ota3`` runs the hand search with its rules at the passive
+corners and prints the hand figures of the committed design point at every corner.
+With ``--check`` it prints the figures alone. The design point itself is written by
+``python -m elect.sizing.window``, because at the passive corners the hand rules do
+not track the simulated margin.
 """
 
 import argparse
@@ -22,6 +24,9 @@ from elect.sizing.devices import DeviceTable, OperatingPoint, TableError, load_t
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "signoff" / "ota3.limits.toml"
 POINT = Path(__file__).resolve().parent / "ota3.toml"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+VDD_V = 0.8
 
 # design targets, each with margin over its row
 GBW_TARGET_HZ = 1.3e6
@@ -71,11 +76,24 @@ RHIGH_TNOM_C = 27.0
 # cap_cmim, cornerCAP.lib (cap_typ)
 CMIM_F_PER_UM2 = 1.5e-15
 
+# Passive corners, rhigh sheet resistance (cornerRES.lib) and MIM capacitance
+# against cap_typ (cornerCAP.lib). The end resistance of rhigh does not move
+# with the corner, and the hand figures scale the whole resistor, which is off
+# by under 1 % for the block's segments.
+RHIGH_SHEET_CORNER_OHM = {"bcs": 1020.0, "typ": 1360.0, "wcs": 1700.0}
+CMIM_CORNER = {"bcs": 0.9, "typ": 1.0, "wcs": 1.1}
+
+# The gain rules take rhigh low, where R // ro1 is least, and the resistor
+# loop takes rhigh high against low capacitors, where it grows most.
+GAIN_RES = "bcs"
+LOOP_RES = "wcs"
+LOOP_CAP = "bcs"
+
 # area estimate before layout, one rhigh strip every micron
 RHIGH_PITCH_UM = 1.0
 
 # search
-IB_CHOICES_A = (1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 3.5e-6, 4.0e-6)
+IB_CHOICES_A = tuple(step * 0.5e-6 for step in range(2, 14))
 R_STEP_OHM = 50e3
 R_MAX_OHM = 4e6
 CAP_STEP_F = 10e-15
@@ -118,7 +136,7 @@ class DesignPoint:
 FAMILY = DesignPoint(
     ib=0.0, r=0.0, cc1=0.0, cc2=0.0,
     pmos_input=Group("sg13_lv_pmos", 4.5, 1.0, {"mr": 2, "m1": 2, "m2": 2, "m6": 1}),
-    nmos=Group("sg13_lv_nmos", 2.0, 2.0, {"m3": 2, "m4": 2, "m5": 1, "m7": 4, "m9": 1}),
+    nmos=Group("sg13_lv_nmos", 1.5, 2.0, {"m3": 2, "m4": 2, "m5": 1, "m7": 4, "m9": 1}),
     pmos_output=Group("sg13_lv_pmos", 2.0, 1.0, {"m10": 1, "m8": 4}),
 )
 
@@ -206,9 +224,11 @@ def currents(point: DesignPoint) -> dict:
         "idd": float(sum(supply.values()))}
 
 
-def resistor_at(r: float, temp_c: float) -> float:
+def resistor_at(r: float, temp_c: float, res: str = "typ") -> float:
+    """R drawn for r at res_typ and 27 C, at the temperature and rhigh corner given."""
     rise = temp_c - RHIGH_TNOM_C
-    return r * (1 + RHIGH_TC1 * rise + RHIGH_TC2 * rise**2)
+    sheet = RHIGH_SHEET_CORNER_OHM[res] / RHIGH_SHEET_CORNER_OHM["typ"]
+    return r * sheet * (1 + RHIGH_TC1 * rise + RHIGH_TC2 * rise**2)
 
 
 def resistor_length_um(r: float) -> float:
@@ -291,18 +311,22 @@ def held_gate_gmb(table: DeviceTable, group: Group, corner: Corner, vgs3: float,
 
 
 def figures(point: DesignPoint, bias: Bias) -> Figures:
+    """Hand figures at the corner, the gains with rhigh at GAIN_RES and the resistor
+    loop with rhigh at LOOP_RES and the capacitors at LOOP_CAP."""
     corner = bias.corner
     r = resistor_at(point.r, corner.temp)
+    low = resistor_at(point.r, corner.temp, GAIN_RES)
+    high = resistor_at(point.r, corner.temp, LOOP_RES)
     return Figures(
         corner=corner, r=r,
-        first_stage=eq.first_stage_gain(bias.gmb, r, bias.ro1),
-        dc_gain=eq.dc_gain(bias.gmb, bias.gm5, bias.gm7, r, bias.ro1, bias.ro2, bias.ro3),
+        first_stage=eq.first_stage_gain(bias.gmb, low, bias.ro1),
+        dc_gain=eq.dc_gain(bias.gmb, bias.gm5, bias.gm7, low, bias.ro1, bias.ro2, bias.ro3),
         gbw_hz=eq.gain_bandwidth(bias.gmb, point.cc1) / (2 * math.pi),
         gbw_top_hz=eq.gain_bandwidth(bias.gmb_top, point.cc1) / (2 * math.pi),
         zero_hz=eq.zero(bias.gm3, bias.gm5, point.cc1, point.cc2) / (2 * math.pi),
         damping=eq.damping(bias.gm3, bias.gm5, bias.gm7, bias.ro2, point.cc1, point.cc2,
                            corner.cload),
-        resistor_loop=resistor_loop(bias.gm5, r, point.cc2),
+        resistor_loop=resistor_loop(bias.gm5, high, point.cc2 * CMIM_CORNER[LOOP_CAP]),
         cmrr=eq.first_stage_cmrr(bias.gm3, r),
         noise=eq.input_noise_density(bias.gm1, bias.gm3, bias.gmb, r, bias.ro1,
                                      corner.temp + 273.15),
@@ -439,12 +463,13 @@ def candidates(tables: dict, family: DesignPoint = FAMILY):
                               nmos=replace(family.nmos, l_um=nmos_l))
 
 
-def search(corners: list[Corner], tables: dict, family: DesignPoint = FAMILY) -> list:
+def search(corners: list[Corner], tables: dict, family: DesignPoint = FAMILY,
+           budget: float = SUPPLY_BUDGET_A) -> list:
     """(point, reason) for every candidate, where point is None when it is out of reach."""
     found = []
     for candidate in candidates(tables, family):
-        if currents(candidate)["idd"] > SUPPLY_BUDGET_A + 1e-12:
-            found.append((None, candidate, f"supply current above {SUPPLY_BUDGET_A * 1e6:g} uA"))
+        if currents(candidate)["idd"] > budget + 1e-12:
+            found.append((None, candidate, f"supply current above {budget * 1e6:g} uA"))
             continue
         try:
             found.append((size_family(candidate, corners, tables), candidate, ""))
@@ -453,9 +478,10 @@ def search(corners: list[Corner], tables: dict, family: DesignPoint = FAMILY) ->
     return found
 
 
-def size(corners: list[Corner], tables: dict, family: DesignPoint = FAMILY) -> DesignPoint:
+def size(corners: list[Corner], tables: dict, family: DesignPoint = FAMILY,
+         budget: float = SUPPLY_BUDGET_A) -> DesignPoint:
     """The design point of least capacitor and resistor area, then least current."""
-    sized = [point for point, _, _ in search(corners, tables, family) if point is not None]
+    sized = [point for point, _, _ in search(corners, tables, family, budget) if point is not None]
     if not sized:
         raise SizingError("no candidate meets the sizing rules")
     return min(sized, key=lambda point: (round(area_um2(point)["total"], 3), currents(point)["idd"]))
@@ -479,9 +505,10 @@ def tables_for(point: DesignPoint) -> dict:
     return {model: load_table(model) for model in sorted(models)}
 
 
-def write_point(point: DesignPoint, path: Path = POINT) -> None:
+def write_point(point: DesignPoint, path: Path = POINT,
+                writer: str = "python -m elect.sizing.ota3") -> None:
     lines = [
-        "# OTA3 design point, written by python -m elect.sizing.ota3; do not edit",
+        f"# OTA3 design point, written by {writer}; do not edit",
         f"ib_a = {point.ib:.6g}",
         f"r_ohm = {point.r:.6g}",
         f"cc1_f = {point.cc1:.6g}",
@@ -576,22 +603,26 @@ def report(point: DesignPoint, corners: list[Corner], tables: dict) -> str:
         lines.append(f"GBW by (11) with INP at {inp:g} V: {low[1] / 1e6:.2f} MHz at {low[0]}, "
                      f"{dict(pairs)['tt'] / 1e6:.2f} MHz at tt")
     broken = judge(point, biases)
-    lines.append("sizing rules: " + ("all met" if not broken else "; ".join(broken)))
+    lines.append("hand rules: " + ("all met" if not broken else "; ".join(broken)))
     return "\n".join(lines)
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elect.sizing.ota3")
     parser.add_argument("--check", action="store_true",
-                        help="report the committed design point instead of sizing a new one")
+                        help="hand figures of the committed design point, without the search")
+    parser.add_argument("--budget", type=float, default=SUPPLY_BUDGET_A * 1e6,
+                        help=f"supply current budget of the search in uA "
+                             f"(default {SUPPLY_BUDGET_A * 1e6:g})")
+    parser.add_argument("--out", type=Path,
+                        help="write the point of least area that the hand rules pass here")
     args = parser.parse_args(argv)
+    if not 0 < args.budget < math.inf:
+        parser.error(f"--budget {args.budget:g} must be a positive current")
     corners = read_spec()
-    if args.check:
-        point = read_point()
-        tables = tables_for(point)
-    else:
+    if not args.check:
         tables = tables_for(FAMILY)
-        for sized, candidate, reason in search(corners, tables):
+        for sized, candidate, reason in search(corners, tables, budget=args.budget * 1e-6):
             label = (f"input L {candidate.pmos_input.l_um:g}, NMOS L {candidate.nmos.l_um:g}, "
                      f"IB {candidate.ib * 1e6:.1f} uA")
             if sized is None:
@@ -600,11 +631,20 @@ def main(argv=None) -> int:
                 area = area_um2(sized)
                 print(f"{label}: R {sized.r / 1e3:.0f} kOhm, CC1 {sized.cc1 * 1e15:.0f} fF, "
                       f"CC2 {sized.cc2 * 1e15:.0f} fF, {area['total']:.0f} um2")
-        point = size(corners, tables)
-        write_point(point)
         print()
-    print(report(point, corners, tables))
-    return 1 if judge(point, [bias(point, corner, tables) for corner in corners]) else 0
+        if args.out is not None:
+            try:
+                best = size(corners, tables, budget=args.budget * 1e-6)
+            except SizingError as error:
+                print(f"nothing written: {error}")
+                return 1
+            write_point(best, args.out)
+            print(f"wrote the hand point to {args.out}")
+            print(report(best, corners, tables))
+            return 0
+    point = read_point()
+    print(report(point, corners, tables_for(point)))
+    return 0
 
 
 if __name__ == "__main__":

@@ -64,9 +64,16 @@ class Row:
             f"{self.damping:.4f}"])
 
 
-def netlist(point: ota3.DesignPoint) -> str:
-    """The block netlist under the name the benches instantiate."""
-    return Ota3(point, name=SUBCIRCUIT).netlist()
+def netlist(point: ota3.DesignPoint, node_caps: tuple = ()) -> str:
+    """The block netlist under the name the benches instantiate, with any added
+    capacitors inside its top subcircuit."""
+    text = Ota3(point, name=SUBCIRCUIT).netlist()
+    if not node_caps:
+        return text
+    head, tail = text.rsplit(".ends", 1)
+    added = "".join(f"CADDED{index} {net} VSS {farad:.6g}\n"
+                    for index, (net, farad) in enumerate(node_caps))
+    return head + added + ".ends" + tail
 
 
 def process(corner: ota3.Corner) -> str:
@@ -99,18 +106,42 @@ def nodeset(corner: ota3.Corner, level: float, bias: ota3.Bias | None) -> str:
             f"v(out)={level:g}")
 
 
+@dataclass(frozen=True)
+class Passives:
+    """Corner sections of rhigh (cornerRES.lib) and cap_cmim (cornerCAP.lib), and
+    capacitors to VSS added at inner nets of the block, as (net, farad) pairs."""
+
+    res: str = "typ"
+    cap: str = "typ"
+    node_caps: tuple = ()
+
+    def __post_init__(self):
+        for name, value in (("res", self.res), ("cap", self.cap)):
+            if value not in PASSIVE_CORNERS:
+                raise ValueError(f"{name} = {value!r}, expected one of {', '.join(PASSIVE_CORNERS)}")
+        for net, farad in self.node_caps:
+            if net not in INNER_NETS or not (math.isfinite(farad) and farad > 0):
+                raise ValueError(f"node_caps: {net} = {farad!r} F, expected a positive capacitance "
+                                 f"at one of {', '.join(INNER_NETS)}")
+
+
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+INNER_NETS = ("O1", "O2", "G34", "N2", "N10")
+TYPICAL = Passives()
+
+
 def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, level: float, inp: str,
-          inn: str, bias: ota3.Bias | None) -> list[str]:
+          inn: str, bias: ota3.Bias | None, passives: Passives = TYPICAL) -> list[str]:
     """Title, models, the amplifier as a follower around INP, and its supplies."""
     return [
         f"* OTA3 {title}, {corner.name}, INP {level:g} V, R {point.r:.6g} ohm, "
-        f"CC2 {point.cc2:.6g} F",
+        f"CC2 {point.cc2:.6g} F, res_{passives.res}, cap_{passives.cap}",
         f".lib cornerMOSlv.lib mos_{process(corner)}",
-        ".lib cornerRES.lib res_typ",
-        ".lib cornerCAP.lib cap_typ",
+        f".lib cornerRES.lib res_{passives.res}",
+        f".lib cornerCAP.lib cap_{passives.cap}",
         f".temp {corner.temp:g}",
         "",
-        netlist(point),
+        netlist(point, passives.node_caps),
         "",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VCM vcm 0 {corner.vdd / 2:g}",
@@ -123,11 +154,11 @@ def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, level: float
 
 
 def loop_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
-              bias: ota3.Bias | None = None) -> str:
+              bias: ota3.Bias | None = None, passives: Passives = TYPICAL) -> str:
     # LF closes the follower at DC only, and CF drives INN from VX for the AC
     level = input_level(corner, inp)
     lines = bench("follower loop gain", point, corner, level, f"VINP inp 0 {level:g}", "inn",
-                  bias)
+                  bias, passives)
     lines += [
         "LF out inn 1g",
         "CF inn x 1",
@@ -145,11 +176,12 @@ def loop_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = 
 
 
 def step_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
-              bias: ota3.Bias | None = None) -> str:
+              bias: ota3.Bias | None = None, passives: Passives = TYPICAL) -> str:
     low = input_level(corner, inp)
     pwl = (f"pwl(0 {low:g} {STEP_AT_S:g} {low:g} {STEP_AT_S + STEP_EDGE_S:g} "
            f"{low + STEP_V:g})")
-    lines = bench("follower step", point, corner, low, f"VINP inp 0 {pwl}", "out", bias)
+    lines = bench("follower step", point, corner, low, f"VINP inp 0 {pwl}", "out", bias,
+                  passives)
     lines += [
         ".control",
         "set num_threads=1",
@@ -170,8 +202,8 @@ def step_deck(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = 
 
 
 def loop_gain(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
-              bias: ota3.Bias | None = None):
-    text = run_deck(loop_deck(point, corner, inp, bias), "loop.txt")
+              bias: ota3.Bias | None = None, passives: Passives = TYPICAL):
+    text = run_deck(loop_deck(point, corner, inp, bias, passives), "loop.txt")
     try:
         return parse_wrdata(text, f"loop gain at {corner.name}")
     except ValueError as error:
@@ -179,16 +211,16 @@ def loop_gain(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = 
 
 
 def run_loop(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
-             bias: ota3.Bias | None = None) -> Loop:
-    freq, gain = loop_gain(point, corner, inp, bias)
+             bias: ota3.Bias | None = None, passives: Passives = TYPICAL) -> Loop:
+    freq, gain = loop_gain(point, corner, inp, bias, passives)
     down = sum(1 for item in crossings(freq, gain) if item.down)
     return Loop(a0_db=float(20 * math.log10(abs(gain[0]))), gbw=gain_bandwidth(freq, gain),
                 pm=phase_margin(freq, gain), crossings=down)
 
 
 def run_step(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = None,
-             bias: ota3.Bias | None = None) -> float:
-    text = run_deck(step_deck(point, corner, inp, bias), "step.txt")
+             bias: ota3.Bias | None = None, passives: Passives = TYPICAL) -> float:
+    text = run_deck(step_deck(point, corner, inp, bias, passives), "step.txt")
     found = re.fullmatch(r"\s*ring_mv\s*=\s*(\S+)\s*", text)
     try:
         ring = float(found.group(1)) if found else math.nan
@@ -200,13 +232,16 @@ def run_step(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = N
 
 
 def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = JOBS,
-          levels=(None,)) -> list[Row]:
+          levels=(None,), passives: Passives = TYPICAL) -> list[Row]:
     """One row for every INP level, R, CC2 and corner, where a level of None is VCM.
 
-    The resistor loop and damping are the sizing's figures at VCM, whatever the level.
+    The resistor loop and damping are the sizing's figures at VCM, whatever the level
+    and the passives.
     """
     tables = ota3.tables_for(point)
-    biases = {corner.name: ota3.bias(point, corner, tables) for corner in corners}
+    # the hand bias only seeds the operating point; the tables hold the nominal supply's VCM
+    biases = {corner.name: ota3.bias(point, replace(corner, vdd=ota3.VDD_V), tables)
+              for corner in corners}
     cases = [(input_level(corner, inp), r, cc2, corner) for inp in levels for r in resistors
              for cc2 in capacitors for corner in corners]
 
@@ -215,8 +250,8 @@ def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = J
         for level, r, cc2, corner in cases:
             variant = replace(point, r=r, cc2=cc2)
             seed = biases[corner.name]
-            futures.append((pool.submit(run_loop, variant, corner, level, seed),
-                            pool.submit(run_step, variant, corner, level, seed)))
+            futures.append((pool.submit(run_loop, variant, corner, level, seed, passives),
+                            pool.submit(run_step, variant, corner, level, seed, passives)))
         try:
             results = [(loop.result(), step.result()) for loop, step in futures]
         except BaseException:
@@ -255,8 +290,8 @@ def summary(rows: list[Row]) -> list[str]:
     return lines
 
 
-def write_rows(rows: list[Row], path: Path, point_path: Path) -> None:
-    comment = f"# written by python -m elect.sizing.study from {point_path.name}; do not edit"
+def write_rows(rows: list[Row], path: Path, point_path: Path, note: str = "") -> None:
+    comment = f"# written by python -m elect.sizing.study from {point_path.name}{note}; do not edit"
     path.write_text("\n".join([comment, HEADER] + [row.line() for row in rows]) + "\n")
 
 
@@ -278,6 +313,13 @@ def main(argv=None) -> int:
     parser.add_argument("--corners", help="corner names, comma separated (default every corner)")
     parser.add_argument("--inp", type=values,
                         help="INP levels of the follower in V, comma separated (default VCM)")
+    parser.add_argument("--res", choices=PASSIVE_CORNERS, default="typ",
+                        help="rhigh corner section (default typ)")
+    parser.add_argument("--cap", choices=PASSIVE_CORNERS, default="typ",
+                        help="cap_cmim corner section (default typ)")
+    parser.add_argument("--vdd", type=float, help="supply in V in place of each corner's")
+    parser.add_argument("--node-cap", action="append", default=[], metavar="NET=F",
+                        help="a capacitor from an inner net to VSS, such as G34=30e-15")
     parser.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs")
     parser.add_argument("--out", type=Path, default=OUT, help="CSV to write")
     arguments = parser.parse_args(argv)
@@ -295,6 +337,10 @@ def main(argv=None) -> int:
             parser.error(f"unknown corners {', '.join(unknown)}, expected some of "
                          f"{', '.join(by_name)}")
         corners = [by_name[name] for name in names]
+    if arguments.vdd is not None:
+        if not (math.isfinite(arguments.vdd) and 0 < arguments.vdd):
+            parser.error(f"--vdd {arguments.vdd:g} must be a positive supply")
+        corners = [replace(corner, vdd=arguments.vdd) for corner in corners]
     levels = arguments.inp or [None]
     for corner in corners:
         for inp in levels:
@@ -304,9 +350,18 @@ def main(argv=None) -> int:
                 parser.error(f"--inp: {error}")
 
     start = time.monotonic()
+    try:
+        added = tuple((text.split("=")[0], float(text.split("=")[1])) for text in arguments.node_cap)
+        passives = Passives(arguments.res, arguments.cap, added)
+    except (IndexError, ValueError) as error:
+        parser.error(f"--node-cap: {error}")
     rows = study(point, arguments.r or [point.r], arguments.cc2 or [point.cc2], corners,
-                 arguments.jobs, levels)
-    write_rows(rows, arguments.out, arguments.point)
+                 arguments.jobs, levels, passives)
+    note = f" at res_{passives.res}, cap_{passives.cap}"
+    note += "".join(f", {net} + {farad:g} F" for net, farad in passives.node_caps)
+    if arguments.vdd is not None:
+        note += f", VDD {arguments.vdd:g} V"
+    write_rows(rows, arguments.out, arguments.point, note)
     for line in summary(rows):
         print(line)
     print(f"{len(rows)} runs into {arguments.out} in {time.monotonic() - start:.1f} s")

@@ -20,7 +20,7 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES_C = (("", 27), ("_cold", -20), ("_hot", 85))
 LENGTHS_UM = (0.5, 1.0, 2.0)
-WIDTHS_UM = {"sg13_lv_nmos": (2.0, 4.5), "sg13_lv_pmos": (2.0, 4.5)}
+WIDTHS_UM = {"sg13_lv_nmos": (1.5, 2.0, 4.5), "sg13_lv_pmos": (2.0, 4.5)}
 VDS_V = (0.15, 0.3, 0.45, 0.6, 0.75)
 VSB_V = {"sg13_lv_nmos": (0.0,), "sg13_lv_pmos": (0.0, 0.2, 0.4)}
 

@@ -1,0 +1,208 @@
+* OTA3 block netlist at the earlier design point (IB 3 uA, R 850 kOhm, CC1 900 fF, CC2 750 fF,
+* input fingers 4.5 x 0.5 um, NMOS fingers 2 x 2 um), cells/ota3.spice of commit 8a85a41;
+* kept as a case whose follower crosses 0 dB three times at tt, -20 C, res_wcs
+* BulkPair ota3_input: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS and an n+ ring on VDD
+* written by python -m elect build
+.subckt ota3_input DA DB G S BA BB VSS VDD
+XA1 DA G S BA sg13_lv_pmos w=9u l=0.5u ng=2 m=1
+XB2 DB G S BB sg13_lv_pmos w=9u l=0.5u ng=2 m=1
+.ends
+
+* BulkPair ota3_bias: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS and an n+ ring on VDD
+* written by python -m elect build
+.subckt ota3_bias DA DB G S BA BB VSS VDD
+XA1 DA G S BA sg13_lv_pmos w=9u l=0.5u ng=2 m=1
+XB2 DB G S BB sg13_lv_pmos w=4.5u l=0.5u ng=1 m=1
+.ends
+
+* Pair ota3_load_pair: NMOS 2 + 2 units placed dABd/dBAd
+* written by python -m elect build
+.subckt ota3_load_pair DA DB G S VSS
+XU1 S S S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU2 DA G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU3 DB G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU4 S S S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU5 S S S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU6 DB G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU7 DA G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU8 S S S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+.ends
+
+* Mirror ota3_second: NMOS ratios 1:1 of one 2.0 um unit, 1 dummy at each end
+* written by python -m elect build
+.subckt ota3_second D1 D2 G S VSS
+XU1 S G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU2 D1 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU3 D2 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU4 S G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+.ends
+
+* Mirror ota3_sink: NMOS ratios 4 of one 2.0 um unit, 1 dummy at each end
+* written by python -m elect build
+.subckt ota3_sink D1 G S VSS
+XU1 S G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU2 D1 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU3 D1 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU4 D1 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU5 D1 G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XU6 S G S VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+.ends
+
+* Pair ota3_output_pair: PMOS 4 + 1 units placed dAABAAd
+* written by python -m elect build
+.subckt ota3_output_pair DA DB G S VDD
+XU1 S S S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU2 DA G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU3 DA G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU4 DB G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU5 DA G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU6 DA G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XU7 S S S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+.ends
+
+* ResistorArray ota3_resistors: 2 rhigh of 16 segments 0.5 um by 16.305 um, interleaved, a dummy at each end
+* written by python -m elect build
+.subckt ota3_resistors A1 B1 A2 B2 VSS
+XD1 VSS VSS VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_1 A1 N1_1 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_1 A2 N2_1 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_2 N2_1 N2_2 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_2 N1_1 N1_2 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_3 N1_2 N1_3 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_3 N2_2 N2_3 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_4 N2_3 N2_4 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_4 N1_3 N1_4 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_5 N1_4 N1_5 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_5 N2_4 N2_5 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_6 N2_5 N2_6 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_6 N1_5 N1_6 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_7 N1_6 N1_7 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_7 N2_6 N2_7 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_8 N2_7 N2_8 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_8 N1_7 N1_8 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_9 N1_8 N1_9 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_9 N2_8 N2_9 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_10 N2_9 N2_10 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_10 N1_9 N1_10 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_11 N1_10 N1_11 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_11 N2_10 N2_11 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_12 N2_11 N2_12 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_12 N1_11 N1_12 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_13 N1_12 N1_13 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_13 N2_12 N2_13 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_14 N2_13 N2_14 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_14 N1_13 N1_14 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_15 N1_14 N1_15 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_15 N2_14 N2_15 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR2_16 N2_15 B2 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XR1_16 N1_15 B1 VSS rhigh w=0.5u l=16.305u m=1 b=0
+XD2 VSS VSS VSS rhigh w=0.5u l=16.305u m=1 b=0
+.ends
+
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 28, 23, 39 dummies
+* written by python -m elect build
+.subckt ota3_compensation T1 B1 T2 B2 VSS
+XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_2 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_3 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_4 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_5 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_6 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_7 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_8 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_9 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_10 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_11 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_12 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_13 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_14 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_15 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_16 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_17 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_18 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_19 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_20 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_21 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_22 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_23 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_24 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_25 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_26 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_27 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_28 T1 B1 cap_cmim w=4.595u l=4.595u
+XC2_1 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_2 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_3 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_4 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_5 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_6 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_7 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_8 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_9 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_10 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_11 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_12 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_13 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_14 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_15 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_16 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_17 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_18 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_19 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_20 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_21 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_22 T2 B2 cap_cmim w=4.595u l=4.595u
+XC2_23 T2 B2 cap_cmim w=4.595u l=4.595u
+XD1 VSS VSS cap_cmim w=4.595u l=4.595u
+XD2 VSS VSS cap_cmim w=4.595u l=4.595u
+XD3 VSS VSS cap_cmim w=4.595u l=4.595u
+XD4 VSS VSS cap_cmim w=4.595u l=4.595u
+XD5 VSS VSS cap_cmim w=4.595u l=4.595u
+XD6 VSS VSS cap_cmim w=4.595u l=4.595u
+XD7 VSS VSS cap_cmim w=4.595u l=4.595u
+XD8 VSS VSS cap_cmim w=4.595u l=4.595u
+XD9 VSS VSS cap_cmim w=4.595u l=4.595u
+XD10 VSS VSS cap_cmim w=4.595u l=4.595u
+XD11 VSS VSS cap_cmim w=4.595u l=4.595u
+XD12 VSS VSS cap_cmim w=4.595u l=4.595u
+XD13 VSS VSS cap_cmim w=4.595u l=4.595u
+XD14 VSS VSS cap_cmim w=4.595u l=4.595u
+XD15 VSS VSS cap_cmim w=4.595u l=4.595u
+XD16 VSS VSS cap_cmim w=4.595u l=4.595u
+XD17 VSS VSS cap_cmim w=4.595u l=4.595u
+XD18 VSS VSS cap_cmim w=4.595u l=4.595u
+XD19 VSS VSS cap_cmim w=4.595u l=4.595u
+XD20 VSS VSS cap_cmim w=4.595u l=4.595u
+XD21 VSS VSS cap_cmim w=4.595u l=4.595u
+XD22 VSS VSS cap_cmim w=4.595u l=4.595u
+XD23 VSS VSS cap_cmim w=4.595u l=4.595u
+XD24 VSS VSS cap_cmim w=4.595u l=4.595u
+XD25 VSS VSS cap_cmim w=4.595u l=4.595u
+XD26 VSS VSS cap_cmim w=4.595u l=4.595u
+XD27 VSS VSS cap_cmim w=4.595u l=4.595u
+XD28 VSS VSS cap_cmim w=4.595u l=4.595u
+XD29 VSS VSS cap_cmim w=4.595u l=4.595u
+XD30 VSS VSS cap_cmim w=4.595u l=4.595u
+XD31 VSS VSS cap_cmim w=4.595u l=4.595u
+XD32 VSS VSS cap_cmim w=4.595u l=4.595u
+XD33 VSS VSS cap_cmim w=4.595u l=4.595u
+XD34 VSS VSS cap_cmim w=4.595u l=4.595u
+XD35 VSS VSS cap_cmim w=4.595u l=4.595u
+XD36 VSS VSS cap_cmim w=4.595u l=4.595u
+XD37 VSS VSS cap_cmim w=4.595u l=4.595u
+XD38 VSS VSS cap_cmim w=4.595u l=4.595u
+XD39 VSS VSS cap_cmim w=4.595u l=4.595u
+.ends
+
+* OTA3 ota3: bulk-driven three-stage class-AB OTA
+* written by python -m elect build
+.subckt ota3 INP INN OUT VCM IB VDD VSS
+XINPUT O1 O2 IB VDD INP INN VSS VDD ota3_input
+XBIAS IB N2 IB VDD VCM VCM VSS VDD ota3_bias
+XLOAD O1 O2 G34 VSS VSS ota3_load_pair
+XSECOND N2 N10 O2 VSS VSS ota3_second
+XSINK OUT N2 VSS VSS ota3_sink
+XOUTPUT OUT N10 N10 VDD VDD ota3_output_pair
+XRESISTORS O1 G34 O2 G34 VSS ota3_resistors
+XCOMPENSATION O1 OUT N2 OUT VSS ota3_compensation
+.ends
