@@ -1,5 +1,6 @@
 * OTA3 operating point as a unity-gain follower
-.param vinp={vdd/2}
+.param inp_above=0
+.param vinp={inp_above + vdd/2}
 .param ib=3u
 
 VDD vdd 0 {vdd}

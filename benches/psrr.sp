@@ -1,5 +1,6 @@
 * OTA3 supply rejection of the unity-gain follower, AC on VDD and then on VSS
-.param vinp={vdd/2}
+.param inp_above=0
+.param vinp={inp_above + vdd/2}
 .param ib=3u
 
 VDD vdd 0 dc {vdd} ac 1

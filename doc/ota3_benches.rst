@@ -6,7 +6,7 @@ Three benches judge the binding rows of OTA3 on its netlist: ``op`` for the supp
 
 Only port nets are probed. Under a layout fault sign-off can reach only the nets labelled in the top cell, and a figure that reads an inner node would then be void.
 
-Every deck takes ``vinp``, the level of INP, which is VCM unless a row sets it. The input-range rows run each bench again at 0.4, 0.5 and 0.55 V.
+Every deck takes ``inp_above``, the level of INP above VCM, which is 0 unless a row sets it. The input-range rows run each bench again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V.
 
 The benches
 ===========
@@ -26,33 +26,7 @@ where v is the voltage at INN and i the current through the voltage source in ea
 Checks of the figures
 =====================
 
-``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 02:31 UTC it gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - By hand
-     - Bench
-     - Held within
-   * - DC gain, TCAS-I paper (8a)
-     - 63.85 dB
-     - ac 63.62 dB
-     - 3 dB
-   * - GBW, gmb / CC1, TCAS-I paper (11)
-     - 2.788 MHz
-     - loop 2.266 MHz (INP path 2.405, INN path 2.266)
-     - 30 %
-   * - IDD, the mirror ratios
-     - 18.00 uA
-     - op 18.51 uA
-     - 10 %
-   * - loop gain, a second break (1 GH from OUT to INN, INN driven through 1 F)
-     - 2.266 MHz, 67.1 deg
-     - loop 2.266 MHz, 67.0 deg
-     - 5 %, 5 deg
-
-The stretch benches and the step bench are compared in ``tests/test_ota3.py`` and ``tests/test_ota3_hand.py``. At 03:18 UTC the same day they gave:
+``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 06:30 UTC, at the design point of ``python -m elect.sizing.window``, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -62,270 +36,106 @@ The stretch benches and the step bench are compared in ``tests/test_ota3.py`` an
      - Bench
      - Held within
      - Result
+   * - DC gain, TCAS-I paper (8a)
+     - 64.00 dB
+     - ac 63.78 dB
+     - 3 dB
+     - passes
+   * - GBW, gmb / CC1, TCAS-I paper (11)
+     - 3.199 MHz
+     - loop 1.806 MHz (INP path 1.821, INN path 1.807)
+     - 30 %
+     - listed miss, ratio 1.77
+   * - IDD, the mirror ratios
+     - 18.00 uA
+     - op 18.21 uA
+     - 10 %
+     - passes
+   * - loop gain, a second break (1 GH from OUT to INN, INN driven through 1 F)
+     - 1.807 MHz, 54.4 deg
+     - loop 1.806 MHz, 54.3 deg
+     - 5 %, 5 deg
+     - passes
+   * - the same at tt, -20 C, rhigh at res_wcs
+     - 1.944 MHz, 57.82 deg, one crossing
+     - loop 1.943 MHz, 57.73 deg, one crossing
+     - 5 %, 5 deg
+     - passes
+   * - the same on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``)
+     - 2.322 MHz, 37.10 deg, three crossings
+     - loop 2.322 MHz, 37.43 deg, three crossings
+     - 5 %, 5 deg
+     - passes
    * - CMRR, thesis (2-10) with R // ro1
-     - 17.62 dB (26.36 dB with R alone)
-     - cmrr 17.96 dB
+     - 18.00 dB (26.38 dB with R alone)
+     - cmrr 18.33 dB
      - 3 dB
      - passes
    * - slew rate and settling, ngspice ``meas`` on the same run
-     - 1.509 and 1.229 V/us, 771 and 641 ns
-     - step, the same to four digits
+     - 1.553 and 0.963 V/us, 962 and 730 ns
+     - step 1.553 and 0.963 V/us, 963 and 731 ns
      - 2 %
      - passes
    * - slew rate, the output stage's 6 uA over CL
      - 0.600 V/us
-     - step 1.509 (rising) and 1.229 V/us (falling)
+     - step 1.553 (rising) and 0.963 V/us (falling)
      - 30 %
      - listed miss
    * - input noise power, TCAS-I paper (12)
-     - 105.9 nV/rtHz
-     - first-stage bench at 3 MHz, 145.2 nV/rtHz
+     - 118.6 nV/rtHz
+     - first-stage bench at 3 MHz, 160.7 nV/rtHz
      - a factor of 1.5 in power
-     - listed miss, power ratio 0.53
+     - listed miss, power ratio 0.544
    * - pair noise, TCAS-I paper (13)
-     - 74.4 nV/rtHz
-     - noise 167.2 nV/rtHz at 1 MHz
+     - 82.0 nV/rtHz
+     - noise 176.4 nV/rtHz at 1 MHz
      - printed only
-     - power ratio 0.20
+     - power ratio 0.216
    * - INP current at 0.4 V, M1's source junction from the kit's JUNCAP2 saturation currents
      - 0.00133 nA
      - op 0.0307 nA
      - a factor of 2
      - listed miss, ratio 0.043
 
-The first-stage noise bench cuts the second and third stages out of the netlist in code, moves the drain of M6 to VDD so that it carries no current, and reads the noise at O2 referred to INP. At 3 MHz the PSP flicker noise is 7 % of the power at O2 and the gain to O2 is flat within 0.01 dB.
+(11) held within 30 % at the earlier point (2.788 against 2.266 MHz), where CC1 was larger than CC2. At today's point CC2 is about twice CC1 and the loop's crossing lies well under gmb / CC1, so that comparison is a listed miss, as is the study's comparison of the same equation with the follower in ``tests/test_study.py``. The ngspice ``meas`` of the settling time now takes the last exit from the 1 % band on both sides of the falling edge, as the post script does. Before, it took only the upper side, which matched while the falling edge did not undershoot.
 
-The three listed misses stay in the tests as strict xfail cases with their figures. The slew rate is not set by the output stage (see the step response below). Equation (12) takes the channel noise of every device as 2/3 of 4kT gm, but the kit's sg13_lv_pmos model sets FNTO to 1.85 and gives M1 about 1.32 of 4kT gm, and PSP adds induced gate noise, 22 % of the power at O2. Its resistor term agrees with the simulation, about 1330 against 1430 nV2/Hz. The junction hand figure counts the ideal bottom and STI-edge currents of M1's source, 1.33 pA, which the model matches with 1.38 pA, but the model passes 29.3 of its 30.7 pA at the gate edge, through the recombination and trap-assisted terms of JUNCAP2, while the kit sets the gate-edge saturation current to 0. The sizing prints (12) but does not size by it, and both rows are judged on the simulation.
+The first-stage noise bench cuts the second and third stages out of the netlist in code, moves the drain of M6 to VDD so that it carries no current, and reads the noise at O2 referred to INP. At the earlier point, at 3 MHz, the PSP flicker noise was 7 % of the power at O2 and the gain to O2 was flat within 0.01 dB.
 
-The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -22.7 deg and 38.9 mV. ``tests/test_post.py`` checks the post script on gains with known crossings.
+The listed misses stay in the tests as strict xfail cases with their figures. The slew rate is not set by the output stage (see the step response below). Equation (12) takes the channel noise of every device as 2/3 of 4kT gm, but the kit's sg13_lv_pmos model sets FNTO to 1.85, and PSP adds induced gate noise. At the earlier point M1 showed about 1.32 of 4kT gm, induced gate noise made 22 % of the power at O2, and the resistor term agreed with the simulation (about 1330 against 1430 nV2/Hz); those parts were not measured again at today's point. The junction hand figure counts the ideal bottom and STI-edge currents of M1's source, 1.33 pA, which the model matches with 1.38 pA, but the model passes 29.3 of its 30.7 pA at the gate edge, through the recombination and trap-assisted terms of JUNCAP2, while the kit sets the gate-edge saturation current to 0. The sizing prints (12) but does not size by it, and both rows are judged on the simulation.
+
+The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -18.7 deg and 31.6 mV at today's point (a run of the same bench at 06:31 UTC on 25 December 2026), and it read -22.7 deg and 38.9 mV at the earlier point. ``tests/test_post.py`` checks the post script on gains with known crossings.
 
 Figures at every corner
 =======================
 
-These are the schematic figures of the sign-off run of ``make test`` at 02:30 UTC on 25 December 2026. The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. Every corner gave one unity crossing and no ringing.
+These are the schematic figures of the sign-off run of ``make signoff`` from 06:23 to 06:28 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
 
-.. list-table:: At VCM
-   :header-rows: 1
+.. include:: ota3_corners.inc
 
-   * - Corner
-     - DC gain (dB)
-     - GBW (MHz)
-     - PM (deg)
-     - Ringing (mV)
-     - IDD (uA)
-   * - tt
-     - 63.62
-     - 2.266
-     - 67.04
-     - 0
-     - 18.51
-   * - tt_cold
-     - 65.01
-     - 2.404
-     - 73.12
-     - 0
-     - 18.28
-   * - tt_hot
-     - 62.01
-     - 2.122
-     - 60.66
-     - 0
-     - 18.83
-   * - ss
-     - 63.22
-     - 2.198
-     - 65.09
-     - 0
-     - 17.94
-   * - ss_cold
-     - 64.62
-     - 2.345
-     - 70.72
-     - 0
-     - 17.66
-   * - ss_hot
-     - 61.58
-     - 2.045
-     - 59.24
-     - 0
-     - 18.29
-   * - ff
-     - 64.05
-     - 2.342
-     - 69.16
-     - 0
-     - 19.12
-   * - ff_cold
-     - 65.4
-     - 2.47
-     - 75.66
-     - 0
-     - 18.94
-   * - ff_hot
-     - 62.37
-     - 2.21
-     - 62.27
-     - 0
-     - 19.42
-   * - sf
-     - 63.76
-     - 2.29
-     - 66.7
-     - 0
-     - 18.57
-   * - sf_cold
-     - 65.09
-     - 2.426
-     - 72.85
-     - 0
-     - 18.34
-   * - sf_hot
-     - 62.23
-     - 2.152
-     - 60.21
-     - 0
-     - 18.9
-   * - fs
-     - 63.52
-     - 2.244
-     - 67.43
-     - 0
-     - 18.46
-   * - fs_cold
-     - 64.95
-     - 2.386
-     - 73.43
-     - 0
-     - 18.23
-   * - fs_hot
-     - 61.79
-     - 2.095
-     - 61.14
-     - 0
-     - 18.77
+.. include:: ota3_range.inc
 
-.. list-table:: INP at 0.55 V
-   :header-rows: 1
-
-   * - Corner
-     - DC gain (dB)
-     - GBW (MHz)
-     - PM (deg)
-     - Ringing (mV)
-     - IDD (uA)
-   * - tt
-     - 59.8
-     - 1.573
-     - 89.05
-     - 0
-     - 15.25
-   * - tt_cold
-     - 61.69
-     - 1.563
-     - 94.61
-     - 0
-     - 14.84
-   * - tt_hot
-     - 57.36
-     - 1.565
-     - 81.4
-     - 0
-     - 15.69
-   * - ss
-     - 59.6
-     - 1.556
-     - 87.1
-     - 0
-     - 14.77
-   * - ss_cold
-     - 61.48
-     - 1.557
-     - 92.96
-     - 0
-     - 14.31
-   * - ss_hot
-     - 57.24
-     - 1.532
-     - 79.47
-     - 0
-     - 15.25
-   * - ff
-     - 60.02
-     - 1.59
-     - 91.06
-     - 0
-     - 15.75
-   * - ff_cold
-     - 61.9
-     - 1.57
-     - 96.25
-     - 0
-     - 15.39
-   * - ff_hot
-     - 56.87
-     - 1.597
-     - 83.41
-     - 0
-     - 16.16
-   * - sf
-     - 59.82
-     - 1.585
-     - 89.01
-     - 0
-     - 15.28
-   * - sf_cold
-     - 61.67
-     - 1.571
-     - 94.62
-     - 0
-     - 14.88
-   * - sf_hot
-     - 57.49
-     - 1.585
-     - 81.22
-     - 0
-     - 15.72
-   * - fs
-     - 59.81
-     - 1.561
-     - 89.14
-     - 0
-     - 15.23
-   * - fs_cold
-     - 61.72
-     - 1.556
-     - 94.65
-     - 0
-     - 14.81
-   * - fs_hot
-     - 57.16
-     - 1.547
-     - 81.61
-     - 0
-     - 15.67
-
-The least figures over the rows are 61.58 dB of DC gain (ss_hot), 2.04 MHz of GBW (ss_hot), 59.2 deg of phase margin (ss_hot) and 19.42 uA at most (ff_hot) at VCM. Over the input range they are 56.87 dB (ff_hot) and 1.53 MHz (ss_hot) at 0.55 V. The systematic offset at tt is -0.041 mV.
+The least figures over the rows are 59.82 dB of DC gain and 1.421 MHz of GBW (ss_hot_0v76_rlow_chigh), 48.97 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.61 dB (fs_hot_0v76_rlow_clow) and 1.098 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.039 mV.
 
 The input range
 ===============
 
-The specification's input range runs from 0.4 V up to VDD, but the rows over it stop at 0.55 V, the highest level at which OUT still follows INP with the gain that the specification asks for. MR's body stays at VCM while the bodies of M1 and M2 follow the inputs, so as INP rises the pair loses forward bias, current and gmb, and the open-loop gain falls. At 0.55 V the least DC gain is 56.87 dB (ff_hot). At 0.6 V it is 53.57 dB (ff_hot), under the 55 dB row, and it falls to 32.4 dB at 0.8 V.
+The specification's input range runs from 0.4 V up to VDD, but the rows over it stop 0.15 V above VCM, 0.55 V on 0.8 V, where OUT still follows INP with the gain that the specification asks for at every corner and crossing. MR's body stays at VCM while the bodies of M1 and M2 follow the inputs, so as INP rises the pair loses forward bias, current and gmb, and the open-loop gain falls. With INP 0.15 V above VCM the least DC gain is 55.61 dB, at fs, 85 C, 0.76 V with rhigh low.
 
-The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the same run printed these output errors:
+The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the sign-off run of 06:23 UTC printed these output errors over the 21 corners:
 
 .. list-table::
    :header-rows: 1
 
-   * - INP (V)
+   * - INP above VCM (V)
      - OUT less INP, least and most (mV)
-   * - 0.4
-     - -0.07 (ss) to 0.002 (ff_hot)
-   * - 0.5
-     - -17.0 (ff_hot) to -12.2 (ff_cold)
-   * - 0.55
-     - -28.6 (ff_hot) to -20.0 (fs_cold)
+   * - 0
+     - -0.09 (ss_hot_0v76_rlow_chigh) to 0.02 (ff_hot_0v84)
+   * - 0.1
+     - -18.2 (ss_hot_0v76_rlow_chigh) to -10.6 (ff_cold_0v84_rhigh_clow)
+   * - 0.15
+     - -29.6 (fs_hot_0v76_rlow_clow) to -17.0 (ff_cold_0v84_rhigh_clow)
 
-Above the range, ``signoff sim`` of the three benches on the schematic at all 15 corners (25 December 2026, 02:28 UTC) gave:
+Above the range, ``signoff sim signoff/ota3.toml op ac loop --schematic`` at the 15 corners of the specification with ``--at inp_above=0.2`` (06:32 UTC on 25 December 2026) and ``--at inp_above=0.3,0.4`` (06:32 to 06:33 UTC) gave, on 0.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -336,22 +146,22 @@ Above the range, ``signoff sim`` of the three benches on the schematic at all 15
      - Least PM (deg)
      - OUT less INP (mV)
    * - 0.6
-     - 53.57 (ff_hot)
-     - 1.286 (fs_cold)
-     - 86.1 (ss_hot)
-     - -43.4 to -29.4
+     - 55.16 (ff_hot)
+     - 1.126 (ss_hot)
+     - 67.7 (ss_hot)
+     - -38.7 to -26.7
    * - 0.7
-     - 44.10 (ff_hot)
-     - 0.873 (ff_cold)
-     - 95.8 (ff_hot)
-     - -85.9 to -55.9
+     - 45.32 (ff_hot)
+     - 0.923 (fs_hot)
+     - 75.2 (ss_hot)
+     - -72.9 to -48.0
    * - 0.8
-     - 32.42 (ff_hot)
-     - 0.629 (ff_cold)
-     - 97.9 (ff_hot)
-     - -146.4 to -96.7
+     - 31.32 (ff_hot)
+     - 0.714 (ss_hot)
+     - 80.6 (ss_hot)
+     - -123.1 to -79.4
 
-The design point was resized for the top of the range. CC1 went from 1300 fF to 900 fF, which raised the follower's GBW at 0.55 V to 1.53 MHz, and IB from 2 uA to 3 uA, which the resistor loop and the right-half-plane zero of (8c) left as the only point that the sizing rules pass. The supply current rose from 12.5 uA to 18.5 uA at tt, and CC2 from 520 fF to 750 fF. ``doc/ota3_sizing.rst`` gives the rules and the study behind them.
+At 0.6 V the gain still holds on 0.8 V with typical passives, but at 0.76 V with rhigh low the top of the rows, 0.15 V above VCM, keeps only 0.61 dB, so the rows stop there. The design point was sized for that crossing by the window of ``python -m elect.sizing.window`` (``doc/ota3_sizing.rst``).
 
 The stretch benches
 ===================
@@ -360,161 +170,21 @@ The stretch benches
 
 ``psrr`` runs the follower with 1 V of AC first on VDD and then on the VSS port, which the deck drives from a source of its own. ``psrr_plus_db`` and ``psrr_minus_db`` are the supply gains to OUT at 1 Hz, as rejections in dB. VCM and IB stay tied to ground.
 
-``noise`` runs ``.noise`` on OUT in open loop with the DC servo, referred to the INP source, and ``vn_1mhz_nv`` is the input-referred density at 1 MHz. ngspice's ``meas`` does not read a noise plot, so the deck runs a one-point sweep and prints ``inoise_spectrum`` itself. At tt it gave the same 167.19 nV/rtHz as a sweep of 20 points a decade read at 1 MHz.
+``noise`` runs ``.noise`` on OUT in open loop with the DC servo, referred to the INP source, and ``vn_1mhz_nv`` is the input-referred density at 1 MHz. ngspice's ``meas`` does not read a noise plot, so the deck runs a one-point sweep and prints ``inoise_spectrum`` itself. At the earlier point, at tt, it gave the same 167.19 nV/rtHz as a sweep of 20 points a decade read at 1 MHz.
 
 ``icmr`` sweeps INP of the follower from VDD less ``icmr_span`` to VDD in 10 mV steps. ``ibulk_max_na`` is the largest magnitude of the current in the INP source. It is largest at the low end, where the p+ source of M1 at VDD forward-biases its n-well body at INP, and there it flows out of INP (DR11). The deck also prints ``follow_max_mv``, the largest error of OUT against INP over the sweep, and writes both curves to ``icmr.txt``.
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make signoff`` at 03:11 UTC on 25 December 2026, on the schematic. ``psrr_minus_db`` and ``follow_max_mv`` come from the logs of the same runs.
+These are the figures of the sign-off run of ``make signoff`` from 06:23 to 06:28 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
 
-.. list-table::
-   :header-rows: 1
+.. include:: ota3_stretch.inc
 
-   * - Corner
-     - CMRR (dB)
-     - PSRR+ (dB)
-     - PSRR- (dB)
-     - Noise at 1 MHz (nV/rtHz)
-     - INP current (nA)
-     - Follower error (mV)
-   * - tt
-     - 17.96
-     - 63.60
-     - 88.9
-     - 167.2
-     - 0.031
-     - 106.7
-   * - tt_cold
-     - 19.04
-     - 64.56
-     - 86.4
-     - 155.1
-     - 0.00020
-     - 97.5
-   * - tt_hot
-     - 16.53
-     - 62.53
-     - 98.1
-     - 175.7
-     - 3.100
-     - 129.2
-   * - ss
-     - 17.89
-     - 62.28
-     - 80.9
-     - 173.9
-     - 0.029
-     - 105.8
-   * - ss_cold
-     - 18.94
-     - 63.25
-     - 79.9
-     - 160.8
-     - 0.00018
-     - 97.1
-   * - ss_hot
-     - 16.47
-     - 61.17
-     - 83.6
-     - 184.1
-     - 2.903
-     - 122.4
-   * - ff
-     - 18.04
-     - 65.02
-     - 104.4
-     - 160.1
-     - 0.033
-     - 109.4
-   * - ff_cold
-     - 19.12
-     - 65.93
-     - 103.7
-     - 149.2
-     - 0.00021
-     - 97.8
-   * - ff_hot
-     - 16.54
-     - 63.99
-     - 90.6
-     - 166.8
-     - 3.332
-     - 146.3
-   * - sf
-     - 17.97
-     - 64.22
-     - 96.9
-     - 164.4
-     - 0.032
-     - 107.7
-   * - sf_cold
-     - 19.04
-     - 65.11
-     - 91.0
-     - 153.0
-     - 0.00021
-     - 98.3
-   * - sf_hot
-     - 16.55
-     - 63.32
-     - 99.1
-     - 171.8
-     - 3.213
-     - 127.4
-   * - fs
-     - 17.96
-     - 63.07
-     - 85.0
-     - 169.8
-     - 0.030
-     - 105.9
-   * - fs_cold
-     - 19.04
-     - 64.11
-     - 83.6
-     - 157.1
-     - 0.00019
-     - 96.6
-   * - fs_hot
-     - 16.50
-     - 61.85
-     - 89.0
-     - 179.3
-     - 2.996
-     - 133.1
+The offset bench gave a spread of 8.80 mV over its 40 samples at tt, against the stretch row's 5 mV. Of the stretch rows the run met psrr_plus (least 59.18 dB), input_noise (most 202.2 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.56 to 20.16 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
-.. list-table:: Stretch rows
-   :header-rows: 1
+The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 18.00 dB, against 18.33 dB from the bench. With R alone it would be 26.38 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
-   * - Row
-     - Limit
-     - Worst figure
-     - Result
-   * - cmrr
-     - at least 40 dB
-     - 16.47 dB at ss_hot
-     - missed at every corner
-   * - psrr_plus
-     - at least 50 dB
-     - 61.17 dB at ss_hot
-     - met
-   * - input_noise
-     - at most 400 nV/rtHz
-     - 184.1 nV/rtHz at ss_hot
-     - met
-   * - bulk_current
-     - at most 4 nA
-     - 3.33 nA at ff_hot
-     - met
-   * - offset_sigma
-     - at most 5 mV
-     - 8.12 mV at tt, 40 samples from -16.1 to 20.2 mV
-     - missed
-
-The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.6 dB, against 17.96 dB from the bench. With R alone it would be 26.4 dB. The CMRR falls when hot because ro1 falls. The offset spread agrees with the hand figure of 7.0 to 9.3 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``), where M1 and M2 alone give 5.8 mV at tt.
-
-The bulk current rises by four decades from -20 C to 85 C, as a forward-biased junction's saturation current does, and at 85 C it takes 3.33 nA of the 4 nA row at ff. Above the range the follower's error grows to 97 to 146 mV at 0.8 V, where OUT stops at 0.65 V at ff_hot. That is the same loss of pair current that limits the input-range rows to 0.55 V.
+The bulk current rises by four decades from -20 C to 85 C, as a forward-biased junction's saturation current does, and at 85 C it takes 3.33 nA of the 4 nA row at ff. Above the range the follower's error grows to 79 to 123 mV at 0.8 V (the input range above). That is the same loss of pair current that limits the input-range rows to 0.15 V above VCM.
 
 Step response
 =============
@@ -523,100 +193,41 @@ Step response
 
 ``python3 -m elect.post step`` finds the two input edges and reads each output edge from the sample before the input edge to the last sample before the next one. The slew rate is the 10 to 90 % swing of the output's own step over the time between those levels, in V/us. The settling time runs from the input edge to the last sample outside 1 % of the output step around its final value. The script refuses a file with other than two input edges, two output edges in the same direction, or a second half much shorter than the first, which would mean a run cut short during an edge.
 
-The figures of ``signoff sim signoff/ota3.toml step --schematic`` at 03:12 UTC on 25 December 2026 were:
+The figures of ``signoff sim signoff/ota3.toml step --schematic -j 8`` from 06:33 to 06:34 UTC on 25 December 2026, at the 21 corners, were:
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: Corner, SR+ (V/us), SR- (V/us), "Settling, rising (ns)", "Settling, falling (ns)"
 
-   * - Corner
-     - SR+ (V/us)
-     - SR- (V/us)
-     - Settling, rising (ns)
-     - Settling, falling (ns)
-   * - tt
-     - 1.509
-     - 1.229
-     - 771
-     - 641
-   * - tt_cold
-     - 1.596
-     - 1.299
-     - 741
-     - 595
-   * - tt_hot
-     - 1.414
-     - 1.172
-     - 793
-     - 685
-   * - ss
-     - 1.415
-     - 1.208
-     - 845
-     - 665
-   * - ss_cold
-     - 1.521
-     - 1.281
-     - 813
-     - 617
-   * - ss_hot
-     - 1.320
-     - 1.149
-     - 873
-     - 713
-   * - ff
-     - 1.583
-     - 1.252
-     - 697
-     - 617
-   * - ff_cold
-     - 1.658
-     - 1.318
-     - 671
-     - 573
-   * - ff_hot
-     - 1.485
-     - 1.181
-     - 545
-     - 659
-   * - sf
-     - 1.535
-     - 1.250
-     - 781
-     - 635
-   * - sf_cold
-     - 1.617
-     - 1.317
-     - 749
-     - 589
-   * - sf_hot
-     - 1.455
-     - 1.199
-     - 807
-     - 677
-   * - fs
-     - 1.482
-     - 1.208
-     - 761
-     - 647
-   * - fs_cold
-     - 1.573
-     - 1.282
-     - 733
-     - 601
-   * - fs_hot
-     - 1.367
-     - 1.142
-     - 769
-     - 695
+   tt, 1.553, 0.963, 963, 731
+   tt_cold, 1.676, 1.015, 935, 693
+   tt_hot, 1.388, 0.886, 759, 791
+   ss, 1.423, 0.947, 1063, 743
+   ss_cold, 1.576, 0.998, 1031, 705
+   ss_hot, 1.305, 0.879, 1075, 807
+   ff, 1.642, 0.975, 857, 715
+   ff_cold, 1.743, 1.033, 839, 677
+   ff_hot, 1.447, 0.878, 697, 773
+   sf, 1.581, 0.970, 981, 733
+   sf_cold, 1.695, 1.018, 949, 695
+   sf_hot, 1.437, 0.901, 991, 795
+   fs, 1.517, 0.957, 941, 725
+   fs_cold, 1.651, 1.012, 921, 689
+   fs_hot, 1.329, 0.868, 759, 783
+   ss_hot_0v84_clow, 1.440, 0.984, 1035, 753
+   fs_hot_0v76_rlow_clow, 1.320, 0.911, 777, 705
+   ss_hot_0v76_rlow_chigh, 1.160, 0.749, 943, 705
+   tt_cold_0v76_rhigh_clow, 1.589, 1.115, 933, 659
+   ff_cold_0v84_rhigh_clow, 2.551, 1.157, 791, 635
+   ff_hot_0v84, 1.504, 0.890, 677, 771
 
-The rising edge is the faster one at every corner, 1.32 V/us at ss_hot against 1.14 V/us on the falling edge at fs_hot. The slowest settling is 873 ns on the rising edge at ss_hot. The rising edge overshoots its final value by 26 mV at tt and then settles without ringing.
+The rising edge is the faster one at every corner. The least slew rate is 0.749 V/us on the falling edge at ss_hot_0v76_rlow_chigh, and the slowest settling 1075 ns at ss_hot. At the earlier point the two edges read 1.509 and 1.229 V/us at tt, against 1.553 and 0.963 V/us now, so the falling edge is the one that slowed with the new point.
 
-The output stage is class AB, so it is not what limits the slew. A probe run at tt (03:15 UTC) put 0 V sources in series with the sink group M7, the output group M8 and CC2 in a copy of the netlist. M7 sank up to 20.0 uA on the falling edge and M8 sourced up to 46.1 uA on the rising one, against 4.1 and 6.1 uA at rest (the 2 uA between them flows in RF). The quiescent 6 uA over the load, 0.6 V/us, is therefore 2 to 2.5 times under the measured rates, and the comparison of the output stage's current over CL within 30 % is kept in ``tests/test_ota3.py`` as a listed miss. On the falling edge CC2 carried at most 1.38 uA from N2, close to the 1.5 uA of M6, so the second stage sets that edge.
+The output stage is class AB, so it is not what limits the slew. At the earlier point a probe run at tt (03:15 UTC) put 0 V sources in series with the sink group M7, the output group M8 and CC2 in a copy of the netlist. M7 sank up to 20.0 uA on the falling edge and M8 sourced up to 46.1 uA on the rising one, against 4.1 and 6.1 uA at rest. On the falling edge CC2 carried at most 1.38 uA from N2, close to the 1.5 uA of M6, so the second stage set that edge. That probe was not run again at today's point. The quiescent 6 uA over the load, 0.6 V/us, is 1.6 to 2.6 times under today's rates at tt, and the comparison of the output stage's current over CL within 30 % is kept in ``tests/test_ota3.py`` as a listed miss.
 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the same run:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 06:23 UTC on 25 December 2026, at the 21 corners:
 
 .. list-table::
    :header-rows: 1
@@ -626,24 +237,24 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - Target
      - Result
    * - cc1_quarter
-     - CC1 of the design point cut to 225 fF
+     - the block generator builds CC1 from a quarter of the point's units, 5 in place of 20
      - phase_margin
-     - caught, 28.0 deg at ss_cold
+     - caught, 33.09 to 45.62 deg, 20 of 21 corners under 45 deg, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
-     - M6 narrowed to a quarter of its one finger
+     - every finger of M6 narrowed to a quarter, 1.125 um
      - systematic_offset
-     - caught, 26.1 mV at tt
+     - caught, 29.31 mV at tt
    * - m6_narrow_current
      - the same patch
      - supply_current
-     - survives, the current falls to 11.1 to 12.1 uA
+     - survives, the current falls to 11.11 to 11.96 uA (17.51 to 19.13 uA without it)
    * - m6_narrow_gain
      - the same patch
      - dc_gain
-     - survives, the gain rises to 61.96 to 67.24 dB
+     - survives, the gain rises to 60.56 to 68.33 dB (59.82 to 66.68 dB without it)
    * - mr_body_vdd
      - MR's well on VDD
      - supply_current
-     - caught, 55.6 to 67.7 uA over the corners
+     - caught, 43.13 to 58.03 uA over the corners
 
-A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count.
+A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` stops the build when it finds another number of M6 fingers than the point gives, so neither carries a value of the design point (review finding DR21).

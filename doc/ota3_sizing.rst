@@ -2,7 +2,7 @@
 OTA3 sizing
 ============
 
-OTA3 runs its input pair, M1 and M2, in deep weak inversion at 3 uA each. With INP at VCM the pair's bodies sit 0.4 V below their sources, so each input junction is forward biased by 0.4 V and the bulk transconductance gmb is 14.5 to 16.7 uA/V over the corners. M3 and M4 are long NMOS devices of 2 um, because the NMOS output conductance, not R, limits the first-stage gain in this kit. The design point below is written by ``python -m elect.sizing.ota3`` into ``elect/sizing/ota3.toml``, which the OTA3 block reads. Every figure in this document is a hand figure from the design equations and the device tables unless it says that it was simulated.
+OTA3 runs its input pair, M1 and M2, in deep weak inversion at 3 uA each. With INP at VCM the pair's bodies sit 0.4 V below their sources, so each input junction is forward biased by 0.4 V and the bulk transconductance gmb is 12.1 to 13.9 uA/V over the corners by hand. M3 and M4 are long NMOS devices of 2 um, because the NMOS output conductance, not R, limits the first-stage gain in this kit. The design point below is written by ``python -m elect.sizing.window`` into ``elect/sizing/ota3.toml``, which the OTA3 block reads. The window sizes R, CC1 and CC2 from ngspice runs of the block netlist at the crossings of the passive corners, because the hand rules of ``python -m elect.sizing.ota3`` do not track the follower's margin there (see below). Every figure in this document is a hand figure from the design equations and the device tables unless it says that it was simulated.
 
 Design point
 ============
@@ -18,37 +18,37 @@ Design point
      - Current (uA)
    * - MR
      - sg13_lv_pmos
-     - 4.5 x 0.5
+     - 4.5 x 1
      - 2
      - 3.0 (IB)
    * - M1, M2
      - sg13_lv_pmos
-     - 4.5 x 0.5
+     - 4.5 x 1
      - 2 each
      - 3.0 each
    * - M6
      - sg13_lv_pmos
-     - 4.5 x 0.5
+     - 4.5 x 1
      - 1
      - 1.5
    * - M3, M4
      - sg13_lv_nmos
-     - 2 x 2
+     - 1.5 x 2
      - 2 each
      - 3.0 each
    * - M5
      - sg13_lv_nmos
-     - 2 x 2
+     - 1.5 x 2
      - 1
      - 1.5
    * - M7
      - sg13_lv_nmos
-     - 2 x 2
+     - 1.5 x 2
      - 4
      - 6.0
    * - M9
      - sg13_lv_nmos
-     - 2 x 2
+     - 1.5 x 2
      - 1
      - 1.5
    * - M10
@@ -62,22 +62,130 @@ Design point
      - 4
      - 6.0
 
-R1 and R2 are 850 kOhm each at 27 C (262 um of 0.5 um rhigh), CC1 is 900 fF and CC2 is 750 fF. The block draws each resistor as 16 rhigh segments of 16.3 um and the capacitors from cap_cmim units of 32.4 fF, 28 for CC1 and 23 for CC2. Each mirror group is built from one unit finger, so every current is a whole-count ratio of IB. M5 takes half the current of M4 and matches M6, and M8 gives exactly the current that M7 sinks, so no systematic offset is designed in. The input devices are 9 um wide, the limit that keeps their bulk current in range (review finding DR13).
+R1 and R2 are 950 kOhm each at 27 C (293 um of 0.5 um rhigh), CC1 is 648 fF and CC2 is 1264 fF. The block draws each resistor as 16 rhigh segments of 18.24 um and the capacitors from cap_cmim units of 32.4 fF, 20 for CC1 and 39 for CC2. Each mirror group is built from one unit finger, so every current is a whole-count ratio of IB. M5 takes half the current of M4 and matches M6, and M8 gives exactly the current that M7 sinks, so no systematic offset is designed in. The input devices are 9 um wide, the limit that keeps their bulk current in range (review finding DR13). The supply current is 18 uA by the mirror ratios, so the plan's budget of 20 uA stands.
+
+The earlier point (IB of 3 uA, R of 850 kOhm, CC1 of 900 fF, CC2 of 750 fF, input fingers of 4.5 by 0.5 um and NMOS fingers of 2 by 2 um) met every row at the 15 corners but lost its phase margin with rhigh at its high corner and the die cold: 16.71 deg with three unity crossings at ff, -20 C, 0.84 V, res_wcs and cap_bcs (review finding DR17). Its netlist is kept as ``tests/cases/ota3_earlier_point.spice``.
 
 How the point is found
 ======================
 
-The procedure in ``elect/sizing/ota3.py`` keeps the unit counts above fixed and searches the input length and the NMOS length over the table lengths (0.5, 1 and 2 um) and IB from 1 to 4 uA in steps of 0.5 uA. For each candidate it reads the small-signal values at all 15 corners from the tables, with every node at its quiescent voltage (O1, O2, G34 and N2 one VGS of M3 above VSS, OUT at VCM). It then takes, in this order:
+The passive corners
+-------------------
 
-1. CC1 from (11), rounded down to 10 fF, so that the lowest gmb over the corners gives at least 1.3 MHz with INP at VCM and at least 1 MHz with INP at 0.6 V. Whichever asks for the smaller CC1 sets it.
-2. The least R, in steps of 50 kOhm, for which the first-stage gain of (2-8) with R // ro1 is at least 2 and the DC gain of (8a) at least 57.5 dB at every 85 C corner. R is taken 12.6 % lower there, as the kit's rhigh temperature coefficients give.
-3. The least CC2, in steps of 10 fF, that meets the stability rules below.
+rhigh moves by 25 % between its corner sections and cap_cmim by 10 % (``doc/ota3_crossings.rst``), and rhigh's temperature coefficients move R by another 11 % up at -20 C and 13 % down at 85 C. R is pressed from both sides. It is largest when cold with rhigh high, where the resistor loop is strongest, and smallest when hot with rhigh low, where the first-stage gain needs it. The hand rules of ``elect/sizing/ota3.py`` are therefore judged at the passive corners: the first-stage gain and the DC gain with R at res_bcs and the corner's temperature (``GAIN_RES``), and the resistor loop with R at res_wcs and CC2 at cap_bcs (``LOOP_RES``, ``LOOP_CAP``). The search keeps the unit counts fixed and searches the input length and the NMOS length over the table lengths (0.5, 1 and 2 um), with NMOS fingers of 1.5 um, and IB from 1 to 6.5 uA in steps of 0.5 uA. For each candidate it takes CC1 from (11), the least R for the gain rules and the least CC2 for the stability rules, in the order and the steps of the rules table below.
 
-Of the candidates that meet every rule, the one with the least capacitor and resistor area wins. The search prints every candidate with its area or the reason that it failed. One candidate passed in the run of 25 December 2026 at 02:11 UTC: IB of 3 uA with input devices of 0.5 um and NMOS devices of 2 um, at 1625 um2. At 1.5 to 2.5 uA with the same lengths, every CC2 that brings the resistor loop down to 1 also puts z1 of (8c) into the right half plane at ss_hot. At 3 uA there is a window, and CC2 can go from 750 fF to 890 fF before z1 crosses. Input devices of 1 um fail on z1 at every IB, and those of 2 um mostly cannot reach the first-stage gain. NMOS devices shorter than 2 um have too much output conductance for any R up to 4 MOhm, or push z1 into the right half plane.
+Within the plan's 20 uA no candidate passes (``python -m elect.sizing.ota3`` at 05:56 UTC on 25 December 2026, ``study/ota3_search_20ua.txt``). With NMOS devices of 2 um and input devices of 0.5 or 1 um, every IB from 1.5 to 3 uA puts z1 of (8c) in the right half plane at ss_hot for every CC2 that the search tries, and input devices of 2 um leave the resistor loop at 3.83 or more or reach no gain target. Shorter NMOS devices reach no gain target with R up to 4 MOhm, except NMOS devices of 1 um with input devices of 0.5 um, which leave the resistor loop at 1.80 to 3.20 and z1 in the right half plane. With the supply row's 40 uA as the budget (``--budget 40``, ``study/ota3_search_40ua.txt``) ten candidates pass, all with NMOS devices of 2 um and IB of 4 uA or more, the smallest at IB of 4.5 uA with input devices of 0.5 um (R 600 kOhm, CC1 1350 fF, CC2 760 fF, 1777 um2).
 
-The second GBW target covers the top of the input range. MR's body stays at VCM while the input bodies follow INP, so as INP rises the pair loses forward bias at a fixed gate voltage, and gmb falls with it. The input-range rows stop at 0.55 V, but the device tables hold forward body bias of 0, 0.2 and 0.4 V only, so the rule reads gmb with INP at 0.6 V, just past the top of the range. The gate of M1 is held at MR's and its drain one VGS of M3 above VSS. The target is the gbw row itself, 1 MHz, because the follower on the block netlist runs 1.22 to 1.38 times faster than (11) at 0.6 V (least at ff_cold, see the study below). At VCM the 1.3 MHz rule would allow a CC1 near 1.78 pF, so the top of the range sets CC1.
+``python -m elect.sizing.window --hand 40`` ran the window's cases (below) on those ten points from 06:29 to 06:30 UTC (``study/ota3_window_hand40.txt``), and none of them holds. Every one reads 52.5 to 55.0 dB of DC gain at ss, 85 C, 0.76 V with low passives and INP 0.15 V above VCM, under the window's floor of 55.5 dB and the row's 55 dB, because the hand gain rule reads the gain at VCM and 0.8 V, where the pair has its full forward bias. The four points with input devices of 1 um also cross 0 dB twice at ff, -20 C, 0.84 V with rhigh at wcs and cap_cmim at bcs, with 44.4 to 60.7 deg at the last crossing.
 
-.. list-table:: Sizing rules
+So the hand rules at the passive corners neither find a point within the budget nor pick out points that hold in simulation, and the resistor loop does not part the runs that hold from those that miss (the study below). The design point is sized from simulation instead.
+
+The window
+----------
+
+``python -m elect.sizing.window`` builds the block netlist of each candidate with ``elect.blocks.Ota3`` and runs the study's follower and an open-loop gain deck at the crossings that bound each row, with a floor a little inside each limit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Figure
+     - Floor
+     - Cases
+   * - DC gain from INP, open loop
+     - 55.5 dB
+     - every process at 85 C and 0.76 V, rhigh and cap_cmim at bcs, INP 0.15 V above VCM
+   * - phase margin of the follower, with one unity crossing
+     - 50 deg
+     - every process at -20 C and 0.84 V with rhigh at wcs and cap_cmim at bcs, and ss at 85 C and 0.76 V with both at bcs, INP at VCM
+   * - GBW of the follower
+     - 1.05 MHz
+     - ss at 85 C and at -20 C, 0.76 V, rhigh at bcs and cap_cmim at wcs, INP 0.15 V above VCM
+
+For a family of IB, input length and NMOS finger it takes the least R, from 600 kOhm in steps of 50 kOhm, that holds the gain floor, and then for each CC1 of 14 to 32 units the least CC2 of 16 to 64 units that holds the margin, by bisection. The point of least capacitor units wins, then the least current. The run of 25 December 2026 from 05:29 to 05:33 UTC (229 s, printed in ``study/ota3_window.txt``) gave these families:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 64
+
+   * - IB (uA)
+     - Input L (um)
+     - NMOS finger (um)
+     - Result
+   * - 3.0
+     - 0.5
+     - 2
+     - R 1000 kOhm for the gain; no CC1 and CC2 hold the margin and the GBW together
+   * - 2.5
+     - 0.5
+     - 1.5
+     - R 1100 kOhm; no CC1 and CC2 hold both
+   * - 2.5
+     - 1
+     - 1.5
+     - R 1050 kOhm; GBW 0.627 to 0.918 MHz at ss, 85 C, wherever the margin holds
+   * - 3.0
+     - 0.5
+     - 1.5
+     - R 950 kOhm; GBW 0.985 to 1.048 MHz wherever the margin holds
+   * - 3.0
+     - 1
+     - 1.5
+     - R 950 kOhm, CC1 20 units, CC2 39 units: 59 units, 18 uA, 50.1 deg and 1.099 MHz at the floors' cases
+   * - 3.5
+     - 0.5
+     - 1.5
+     - R 900 kOhm, CC1 16 units, CC2 61 units: 77 units, 21 uA
+   * - 3.5
+     - 1
+     - 1.5
+     - R 900 kOhm, CC1 20 units, CC2 41 units: 61 units, 21 uA
+
+The point at IB of 3 uA with input devices of 1 um and NMOS fingers of 1.5 um is the smallest and draws the least. ``tests/test_window.py`` runs the window's cases on the committed point in every pytest run, and checks that one unit less of CC2 misses the margin and one step less of R misses the gain.
+
+The second unity crossing
+-------------------------
+
+Where the earlier point failed, the loop gain crosses 0 dB downward near GBW, comes back over 0 dB near 7 MHz and falls through it again with little margin. The study tool adds a capacitor from an inner net to VSS with ``--node-cap``. At ff, -20 C, 0.84 V, res_wcs and cap_bcs (``python -m elect.sizing.study --res wcs --cap bcs --vdd 0.84 --corners ff_cold``, 06:09 to 06:11 UTC on 25 December 2026) the margins were these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Added capacitance
+     - Earlier point (deg)
+     - Design point (deg)
+   * - none
+     - 16.5
+     - 57.0
+   * - 5 fF on G34
+     -
+     - 53.0, two crossings
+   * - 10 fF on G34
+     -
+     - 46.4, two crossings
+   * - 20 fF on G34
+     -
+     - 38.5, two crossings
+   * - 50 fF on G34
+     - 2.6
+     - 27.0
+   * - 100 fF on G34
+     - -2.7
+     - 19.0
+   * - 50 fF on O1
+     - 17.8
+     - 56.7
+   * - 50 fF on N2
+     - 19.0
+     - 56.5
+   * - 50 fF on O2
+     - 9.5
+     - 54.3
+
+G34 joins R1, R2 and the gates of M3 and M4, so its capacitance is mostly their gate area, and the second crossing follows it far more than any other inner net. That is why the window's families with NMOS fingers of 1.5 um do better than those of 2 um. It also sets a budget for the layout. The window holds no allowance for wiring, and 10 fF more on G34 already takes the design point under 50 deg at that crossing, where 45 deg is the row. ``tests/test_window.py`` keeps that case as a listed miss. The layout must keep the wiring of G34 within a few fF, or the window must run again with the extracted capacitance of G34 as ``--node-cap`` and the point move. If no point holds then, the smallest change to the circuit goes to a design review before it is built.
+
+.. list-table:: Hand rules, printed by the search and no longer sizing the point
    :header-rows: 1
    :widths: 40 18 42
 
@@ -89,19 +197,19 @@ The second GBW target covers the top of the input range. MR's body stays at VCM 
      - 30 % over the gbw row
    * - GBW by (11) with INP at 0.6 V and the gate of M1 held at MR's, lowest over the corners
      - at least 1 MHz
-     - the gbw row, with the follower at least 1.22 times faster than (11) at 0.6 V
-   * - DC gain by (8a) at 85 C
+     - the gbw row
+   * - DC gain by (8a) at 85 C, R at res_bcs
      - at least 57.5 dB
      - the gain row plus the 2.5 dB that low resistors cost at 85 C (DR9)
-   * - first-stage gain by (2-8) with R // ro1 at 85 C
+   * - first-stage gain by (2-8) with R // ro1 at 85 C, R at res_bcs
      - at least 2
      - DR3
-   * - resistor loop gm5 R C_R / CC2
+   * - resistor loop gm5 R C_R / CC2, R at res_wcs, CC2 at cap_bcs
      - at most 1
-     - the stability study below
+     - the earlier stability study
    * - damping by (10)
      - at least 0.25
-     - a floor only, see below
+     - a floor only
    * - z1 by (8c)
      - left half plane
      - TCAS-I paper, Section III.C
@@ -109,7 +217,7 @@ The second GBW target covers the top of the input range. MR's body stays at VCM 
      - at most 9 um
      - DR13
    * - supply current
-     - at most 20 uA
+     - at most 20 uA (``--budget``)
      - the plan's budget
 
 C_R is the capacitance of one rhigh resistor to the substrate, 29 fF for 1 MOhm, from the area and edge terms of the kit's rhigh model. That model puts half of it at each end of the resistor, while the block's 16 segments spread it along R, as the layout does. The CMRR row is left out of the sizing (DR12), and offset and noise are printed but do not steer the search.
@@ -117,13 +225,13 @@ C_R is the capacitance of one rhigh resistor to the substrate, 29 fF for 1 MOhm,
 Stability
 =========
 
-The paper chooses CC2 from the damping of (10). In this port that equation does not predict the margin, because (9a) and (9b) hold neither R nor the path from O2 through M9, M10 and M8 to OUT, and a large R brings a loop of its own. The current from CC1 enters O1, the resistors turn it into a voltage at O2, and M5 with CC2 closes the loop back to OUT. We describe that loop by the ratio of its unity-gain frequency gm5 / CC2 to the resistor's own corner 1 / (R C_R), where R C_R grows with the square of R. This ratio is the resistor loop of the rules table, and the study below shows that it follows the margin where the damping does not.
+The paper chooses CC2 from the damping of (10). In this port that equation does not predict the margin, because (9a) and (9b) hold neither R nor the path from O2 through M9, M10 and M8 to OUT, and a large R brings a loop of its own. The current from CC1 enters O1, the resistors turn it into a voltage at O2, and M5 with CC2 closes the loop back to OUT. The resistor loop of the rules table is the ratio of that loop's unity-gain frequency gm5 / CC2 to the resistor's own corner 1 / (R C_R). It followed the margin in the earlier study at typical passives, and it does not at the passive corners.
 
-``python -m elect.sizing.study`` takes the block netlist of the design point from ``elect.blocks.Ota3``, closes it as a follower, and runs its loop gain and a 10 mV step over a grid of R and CC2. R is the segmented resistor array and CC1 and CC2 are the unit arrays of the block, so CC2 in the grid is rounded to whole units of 32.4 fF. INP sits at VCM unless ``--inp`` gives other levels (for example ``--inp 0.55,0.6``), and each row of the CSV names its level. The operating point starts from the hand bias of the corner.
+``python -m elect.sizing.study`` takes the block netlist of the design point from ``elect.blocks.Ota3``, closes it as a follower, and runs its loop gain and a 10 mV step over a grid of R and CC2. R is the segmented resistor array and CC1 and CC2 are the unit arrays of the block, so CC2 in the grid is rounded to whole units of 32.4 fF. INP sits at VCM unless ``--inp`` gives other levels, ``--res`` and ``--cap`` pick the passive corner sections, ``--vdd`` sets another supply and ``--node-cap`` adds a capacitor on an inner net. Each row of the CSV names its level, and its first line names the passives. The operating point starts from the hand bias of the corner at 0.8 V.
 
-The run of 25 December 2026 at 02:12 UTC covered R of 850, 1000 and 1150 kOhm and CC2 of 380 to 1000 fF at tt, tt_cold, tt_hot and ff_cold, with IB of 3 uA and CC1 of 900 fF (72 runs, ``elect/sizing/study.csv``). Every run with a resistor loop of at most 1 kept at least 59.8 deg of phase margin and a single unity crossing. From 1.03 on, some runs came back through 0 dB above GBW and fell under 45 deg, the first at R of 1000 kOhm and CC2 of 1000 fF (37.7 deg at ff_cold). The ratio does not capture R completely. At 850 kOhm every run up to a resistor loop of 1.34 kept at least 59.8 deg, and ff_cold fell to 30.9 deg only at 1.48. The bound of 1 is therefore set by the larger resistors. When each resistor was modelled as one long rhigh, with its capacitance lumped at the ends, the same study had allowed a resistor loop of 2. In this grid the earlier CC2 of 380 fF, which met that bound at 850 kOhm, kept only 16.2 deg at ff_cold. The damping of (10) ran from 0.42 to 0.65 over the grid without following the margin (runs under 45 deg reached 0.64), so it is kept only as a floor.
+The run of 25 December 2026 from 06:05 to 06:08 UTC covered R of 850, 950 and 1050 kOhm and CC2 of 972 to 1620 fF at tt, tt_cold, ss_cold and ff_cold with rhigh at wcs and cap_cmim at bcs, at 0.8 V (60 runs, ``elect/sizing/study.csv``). At 850 and 950 kOhm every run kept at least 51.0 deg and one unity crossing, CC2 of 972 fF included, where the resistor loop reads 1.50. At 1050 kOhm ff_cold fell to 19.9 deg with CC2 of 972 fF and still read 40.6 deg with 1620 fF, at a resistor loop of 1.10. The margin follows R far more than CC2, and the ratio does not part the runs that hold from those that miss (a listed miss in ``tests/test_study.py``).
 
-The same tool ran the design point itself at all 15 corners at 02:12 UTC, with INP at VCM (``elect/sizing/study_point.csv``) and at 0.55 V and 0.6 V (``elect/sizing/study_range.csv``). Every corner had one unity crossing and no ringing after the step. The worst figures are these.
+The same tool ran the design point itself at all 15 corners with typical passives, with INP at VCM from 06:00 to 06:01 UTC (``elect/sizing/study_point.csv``) and at 0.55 V and 0.6 V from 06:01 to 06:02 UTC (``elect/sizing/study_range.csv``). Every corner had one unity crossing and no ringing after the step. The worst figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -134,263 +242,57 @@ The same tool ran the design point itself at all 15 corners at 02:12 UTC, with I
      - Ringing (mV)
      - Loop gain at 100 Hz (dB)
    * - 0.4 V (VCM)
-     - 2.05 (ss_hot)
-     - 59.3 (ss_hot)
+     - 1.59 (ss_hot)
+     - 52.1 (ss_hot)
      - 0 (every corner)
-     - 62.9 (ss_hot)
+     - 63.0 (ss_hot)
    * - 0.55 V
-     - 1.53 (ss_hot)
-     - 79.5 (ss_hot)
+     - 1.23 (ss_hot)
+     - 63.7 (ss_hot)
      - 0 (every corner)
-     - 59.5 (ff_hot)
+     - 59.9 (fs_hot)
    * - 0.6 V
-     - 1.29 (fs_cold)
-     - 86.1 (ss_hot)
+     - 1.13 (ss_hot)
+     - 67.7 (ss_hot)
      - 0 (every corner)
-     - 57.1 (ff_hot)
+     - 57.9 (ff_hot)
 
-The margin is least at VCM and grows as INP rises, because the pair's gmb and with it GBW fall. At tt the hand figures sit close to the follower at VCM, 63.6 against 64.7 dB of gain and 2.73 against 2.27 MHz of GBW, and ``tests/test_study.py`` holds them within 3 dB and 30 %.
-
-The loop gain of the study is the gain through INN. The gain row is measured from INP, which reads lower above VCM. A run of the ac bench on the block netlist at ff_hot, at 02:13 UTC, gave 56.9 dB from INP at 0.55 V and 53.6 dB at 0.6 V, against 59.5 and 57.1 dB through INN.
+The margin is least at VCM and grows as INP rises, because the pair's gmb and with it GBW fall. At tt the hand gain sits close to the follower at VCM, 62.7 against 64.8 dB, and ``tests/test_study.py`` holds it within 3 dB. GBW by (11) no longer does: it reads 3.16 MHz against the follower's 1.81 MHz at tt, and 1.43 MHz against 1.23 MHz with INP at 0.6 V, so both comparisons are listed misses. (11) takes GBW as gmb / CC1, and at this point CC2 is about twice CC1. At the earlier point, with CC1 larger than CC2, it held within 30 %.
 
 Hand figures
 ============
 
-``python -m elect.sizing.ota3 --check`` of 25 December 2026 at 02:27 UTC printed these figures at VCM, with GBW by (11) also at INP of 0.6 V. R is the resistor at the corner's temperature, Ad1 the first-stage gain, RL the resistor loop, and the noise density is (12) at the corner's temperature. The offset is the spread of the first stage alone, from the kit's threshold and mobility mismatch constants, with M1-M2 reaching the input through gm1 / gmb and M3-M4 through gm3 / gmb.
+``python -m elect.sizing.ota3 --check`` of 25 December 2026 at 05:55 UTC printed these figures of the committed point at VCM. R is the resistor at the corner's temperature with rhigh typical. Ad1 and A0 take R at res_bcs and RL takes R at res_wcs with CC2 at cap_bcs, as the rules table says. GBWt is GBW by (11) with INP at 0.6 V and MR's gate held, and the noise density is (12) at the corner's temperature. The offset is the spread of the first stage alone, from the kit's threshold and mobility mismatch constants, with M1-M2 reaching the input through gm1 / gmb and M3-M4 through gm3 / gmb.
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: text
 
-   * - Corner
-     - gmb (uA/V)
-     - ro1 (kOhm)
-     - R (kOhm)
-     - Ad1
-     - A0 (dB)
-     - GBW (MHz)
-     - GBW at 0.6 V (MHz)
-     - z1 (MHz)
-     - Damping
-     - RL
-     - CMRR (dB)
-     - Noise (nV/rtHz)
-     - Offset (mV)
-   * - tt
-     - 15.42
-     - 499
-     - 850
-     - 2.42
-     - 63.6
-     - 2.73
-     - 1.03
-     - 25.43
-     - 0.56
-     - 0.68
-     - 26.2
-     - 107
-     - 8.4
-   * - tt_cold
-     - 16.23
-     - 457
-     - 946
-     - 2.50
-     - 65.0
-     - 2.87
-     - 1.05
-     - 29.50
-     - 0.56
-     - 0.98
-     - 28.4
-     - 100
-     - 9.2
-   * - tt_hot
-     - 15.08
-     - 475
-     - 743
-     - 2.18
-     - 60.1
-     - 2.67
-     - 1.02
-     - 21.30
-     - 0.57
-     - 0.44
-     - 23.5
-     - 112
-     - 7.3
-   * - ss
-     - 14.98
-     - 503
-     - 850
-     - 2.37
-     - 63.2
-     - 2.65
-     - 1.03
-     - 25.15
-     - 0.56
-     - 0.67
-     - 26.1
-     - 110
-     - 8.6
-   * - ss_cold
-     - 15.84
-     - 456
-     - 946
-     - 2.44
-     - 64.5
-     - 2.80
-     - 1.04
-     - 29.17
-     - 0.56
-     - 0.97
-     - 28.3
-     - 102
-     - 9.3
-   * - ss_hot
-     - 14.52
-     - 554
-     - 743
-     - 2.30
-     - 61.6
-     - 2.57
-     - 1.01
-     - 21.15
-     - 0.57
-     - 0.43
-     - 23.4
-     - 115
-     - 7.5
-   * - ff
-     - 15.94
-     - 466
-     - 850
-     - 2.40
-     - 63.3
-     - 2.82
-     - 1.04
-     - 25.71
-     - 0.57
-     - 0.69
-     - 26.3
-     - 105
-     - 8.2
-   * - ff_cold
-     - 16.69
-     - 450
-     - 946
-     - 2.55
-     - 65.3
-     - 2.95
-     - 1.05
-     - 29.88
-     - 0.56
-     - 0.99
-     - 28.5
-     - 98
-     - 9.0
-   * - ff_hot
-     - 15.74
-     - 389
-     - 743
-     - 2.01
-     - 57.9
-     - 2.78
-     - 1.03
-     - 21.43
-     - 0.58
-     - 0.44
-     - 23.5
-     - 109
-     - 7.0
-   * - sf
-     - 15.64
-     - 504
-     - 850
-     - 2.47
-     - 63.8
-     - 2.77
-     - 1.03
-     - 25.29
-     - 0.56
-     - 0.68
-     - 26.1
-     - 105
-     - 8.3
-   * - sf_cold
-     - 16.41
-     - 461
-     - 946
-     - 2.54
-     - 65.1
-     - 2.90
-     - 1.04
-     - 29.34
-     - 0.56
-     - 0.97
-     - 28.3
-     - 99
-     - 9.1
-   * - sf_hot
-     - 15.37
-     - 545
-     - 743
-     - 2.42
-     - 62.0
-     - 2.72
-     - 1.02
-     - 21.26
-     - 0.57
-     - 0.43
-     - 23.5
-     - 109
-     - 7.2
-   * - fs
-     - 15.22
-     - 482
-     - 850
-     - 2.34
-     - 63.2
-     - 2.69
-     - 1.03
-     - 25.57
-     - 0.57
-     - 0.68
-     - 26.2
-     - 109
-     - 8.5
-   * - fs_cold
-     - 16.07
-     - 453
-     - 946
-     - 2.46
-     - 64.9
-     - 2.84
-     - 1.05
-     - 29.70
-     - 0.56
-     - 0.98
-     - 28.5
-     - 101
-     - 9.3
-   * - fs_hot
-     - 14.81
-     - 426
-     - 743
-     - 2.00
-     - 58.5
-     - 2.62
-     - 1.02
-     - 21.37
-     - 0.57
-     - 0.44
-     - 23.5
-     - 115
-     - 7.4
+   corner    VGS3   gmb   gm1   gm3   gm5   gm7   ro1     R  Ad1   A0  GBW GBWt   z1 zeta   RL CMRR noise  Vos
+                V  uA/V  uA/V  uA/V  uA/V  uA/V  kOhm  kOhm        dB  MHz  MHz  MHz             dB    nV   mV
+   tt       0.326 12.89  51.0  43.4  21.7  87.0   588   950 2.08 62.7 3.16 1.43 -5.62 0.99 0.79 26.3   119  8.7
+   tt_cold  0.346 13.48  57.7  50.3  25.1 100.7   542  1057 2.17 64.2 3.31 1.46 -6.50 0.99 1.14 28.5   112  9.5
+   tt_hot   0.300 12.63  44.4  36.6  18.3  73.2   643   830 2.00 61.0 3.10 1.39 -4.73 0.99 0.51 23.6   124  7.5
+   ss       0.370 12.48  50.4  42.9  21.5  85.9   596   950 2.02 62.3 3.06 1.42 -5.55 0.99 0.78 26.2   122  8.8
+   ss_cold  0.390 13.12  57.0  49.7  24.8  99.4   545  1057 2.12 63.8 3.22 1.45 -6.42 0.99 1.12 28.4   114  9.7
+   ss_hot   0.344 12.13  43.9  36.2  18.1  72.3   656   830 1.94 60.6 2.98 1.38 -4.67 0.99 0.50 23.5   128  7.7
+   ff       0.284 13.36  51.7  44.0  22.0  88.2   549   950 2.07 62.4 3.28 1.44 -5.68 0.99 0.80 26.4   116  8.5
+   ff_cold  0.304 13.89  58.5  51.0  25.5 102.3   532  1057 2.21 64.5 3.41 1.47 -6.59 0.99 1.15 28.6   109  9.4
+   ff_hot   0.258 13.21  44.9  36.7  18.3  74.2   440   830 1.70 56.6 3.24 1.41 -4.74 0.99 0.51 23.6   122  7.2
+   sf       0.348 13.10  51.3  43.2  21.6  86.4   595   950 2.12 62.9 3.22 1.43 -5.58 0.99 0.79 26.2   117  8.5
+   sf_cold  0.368 13.65  58.0  50.0  25.0 100.0   545  1057 2.20 64.2 3.35 1.46 -6.46 0.99 1.13 28.4   110  9.4
+   sf_hot   0.322 12.89  44.6  36.4  18.2  72.8   651   830 2.05 61.2 3.17 1.40 -4.70 0.99 0.51 23.6   121  7.3
+   fs       0.305 12.70  50.8  43.7  21.9  87.6   582   950 2.03 62.6 3.12 1.43 -5.65 0.99 0.80 26.4   121  8.8
+   fs_cold  0.325 13.32  57.5  50.7  25.3 101.5   536  1057 2.13 64.1 3.27 1.46 -6.55 0.99 1.14 28.6   113  9.7
+   fs_hot   0.279 12.39  44.2  36.6  18.3  73.7   520   830 1.75 58.1 3.04 1.39 -4.73 0.99 0.51 23.6   128  7.7
+   GBWt is GBW by (11) with INP at 0.6 V and MR's gate held
+   GBW by (11) with INP at 0.6 V: 1.38 MHz at ss_hot, 1.43 MHz at tt
+   GBW by (11) with INP at 0.8 V: 0.55 MHz at ff_cold, 0.58 MHz at tt
+   hand rules: A0 by (8a) is 56.56 dB at ff_hot, under 57.5 dB; first-stage gain by (2-8) is 1.703 at ff_hot, under 2; resistor loop is 1.15 at ff_cold, above 1; z1 by (8c) lies in the right half plane at ss_hot, -4.67 MHz
 
-The hand figures leave margin where the rows bind. The lowest DC gain is 57.9 dB (ff_hot), the lowest GBW by (11) is 2.57 MHz at VCM and 1.01 MHz at 0.6 V (both ss_hot), and the first-stage gain is at least 2.00 (fs_hot). The resistor loop peaks at 0.99 (ff_cold). At VCM GBW by (11) reads higher than the follower in the study (2.73 against 2.27 MHz at tt), and at 0.6 V it reads lower (1.03 against 1.34 MHz). The plan review also found the follower faster than the INP path, because CC1 injects at O1 (DR6).
+The point fails four hand rules, and the last line of the printout names them: A0 by (8a) is 56.56 dB at ff_hot against the rule's 57.5 dB, the first-stage gain 1.70 at ff_hot against 2, the resistor loop 1.15 at ff_cold against 1, and z1 lies in the right half plane at every corner. The window's runs hold the rows that these rules stand for (the gain, the margin and the GBW at the crossings above), and the crossing grid of ``doc/ota3_crossings.rst`` runs the benches of sign-off at every crossing.
 
-Three figures point at rows that this point will miss. The CMRR of (2-10) is 23 to 29 dB against the stretch row of 40 dB, as DR12 expects. The offset spread is 7.0 to 9.3 mV against the stretch row of 5 mV. M1 and M2 alone spread 5.8 mV at tt and M3 and M4 6.1 mV, so larger M3 and M4, as the plan suggested, cannot bring it under 5 mV, and longer input devices lose the gmb that the first-stage gain needs. The noise density of (12) is 98 to 115 nV/rtHz, and the plan review found (12) 1.7 times low against simulation, which would still leave it under the 400 nV/rtHz of its stretch row.
+Three figures point at rows that this point will miss. The CMRR of (2-10) is 23.5 to 28.6 dB against the stretch row of 40 dB, as DR12 expects. The offset spread is 7.2 to 9.7 mV against the stretch row of 5 mV, and longer input devices lose the gmb that the first-stage gain needs. The noise density of (12) is 109 to 128 nV/rtHz, and the plan review found (12) 1.7 times low against simulation, which would still leave it under the 400 nV/rtHz of its stretch row.
 
-The input range is the weak side of this amplifier. With the gate of M1 held at MR's, GBW by (11) falls from 2.57 MHz at VCM to 1.01 MHz with INP at 0.6 V (ss_hot) and to 0.31 MHz at 0.8 V (sf_cold). The input-range rows stop at 0.55 V, because the gain from INP falls under the 55 dB of the gain row at ff_hot by 0.6 V (53.6 dB in the ac bench run above). At 0.6 V the study still shows a stable follower, with at least 86.1 deg of margin and 1.29 MHz of GBW, so the range is limited by the gain and not by the loop.
+The input range is the weak side of this amplifier. With the gate of M1 held at MR's, GBW by (11) falls from 2.98 MHz at VCM to 1.38 MHz with INP at 0.6 V (ss_hot) and to 0.55 MHz at 0.8 V (ff_cold). The input-range rows stop at 0.15 V above VCM, and the study above still shows a stable follower at 0.6 V, with at least 67.7 deg of margin and 1.13 MHz of GBW.
 
 Supply current
 ==============
@@ -419,11 +321,11 @@ These are the mirror ratios at VCM. Above VCM the input pair carries less. The s
 Area
 ====
 
-CC1 and CC2 together are 1650 fF, which is 1100 um2 of cap_cmim at 1.5 fF/um2. They can sit over the devices. The two resistors are 262 um of 0.5 um rhigh each, about 525 um2 at a pitch of 1 um. The device gates add 66 um2, so the layout should stay well under the plan's 5000 um2.
+CC1 and CC2 together are 1912 fF, which is 1275 um2 of cap_cmim at 1.5 fF/um2 by the search's hand figure (the block draws 59 units of 21.1 um2 each), and they can sit over the devices. The two resistors are 293 um of 0.5 um rhigh each, 587 um2 by the same figure. The device gates add 71.5 um2, so the layout should stay well under the plan's 5000 um2.
 
 Device tables
 =============
 
-``python -m elect.sizing.tables`` sweeps a single finger of sg13_lv_nmos and sg13_lv_pmos in ngspice at all 15 corners, at L of 0.5, 1 and 2 um, finger widths of 2 and 4.5 um, \|VDS\| of 0.15 to 0.75 V in steps of 0.15 V, and forward body bias of 0, 0.2 and 0.4 V on the PMOS. Each block is read onto a grid of drain current per finger, six points a decade from 10 nA to 14.7 uA, with VGS, gm, gmb and gds in each row. The tables are ``elect/sizing/tables/sg13_lv_nmos.csv`` and ``sg13_lv_pmos.csv``. The tests regenerate two slices of them and compare them row by row, and they check gm, gmb and gds at one point of each model against finite differences of a second simulation.
+``python -m elect.sizing.tables`` sweeps a single finger of sg13_lv_nmos and sg13_lv_pmos in ngspice at all 15 corners, at L of 0.5, 1 and 2 um, finger widths of 2 and 4.5 um (and 1.5 um for sg13_lv_nmos), \|VDS\| of 0.15 to 0.75 V in steps of 0.15 V, and forward body bias of 0, 0.2 and 0.4 V on the PMOS. Each block is read onto a grid of drain current per finger, six points a decade from 10 nA to 14.7 uA, with VGS, gm, gmb and gds in each row. The tables are ``elect/sizing/tables/sg13_lv_nmos.csv`` and ``sg13_lv_pmos.csv``. The tests regenerate two slices of them and compare them row by row, and they check gm, gmb and gds at one point of each model against finite differences of a second simulation.
 
 The equations are checked in ``tests/test_equations.py``, which also prints the thesis values through them. GBW by (11) reads 3.47 MHz against the 3.6 MHz quoted in the NEWCAS 2015 paper, and A0 by (8a) reads 63.5 dB against the 61 dB of the thesis. These comparisons are printed and not asserted.

@@ -1,0 +1,85 @@
+"""Tables of doc/ota3_benches.rst from the values of a sign-off run.
+
+    python3 doc/tables.py [VALUES]   # default doc/ota3_values.csv, a copy of
+                                     # build/signoff/ota3/spec/values.csv
+"""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+VALUES = HERE / "ota3_values.csv"
+HEADER = ".. written by python3 doc/tables.py from {name}; do not edit"
+
+# (file, title, INP levels above VCM or None for the rows without them, columns of (row, heading, format))
+TABLES = (
+    ("ota3_corners.inc", "At VCM", None, (
+        ("dc_gain", "DC gain (dB)", "{:.2f}"), ("gbw", "GBW (MHz)", "{:.3f}"),
+        ("phase_margin", "PM (deg)", "{:.2f}"), ("ringing", "Ringing (mV)", "{:.4g}"),
+        ("supply_current", "IDD (uA)", "{:.2f}"))),
+    ("ota3_range.inc", "INP 0.15 V above VCM", "0.15", (
+        ("dc_gain_input_range", "DC gain (dB)", "{:.2f}"), ("gbw_input_range", "GBW (MHz)", "{:.3f}"),
+        ("phase_margin_input_range", "PM (deg)", "{:.2f}"),
+        ("ringing_input_range", "Ringing (mV)", "{:.4g}"),
+        ("supply_current_input_range", "IDD (uA)", "{:.2f}"))),
+    ("ota3_stretch.inc", "Stretch rows", None, (
+        ("cmrr", "CMRR (dB)", "{:.2f}"), ("psrr_plus", "PSRR+ (dB)", "{:.2f}"),
+        ("input_noise", "Noise at 1 MHz (nV/rtHz)", "{:.1f}"),
+        ("bulk_current", "INP current (nA)", "{:.3g}"))),
+)
+
+
+def read(path: Path) -> dict:
+    """{(row, corner, level): value}, with level None where the place names none."""
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SystemExit(f"tables: cannot read {path}: {error}")
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise SystemExit(f"tables: {path} is not a values table of signoff")
+    found = {}
+    for row in rows:
+        # a place reads "tt", "tt inp_above=0.1" or, for a mismatch row, "tt, sigma of 40 samples"
+        where = row["where"].split(",")[0].split()
+        level = where[1].removeprefix("inp_above=") if len(where) == 2 else None
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value) or not where or len(where) > 2:
+            raise SystemExit(f"tables: {path}: cannot read {row['row']} at {row['where']!r}")
+        found[(row["row"], where[0], level)] = value
+    return found
+
+
+def table(values: dict, title: str, level, columns, name: str) -> str:
+    corners = list(dict.fromkeys(corner for (row, corner, at) in values
+                                 if row == columns[0][0] and at == level))
+    if not corners:
+        raise SystemExit(f"tables: no values of {columns[0][0]} for {title}")
+    lines = [HEADER.format(name=name), "", f".. csv-table:: {title}",
+             "   :header: Corner, " + ", ".join(heading for _, heading, _ in columns), ""]
+    for corner in corners:
+        cells = []
+        for row, _, form in columns:
+            if (row, corner, level) not in values:
+                raise SystemExit(f"tables: no value of {row} at {corner} for {title}")
+            cells.append(form.format(values[(row, corner, level)]))
+        lines.append(f"   {corner}, " + ", ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    path = Path(argv[0]) if argv else VALUES
+    values = read(path)
+    for file, title, level, columns in TABLES:
+        (HERE / file).write_text(table(values, title, level, columns, path.name))
+        print(f"wrote {HERE / file}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

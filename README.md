@@ -30,15 +30,20 @@ and never edit the copy. `signoff lock` compares the two. `signoff/pending` is t
 
 ## Sizing
 
-`elect/sizing` holds the design equations of the thesis and the TCAS-I paper (`equations.py`), the device tables of sg13_lv_nmos and sg13_lv_pmos with their reader (`tables/*.csv`, `devices.py`), and the OTA3 design procedure (`ota3.py`). The design point that the OTA3 netlist reads is `elect/sizing/ota3.toml`. `doc/ota3_sizing.rst` gives the design point, its hand figures at every corner and the study behind its stability rule.
+`elect/sizing` holds the design equations of the thesis and the TCAS-I paper (`equations.py`), the device tables of sg13_lv_nmos and sg13_lv_pmos with their reader (`tables/*.csv`, `devices.py`), the hand design procedure (`ota3.py`) and the simulated window that sets the design point (`window.py`). The design point that the OTA3 netlist reads is `elect/sizing/ota3.toml`. `doc/ota3_sizing.rst` gives the design point, the window that chose it, its hand figures at every corner and the study behind its stability.
 
-    python -m elect.sizing.tables          # sweep both models at every corner into elect/sizing/tables
-    python -m elect.sizing.ota3            # size OTA3, print its hand figures, write ota3.toml
-    python -m elect.sizing.ota3 --check    # hand figures of the committed design point
-    python -m elect.sizing.study           # follower loop gain and step of the design point in ngspice
-    python -m elect.sizing.study --inp 0.6 # the same with INP at 0.6 V
+    python -m elect.sizing.tables              # sweep both models at every corner into elect/sizing/tables
+    python -m elect.sizing.window              # size R, CC1 and CC2 in ngspice at the passive corners, write ota3.toml
+    python -m elect.sizing.window --committed  # size only the committed family, and compare
+    python -m elect.sizing.window --hand 40    # run the window on the points that the hand rules pass within 40 uA
+    python -m elect.sizing.ota3                # hand search, printed, within the 20 uA budget (--budget 40 for more)
+    python -m elect.sizing.ota3 --check        # hand figures of the committed design point
+    python -m elect.sizing.study               # follower loop gain and step of the design point in ngspice
+    python -m elect.sizing.study --inp 0.6     # the same with INP at 0.6 V
+    python -m elect.sizing.study --res wcs --cap bcs --vdd 0.84 --corners ff_cold --node-cap G34=30e-15
+                                               # at passive corners and another supply, with a capacitor added on G34
 
-The tables, the design point and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and the whole design point and compares them with the committed files.
+The tables, the design point and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and runs the window's cases on the committed point. The printouts of the window and the hand search are kept in `study/` (`ota3_window.txt`, `ota3_search_20ua.txt`, `ota3_search_40ua.txt`).
 
 ## OTA3 block
 
@@ -61,7 +66,7 @@ The resistor segments matter for stability. The kit's rhigh model puts half of a
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{vinp}` sets INP and defaults to VCM. Sign-off runs the benches of the rows at all 15 corners, and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again at INP of 0.4, 0.5 and 0.55 V. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at all 15 corners, and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -79,7 +84,7 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take 
 
 To run one bench on the schematic while designing:
 
-    signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at vinp=0.55
+    signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
 Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that the fault build turns into a new `cells/ota3.spice` with `make views`.
 
@@ -87,21 +92,21 @@ Our own rows in `signoff/ota3.toml` hold the binding limits over the input range
 
 | Cell | Primitive | Stands for | Ports |
 |---|---|---|---|
-| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2, outer_ring=True)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS VDD |
-| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True, outer_ring=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS VDD |
+| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS VDD |
+| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS VDD |
 | `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S VSS |
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S VDD |
-| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=2, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
+| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD |
-| `ota3_resistors` | `ResistorArray(w=0.5, l=16.305, segments=16, resistors=2)` | R1 and R2, 849.9 kOhm each at tt | A1 B1 A2 B2 VSS |
-| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(28, 23), rows=7, space=1.44)` | CC1 (0.907 pF) and CC2 (0.745 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
+| `ota3_resistors` | `ResistorArray(w=0.5, l=18.24, segments=16, resistors=2)` | R1 and R2, 950.1 kOhm each at tt | A1 B1 A2 B2 VSS |
+| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(20, 39), rows=8, space=1.44)` | CC1 (0.648 pF) and CC2 (1.264 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
 The edge cells draw each primitive at the low end of its range, where its spaces and areas are tightest: the shortest gate (0.13 um), the narrowest finger that still holds the cell's Metal2 tracks (0.895 um for two tracks, 1.395 um for three), the fewest fingers or units, the shortest and narrowest rhigh segment and the smallest MIM unit. Each is a signed-off cell like the others, so that a change to a primitive that breaks its range shows up in the kit's DRC and LVS of every run. The upper ends draw the same spaces around larger shapes and have no cell of their own. Areas are from the sign-off run of 03:35 UTC on 25 December 2026.
 
 | Cell | Primitive | Edge | Area (um2) |
 |---|---|---|---|
-| `edge_bulk_pair_short` | `BulkPair(w=0.895, l=0.13, fingers=1, outer_ring=True)` | one finger a well at the shortest gate | 76.84 |
-| `edge_bulk_pair_abba_short` | `BulkPair(w=2.79, l=0.13, fingers=2, split=True, outer_ring=True)` | one-finger A wells in ABBA, three tracks | 112.59 |
+| `edge_bulk_pair_short` | `BulkPair(w=0.895, l=0.13, fingers=1)` | one finger a well at the shortest gate | 76.84 |
+| `edge_bulk_pair_abba_short` | `BulkPair(w=2.79, l=0.13, fingers=2, split=True)` | one-finger A wells in ABBA, three tracks | 112.59 |
 | `edge_pair_nmos_short` | `Pair(sg13_lv_nmos, finger=1.395, l=0.13, units=(2, 1))` | fewest units of an interdigitated row, dABAd | 31.80 |
 | `edge_pair_pmos_short` | `Pair(sg13_lv_pmos, finger=1.395, l=0.13, units=(2, 2), pattern="common_centroid", joined=True)` | fewest units in two rows | 39.15 |
 | `edge_mirror_nmos_short` | `Mirror(sg13_lv_nmos, finger=0.895, l=0.13, ratios=(1,), dummies=0)` | a single gate in its ring | 10.61 |
@@ -113,11 +118,11 @@ The edge cells draw each primitive at the low end of its range, where its spaces
 
 `edge_capacitor_small` is extracted without wire resistance (`parasitics = "c"`), because each of its ports is a whole plate with no wire on it, and Magic writes no resistor for it.
 
-Sizes are in um. The first four cells were sized before the design point existed and differ from it: `elect/sizing/ota3.toml` has input fingers of 4.5 um by 0.5 um and NMOS fingers of 2 um by 2 um. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` and `gate_strip_area` faults on them, and `make test` runs the geometry checks below on every built cell. Every cell but `edge_capacitor_small` is extracted with wire resistance (`parasitics = "rc"`).
+Sizes are in um. The first four cells were sized before the design point existed. `ota3_input_pair` happens to hold the same devices as M1 and M2 of today's point (`elect/sizing/ota3.toml` has input fingers of 4.5 um by 1 um), while `ota3_input_pair_abba` splits them into fingers of 2.25 um and the Mirror cells use 2 um by 1 um fingers against the point's NMOS fingers of 1.5 um by 2 um, so those three differ from it. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` and `gate_strip_area` faults on them, and `make test` runs the geometry checks below on every built cell. Every cell but `edge_capacitor_small` is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
-`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. `fingers_b` gives B a finger count of its own (MR and M6 of OTA3 are 2 and 1 fingers), and each well is then as wide as its device. It can't be combined with `split`. With `outer_ring=True` a second ring, n+ in an n-well on VDD, closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and the cell gains the port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2.
+`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. `fingers_b` gives B a finger count of its own (MR and M6 of OTA3 are 2 and 1 fingers), and each well is then as wide as its device. It can't be combined with `split`. A second ring, n+ in an n-well on VDD, always closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and it is the cell's port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2. The ring was an option until review case DR18 found that every BulkPair drawn without it failed `guard_rings`, which reads the wells BA and BB as input wells. The pair now always draws it, and `tests/cases/rings_bulk_pair_no_outer.toml` keeps the check's side of that case.
 
 `Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie. The body port of Mirror and Pair is named after the supply that OTA3 ties it to, VSS for NMOS and VDD for PMOS, so that the geometry checks below can tell a supply well from a bulk-driven one.
 
