@@ -57,46 +57,46 @@ XU6 DA G S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XU7 S S S VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 .ends
 
-* ResistorArray ota3_resistors: 2 rhigh of 16 segments 0.5 um by 18.24 um, interleaved, a dummy at each end
+* ResistorArray ota3_resistors: 2 rhigh of 16 segments 0.5 um by 17.27 um, interleaved, a dummy at each end
 * written by python -m elect build
 .subckt ota3_resistors A1 B1 A2 B2 VSS
-XD1 VSS VSS VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_1 A1 N1_1 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_1 A2 N2_1 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_2 N2_1 N2_2 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_2 N1_1 N1_2 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_3 N1_2 N1_3 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_3 N2_2 N2_3 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_4 N2_3 N2_4 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_4 N1_3 N1_4 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_5 N1_4 N1_5 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_5 N2_4 N2_5 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_6 N2_5 N2_6 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_6 N1_5 N1_6 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_7 N1_6 N1_7 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_7 N2_6 N2_7 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_8 N2_7 N2_8 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_8 N1_7 N1_8 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_9 N1_8 N1_9 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_9 N2_8 N2_9 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_10 N2_9 N2_10 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_10 N1_9 N1_10 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_11 N1_10 N1_11 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_11 N2_10 N2_11 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_12 N2_11 N2_12 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_12 N1_11 N1_12 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_13 N1_12 N1_13 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_13 N2_12 N2_13 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_14 N2_13 N2_14 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_14 N1_13 N1_14 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_15 N1_14 N1_15 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_15 N2_14 N2_15 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR2_16 N2_15 B2 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XR1_16 N1_15 B1 VSS rhigh w=0.5u l=18.24u m=1 b=0
-XD2 VSS VSS VSS rhigh w=0.5u l=18.24u m=1 b=0
+XD1 VSS VSS VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_1 A1 N1_1 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_1 A2 N2_1 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_2 N2_1 N2_2 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_2 N1_1 N1_2 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_3 N1_2 N1_3 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_3 N2_2 N2_3 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_4 N2_3 N2_4 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_4 N1_3 N1_4 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_5 N1_4 N1_5 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_5 N2_4 N2_5 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_6 N2_5 N2_6 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_6 N1_5 N1_6 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_7 N1_6 N1_7 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_7 N2_6 N2_7 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_8 N2_7 N2_8 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_8 N1_7 N1_8 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_9 N1_8 N1_9 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_9 N2_8 N2_9 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_10 N2_9 N2_10 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_10 N1_9 N1_10 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_11 N1_10 N1_11 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_11 N2_10 N2_11 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_12 N2_11 N2_12 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_12 N1_11 N1_12 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_13 N1_12 N1_13 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_13 N2_12 N2_13 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_14 N2_13 N2_14 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_14 N1_13 N1_14 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_15 N1_14 N1_15 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_15 N2_14 N2_15 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR2_16 N2_15 B2 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XR1_16 N1_15 B1 VSS rhigh w=0.5u l=17.27u m=1 b=0
+XD2 VSS VSS VSS rhigh w=0.5u l=17.27u m=1 b=0
 .ends
 
-* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 20, 39, 41 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 35 dummies
 * written by python -m elect build
 .subckt ota3_compensation T1 B1 T2 B2 VSS
 XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
@@ -119,6 +119,7 @@ XC1_17 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_18 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_19 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_20 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_21 T1 B1 cap_cmim w=4.595u l=4.595u
 XC2_1 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_2 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_3 T2 B2 cap_cmim w=4.595u l=4.595u
@@ -153,11 +154,6 @@ XC2_31 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_32 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_33 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_34 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_35 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_36 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_37 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_38 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_39 T2 B2 cap_cmim w=4.595u l=4.595u
 XD1 VSS VSS cap_cmim w=4.595u l=4.595u
 XD2 VSS VSS cap_cmim w=4.595u l=4.595u
 XD3 VSS VSS cap_cmim w=4.595u l=4.595u
@@ -193,12 +189,6 @@ XD32 VSS VSS cap_cmim w=4.595u l=4.595u
 XD33 VSS VSS cap_cmim w=4.595u l=4.595u
 XD34 VSS VSS cap_cmim w=4.595u l=4.595u
 XD35 VSS VSS cap_cmim w=4.595u l=4.595u
-XD36 VSS VSS cap_cmim w=4.595u l=4.595u
-XD37 VSS VSS cap_cmim w=4.595u l=4.595u
-XD38 VSS VSS cap_cmim w=4.595u l=4.595u
-XD39 VSS VSS cap_cmim w=4.595u l=4.595u
-XD40 VSS VSS cap_cmim w=4.595u l=4.595u
-XD41 VSS VSS cap_cmim w=4.595u l=4.595u
 .ends
 
 * OTA3 ota3: bulk-driven three-stage class-AB OTA

@@ -1,4 +1,4 @@
-* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 20, 39, 41 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 35 dummies
 * written by python -m elect build
 .subckt ota3_compensation T1 B1 T2 B2 VSS
 XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
@@ -21,6 +21,7 @@ XC1_17 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_18 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_19 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_20 T1 B1 cap_cmim w=4.595u l=4.595u
+XC1_21 T1 B1 cap_cmim w=4.595u l=4.595u
 XC2_1 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_2 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_3 T2 B2 cap_cmim w=4.595u l=4.595u
@@ -55,11 +56,6 @@ XC2_31 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_32 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_33 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_34 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_35 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_36 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_37 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_38 T2 B2 cap_cmim w=4.595u l=4.595u
-XC2_39 T2 B2 cap_cmim w=4.595u l=4.595u
 XD1 VSS VSS cap_cmim w=4.595u l=4.595u
 XD2 VSS VSS cap_cmim w=4.595u l=4.595u
 XD3 VSS VSS cap_cmim w=4.595u l=4.595u
@@ -95,10 +91,4 @@ XD32 VSS VSS cap_cmim w=4.595u l=4.595u
 XD33 VSS VSS cap_cmim w=4.595u l=4.595u
 XD34 VSS VSS cap_cmim w=4.595u l=4.595u
 XD35 VSS VSS cap_cmim w=4.595u l=4.595u
-XD36 VSS VSS cap_cmim w=4.595u l=4.595u
-XD37 VSS VSS cap_cmim w=4.595u l=4.595u
-XD38 VSS VSS cap_cmim w=4.595u l=4.595u
-XD39 VSS VSS cap_cmim w=4.595u l=4.595u
-XD40 VSS VSS cap_cmim w=4.595u l=4.595u
-XD41 VSS VSS cap_cmim w=4.595u l=4.595u
 .ends

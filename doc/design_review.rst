@@ -24,7 +24,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With the thesis sizes (L = 1 um, CC2 = 30 fF) the loop gain comes back above 0 dB after its first crossing and crosses again with the phase beyond -180 deg. The follower rings, and a margin read from the unwrapped phase at the highest crossing passes it.
      - Every margin is wrapped into -180 to 180 deg and the smallest over all downward crossings is reported, from at least 200 points a decade. The ringing row bounds the follower output after a 10 mV step.
      - A pytest case at CC2 = 30 fF that must read under the margin limit and fail the ringing row, and the ringing row at every corner.
-     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -18.7 deg and 31.6 mV of ringing at tt at today's point (-22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the schematic (``doc/ota3_benches.rst``) and waits for the layout under ``ota3:spec:ringing``.
+     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -11.6 deg and 25.1 mV of ringing at tt at today's point (-22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the schematic (``doc/ota3_benches.rst``) and waits for the layout under ``ota3:spec:ringing``.
    * - DR2
      - high
      - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
@@ -36,7 +36,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.5 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the schematic at all 21 corners, least 59.82 dB at ss_hot_0v76_rlow_chigh (sign-off run of 06:23 UTC on 25 December 2026), and waits for the layout under ``ota3:spec:dc_gain``.
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the schematic at all 21 corners, least 59.56 dB at ss_hot_0v76_rlow_chigh (sign-off run of 07:21 UTC on 25 December 2026), and waits for the layout under ``ota3:spec:dc_gain``.
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
@@ -48,13 +48,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
      - Each mirror group is built from one unit finger with whole-count ratios, fingers stay within the model's 10 um, and the systematic offset is held by our own test.
      - The parameter tests of the primitives, and the systematic-offset test at tt.
-     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The sizing builds each mirror group from one unit finger in whole counts, from tables taken per finger width. The ``systematic_offset`` row holds the follower's offset within 5 mV at tt, -0.039 mV on the schematic, and catches m6_narrow_offset at 29.3 mV.
+     - The parameter checks run today in ``tests/test_primitives.py``, with a case just past each limit and the limit itself. The sizing builds each mirror group from one unit finger in whole counts, from tables taken per finger width. The ``systematic_offset`` row holds the follower's offset within 5 mV at tt, -0.040 mV on the schematic, and catches m6_narrow_offset at 29.9 mV.
    * - DR6
      - medium
      - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
      - GBW is taken from the loop bench, the ac bench prints both paths, and the Verilog-A model has two paths that are checked against both and against the loop.
      - The Verilog-A comparison test.
-     - The loop bench gives GBW, and the ac bench prints both paths (1.821 MHz through INP and 1.807 MHz through INN at tt, ``doc/ota3_benches.rst``). The Verilog-A model waits under ``roadmap:view:verilog_a``.
+     - The loop bench gives GBW, and the ac bench prints both paths (1.890 MHz through INP and 1.880 MHz through INN at tt, ``doc/ota3_benches.rst``). The Verilog-A model waits under ``roadmap:view:verilog_a``.
    * - DR7
      - medium
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
@@ -72,13 +72,13 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
      - The crossing runs include the ac bench, and the sizing keeps 57.5 dB at the worst hot corner.
      - The report of the crossing study.
-     - The crossing grid on the schematic (``doc/ota3_crossings.rst``) runs op, ac and loop at all 405 crossings. At the earlier point ff at 85 C on 0.76 V with low passives read 53.54 dB with INP at 0.55 V. The window now sizes R so that the gain from INP 0.15 V above VCM holds 55.5 dB at every process at 85 C on 0.76 V with low passives, and the grid's least gain over the input range is 55.61 dB (fs, 85 C, 0.76 V, rhigh bcs). That crossing is a sign-off corner.
+     - The crossing grid on the schematic (``doc/ota3_crossings.rst``) runs op, ac and loop at all 405 crossings. At the earlier point ff at 85 C on 0.76 V with low passives read 53.54 dB with INP at 0.55 V. The window now sizes R so that the gain from INP 0.15 V above VCM holds 55.25 dB at every process at 85 C on 0.76 V with low passives, and the grid's least gain over the input range is 55.31 dB (fs, 85 C, 0.76 V, rhigh bcs). That crossing is a sign-off corner.
    * - DR10
      - medium
      - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
      - Power densities are compared within 1.5 against a first-stage noise bench, the whole-amplifier ratio is only printed, and the sizing uses simulated noise.
      - The noise cross-check in pytest.
-     - The sizing prints (12) at every corner and does not size by it. ``tests/test_ota3_hand.py`` compares the power density of (12) with a first-stage noise bench at 3 MHz and reads 0.544, so the case is a listed miss. The kit's PMOS model sets FNTO to 1.85, and PSP adds induced gate noise. (13) reads 0.216 of the whole amplifier's power at 1 MHz, printed only. The input_noise stretch row is met on the schematic, 202.2 nV/rtHz at ss_hot_0v76_rlow_chigh.
+     - The sizing prints (12) at every corner and does not size by it. ``tests/test_ota3_hand.py`` compares the power density of (12) with a first-stage noise bench at 3 MHz and reads 0.542, so the case is a listed miss. The kit's PMOS model sets FNTO to 1.85, and PSP adds induced gate noise. (13) reads 0.214 of the whole amplifier's power at 1 MHz, printed only. The input_noise stretch row is met on the schematic, 203.8 nV/rtHz at ss_hot_0v76_rlow_chigh.
    * - DR11
      - medium
      - Read as the largest current into INP, the bulk-current figure is a tiny positive value at INP = VDD, while more than the limit flows out of INP at the low end of the input range at 85 C. The row would print as met.
@@ -90,7 +90,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - gm3 ro1 / 2 bounds the first-stage CMRR near 21 dB at L = 1 um however large R is, so a sizer that holds the CMRR row never converges.
      - CMRR is left out of the sizing and listed as a stretch miss from the start.
      - The cmrr bench and its stretch row.
-     - The sizing leaves CMRR out. The cmrr bench reads 15.56 to 20.16 dB over the 21 corners, least at ss_hot_0v76_rlow_chigh, and ``stretch:ota3:cmrr`` is listed with it. (2-10) with R // ro1 gives 18.00 dB at tt against 18.33 dB from the bench, within the 3 dB of ``tests/test_ota3.py``. With R alone it gives 26.38 dB, so ro1, not R, bounds the first stage.
+     - The sizing leaves CMRR out. The cmrr bench reads 15.32 to 20.02 dB over the 21 corners, least at ss_hot_0v76_rlow_chigh, and ``stretch:ota3:cmrr`` is listed with it. (2-10) with R // ro1 gives 17.82 dB at tt against 18.15 dB from the bench, within the 3 dB of ``tests/test_ota3.py``. With R alone it gives 25.91 dB, so ro1, not R, bounds the first stage.
    * - DR13
      - low
      - At full forward bias the input junctions pass 0.35 nA per micron at 85 C, so a 12 um input device exceeds the bulk-current limit at the hot corners.
@@ -124,7 +124,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - tt at -20 C with rhigh at res_wcs reads 37.43 deg of phase margin with three unity crossings in the project's loop bench, and ff at -20 C, 0.84 V, res_wcs and cap_bcs reads 16.71 deg. Nine of 66 crossings miss by the second bench, each with rhigh at wcs and the die cold. Both resistors 20 % shorter hold the margin but lose the gain at ff, 85 C, 0.76 V with low passives.
      - Sizing rules judged at the passive corners, the whole 405-case grid run, the mended crossings kept as sign-off corners.
      - The crossing grid; the sign-off corners with res and cap.
-     - The hand rules are judged at the passive corners and find no point within 20 uA, and their points within 40 uA miss in simulation (``doc/ota3_sizing.rst``). The design point is now sized by the simulated window of ``python -m elect.sizing.window`` (IB 3 uA, R 950 kOhm, CC1 648 fF, CC2 1264 fF, input devices of 1 um, NMOS fingers of 1.5 um). The grid of 405 crossings ran on the schematic from 05:50 to 06:21 UTC on 25 December 2026 and every row held at every case and INP level (``doc/ota3_crossings.rst``). ff at -20 C, 0.84 V, res_wcs, cap_bcs now reads 56.88 deg, and tt at -20 C with res_wcs 54.68 to 60.41 deg. The point holds no allowance for wiring on G34, where 10 fF takes the first of these to 46.4 deg (a listed miss in ``tests/test_window.py``), so the layout decides whether the finding stays closed.
+     - The hand rules are judged at the passive corners and find no point within 20 uA, and their points within 40 uA miss in simulation (``doc/ota3_sizing.rst``). The design point is now sized by the simulated window of ``python -m elect.sizing.window``, whose follower runs carry 10 fF of wiring on G34 (IB 3 uA, R 900 kOhm, CC1 681 fF, CC2 1102 fF, input devices of 1 um, NMOS fingers of 1.5 um). The grid of 405 crossings ran on the schematic from 06:48 to 07:20 UTC on 25 December 2026 and every row held at every case and INP level (``doc/ota3_crossings.rst``). ff at -20 C, 0.84 V, res_wcs, cap_bcs now reads 58.14 deg, and tt at -20 C with res_wcs 55.81 to 61.73 deg. The window's follower runs carry 10 fF of wiring on G34, because a first point sized without it (R 950 kOhm) fell to 46.4 deg there with 10 fF more on G34. The design point keeps 59.8 deg with 10 fF and falls to 46.8 deg with 20 fF, so the layout decides whether the finding stays closed.
    * - DR18
      - low
      - ``BulkPair(w=6.75, l=2.105, fingers=1, outer_ring=False)`` is clean in the kit's DRC and LVS but fails our own guard_rings check, as does every BulkPair without its outer ring, because the check reads BA and BB as input wells.
@@ -136,7 +136,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - A kept corner at 0.76 V, hot, with rhigh at bcs misses dc_gain_input_range (53.54 dB with INP at 0.55 V). Pending takes only the row's key, so listing the miss would release a row met at all 15 corners. A phase-margin miss kept as a corner would also make cc1_quarter fail without the fault.
      - Only crossings where every row holds become corners. A miss is listed under roadmap:study:crossings with its figure.
      - The sign-off corners; the crossing study's pending row.
-     - No crossing misses a row, so six of the worst crossings are corners of ``signoff/ota3.toml`` (least margin, least gain over the input range, least gain at VCM and least GBW, tt at -20 C with rhigh high, the crossing of DR17, most current). The sign-off run of 06:23 UTC met every row there on the schematic, and cc1_quarter was still caught (33.09 deg at ``tt_cold_0v76_rhigh_clow``). ``roadmap:study:crossings`` lists no miss and stays for the run on the extracted netlist.
+     - No crossing misses a row, so six of the worst crossings are corners of ``signoff/ota3.toml`` (least margin, least gain over the input range, least gain at VCM and least GBW, tt at -20 C with rhigh high, the crossing of DR17, most current). The sign-off run of 07:21 UTC met every row there on the schematic, and cc1_quarter was still caught (30.26 deg at ``tt_cold_0v76_rhigh_clow``). ``roadmap:study:crossings`` lists no miss and stays for the run on the extracted netlist.
    * - DR20
      - medium
      - At 0.84 V the input-range level of 0.4 V lies under VCM (0.42 V) and is the worst point of those rows (37.93 deg against 39.67 at VCM, ss -20 C, res_wcs, cap_bcs).
@@ -148,19 +148,19 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - ``cc1_quarter.patch`` holds IB, R, CC1 and CC2 as context, so a new R makes it fail to apply. ``m6_narrow.patch`` looks for ``w=4.5u``, so with M6 at two fingers it changes nothing and m6_narrow_offset survives.
      - Patches renewed at the new point, each failing loudly when its target is missing, every fault run before the point lands.
      - The fault list of signoff/ota3.toml.
-     - ``cc1_quarter.patch`` now patches the block generator, which builds CC1 from a quarter of the point's units, so it carries no value of the point. ``m6_narrow.patch`` narrows every finger of M6 that it finds in the built netlist and stops the build with an error when the count found differs from the point's. Both apply with ``patch --dry-run --fuzz=0`` in ``tests/test_faults.py``. ``tests/test_faults.py`` also applies ``m6_narrow.patch`` to a copy of the sources, checks that M6 is narrowed to 1.125 um, and checks that the build stops when no finger of M6 is found. In the sign-off run of 06:23 UTC at the new point cc1_quarter was caught (33.09 to 45.62 deg over the 21 corners, 20 of them under 45 deg) and m6_narrow_offset was caught (29.31 mV at tt).
+     - ``cc1_quarter.patch`` now patches the block generator, which builds CC1 from a quarter of the point's units, so it carries no value of the point. ``m6_narrow.patch`` narrows every finger of M6 that it finds in the built netlist and stops the build with an error when the count found differs from the point's. Both apply with ``patch --dry-run --fuzz=0`` in ``tests/test_faults.py``. ``tests/test_faults.py`` also applies ``m6_narrow.patch`` to a copy of the sources, checks that M6 is narrowed to 1.125 um, and checks that the build stops when no finger of M6 is found. In the sign-off run of 07:21 UTC at the new point cc1_quarter was caught (30.26 to 42.96 deg over the 21 corners) and m6_narrow_offset was caught (29.94 mV at tt).
    * - DR22
      - medium
      - With IB at 1 uA, mr_body_vdd draws 27.9 to 35.6 uA over the 15 corners, under the 40 uA row, so the fault survives.
      - Every fault checked at the candidate point. A survivor gets an entry aimed at a row it moves, or is listed. The point is never chosen to catch a fault.
      - The fault list at the new point.
-     - Every fault ran at the new point in the sign-off run of 06:23 UTC. mr_body_vdd was caught, 43.13 to 58.03 uA over the 21 corners. m6_narrow_current (11.11 to 11.96 uA) and m6_narrow_gain (60.56 to 68.33 dB) survive as before and are listed with these figures in ``signoff/pending``. The point was sized by the window alone, not by the faults.
+     - Every fault ran at the new point in the sign-off run of 07:21 UTC. mr_body_vdd was caught, 43.13 to 58.03 uA over the 21 corners. m6_narrow_current (11.10 to 11.95 uA) and m6_narrow_gain (60.32 to 68.18 dB) survive as before and are listed with these figures in ``signoff/pending``. The point was sized by the window alone, not by the faults.
    * - DR23
      - medium
      - The second bench reads 1 to 3 deg below the project's probe where the loop crosses three times (34.7 against 37.43 deg at tt -20 C res_wcs), and the project compares its probe with a second break only at tt, where the loop crosses once.
      - Figures quoted from the project's bench; a three-crossing case added to the probe comparison, listed as a miss if it fails.
      - The probe comparison test.
-     - ``tests/test_ota3.py`` compares Tian's probe with the study's break in the feedback wire at tt, -20 C, res_wcs, on the design point (one crossing, 57.73 against 57.82 deg) and on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``, three crossings, 37.43 against 37.10 deg), within 5 deg and 5 % of GBW. Both pass, so the case is not a miss.
+     - ``tests/test_ota3.py`` compares Tian's probe with the study's break in the feedback wire at tt, -20 C, res_wcs, on the design point (one crossing, 58.97 against 59.07 deg) and on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``, three crossings, 37.43 against 37.10 deg), within 5 deg and 5 % of GBW. Both pass, so the case is not a miss.
 
 What runs today
 ===============
@@ -169,7 +169,7 @@ The library holds six primitives in ``elect/primitives/``. GuardRing draws a clo
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, the hand procedure that prints the rules at every corner and the passive corners, and the simulated window that sizes R, CC1 and CC2 of OTA3 into ``elect/sizing/ota3.toml`` (``doc/ota3_sizing.rst``). A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, gives the margin over R, CC2, the passive corners and added node capacitance. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at the 15 corners of the specification and six crossings of the passive corners, and over the input range up to 0.15 V above VCM (``doc/ota3_benches.rst``). The cmrr, psrr, noise, icmr and offset benches measure the stretch rows, the step bench gives the slew rate and settling time, and ``doc/ota3_crossings.rst`` runs op, ac and loop at all 405 crossings of process, temperature, supply and the passive corners.
 
-The sign-off run of ``make signoff`` from 06:23 to 06:28 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the eighteen listed cells, and the guard_ring_spacing and gate_strip_area faults were caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds eight strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the margin with 10 fF on G34, the slew rate by the output stage's current, the noise of (12) and the junction current by hand.
+The sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the eighteen listed cells, and the guard_ring_spacing and gate_strip_area faults were caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

@@ -26,7 +26,7 @@ where v is the voltage at INN and i the current through the voltage source in ea
 Checks of the figures
 =====================
 
-``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 06:30 UTC, at the design point of ``python -m elect.sizing.window``, it gave:
+``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 06:53 UTC, at the design point of ``python -m elect.sizing.window``, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -37,28 +37,28 @@ Checks of the figures
      - Held within
      - Result
    * - DC gain, TCAS-I paper (8a)
-     - 64.00 dB
-     - ac 63.78 dB
+     - 63.82 dB
+     - ac 63.58 dB
      - 3 dB
      - passes
    * - GBW, gmb / CC1, TCAS-I paper (11)
-     - 3.199 MHz
-     - loop 1.806 MHz (INP path 1.821, INN path 1.807)
+     - 3.047 MHz
+     - loop 1.879 MHz (INP path 1.890, INN path 1.880)
      - 30 %
-     - listed miss, ratio 1.77
+     - listed miss, ratio 1.62
    * - IDD, the mirror ratios
      - 18.00 uA
      - op 18.21 uA
      - 10 %
      - passes
    * - loop gain, a second break (1 GH from OUT to INN, INN driven through 1 F)
-     - 1.807 MHz, 54.4 deg
-     - loop 1.806 MHz, 54.3 deg
+     - 1.880 MHz, 54.8 deg
+     - loop 1.879 MHz, 54.7 deg
      - 5 %, 5 deg
      - passes
    * - the same at tt, -20 C, rhigh at res_wcs
-     - 1.944 MHz, 57.82 deg, one crossing
-     - loop 1.943 MHz, 57.73 deg, one crossing
+     - 2.018 MHz, 59.07 deg, one crossing
+     - loop 2.017 MHz, 58.97 deg, one crossing
      - 5 %, 5 deg
      - passes
    * - the same on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``)
@@ -67,61 +67,61 @@ Checks of the figures
      - 5 %, 5 deg
      - passes
    * - CMRR, thesis (2-10) with R // ro1
-     - 18.00 dB (26.38 dB with R alone)
-     - cmrr 18.33 dB
+     - 17.82 dB (25.91 dB with R alone)
+     - cmrr 18.15 dB
      - 3 dB
      - passes
    * - slew rate and settling, ngspice ``meas`` on the same run
-     - 1.553 and 0.963 V/us, 962 and 730 ns
-     - step 1.553 and 0.963 V/us, 963 and 731 ns
+     - 1.481 and 1.055 V/us, 931 and 631 ns
+     - step 1.481 and 1.055 V/us, 931 and 631 ns
      - 2 %
      - passes
    * - slew rate, the output stage's 6 uA over CL
      - 0.600 V/us
-     - step 1.553 (rising) and 0.963 V/us (falling)
+     - step 1.481 (rising) and 1.055 V/us (falling)
      - 30 %
      - listed miss
    * - input noise power, TCAS-I paper (12)
-     - 118.6 nV/rtHz
-     - first-stage bench at 3 MHz, 160.7 nV/rtHz
+     - 118.5 nV/rtHz
+     - first-stage bench at 3 MHz, 161.0 nV/rtHz
      - a factor of 1.5 in power
-     - listed miss, power ratio 0.544
+     - listed miss, power ratio 0.542
    * - pair noise, TCAS-I paper (13)
      - 82.0 nV/rtHz
-     - noise 176.4 nV/rtHz at 1 MHz
+     - noise 177.4 nV/rtHz at 1 MHz
      - printed only
-     - power ratio 0.216
+     - power ratio 0.214
    * - INP current at 0.4 V, M1's source junction from the kit's JUNCAP2 saturation currents
      - 0.00133 nA
      - op 0.0307 nA
      - a factor of 2
      - listed miss, ratio 0.043
 
-(11) held within 30 % at the earlier point (2.788 against 2.266 MHz), where CC1 was larger than CC2. At today's point CC2 is about twice CC1 and the loop's crossing lies well under gmb / CC1, so that comparison is a listed miss, as is the study's comparison of the same equation with the follower in ``tests/test_study.py``. The ngspice ``meas`` of the settling time now takes the last exit from the 1 % band on both sides of the falling edge, as the post script does. Before, it took only the upper side, which matched while the falling edge did not undershoot.
+(11) held within 30 % at the earlier point (2.788 against 2.266 MHz), where CC1 was larger than CC2. At today's point CC2 is larger than CC1 and the loop's crossing lies well under gmb / CC1, so that comparison is a listed miss, as is the study's comparison of the same equation with the follower in ``tests/test_study.py``. The ngspice ``meas`` of the settling time now takes the last exit from the 1 % band on both sides of the falling edge, as the post script does. Before, it took only the upper side, which matched while the falling edge did not undershoot.
 
 The first-stage noise bench cuts the second and third stages out of the netlist in code, moves the drain of M6 to VDD so that it carries no current, and reads the noise at O2 referred to INP. At the earlier point, at 3 MHz, the PSP flicker noise was 7 % of the power at O2 and the gain to O2 was flat within 0.01 dB.
 
 The listed misses stay in the tests as strict xfail cases with their figures. The slew rate is not set by the output stage (see the step response below). Equation (12) takes the channel noise of every device as 2/3 of 4kT gm, but the kit's sg13_lv_pmos model sets FNTO to 1.85, and PSP adds induced gate noise. At the earlier point M1 showed about 1.32 of 4kT gm, induced gate noise made 22 % of the power at O2, and the resistor term agreed with the simulation (about 1330 against 1430 nV2/Hz); those parts were not measured again at today's point. The junction hand figure counts the ideal bottom and STI-edge currents of M1's source, 1.33 pA, which the model matches with 1.38 pA, but the model passes 29.3 of its 30.7 pA at the gate edge, through the recombination and trap-assisted terms of JUNCAP2, while the kit sets the gate-edge saturation current to 0. The sizing prints (12) but does not size by it, and both rows are judged on the simulation.
 
-The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -18.7 deg and 31.6 mV at today's point (a run of the same bench at 06:31 UTC on 25 December 2026), and it read -22.7 deg and 38.9 mV at the earlier point. ``tests/test_post.py`` checks the post script on gains with known crossings.
+The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -11.6 deg and 25.1 mV at today's point (a run of the same bench at 06:56 UTC on 25 December 2026), and it read -22.7 deg and 38.9 mV at the earlier point. ``tests/test_post.py`` checks the post script on gains with known crossings.
 
 Figures at every corner
 =======================
 
-These are the schematic figures of the sign-off run of ``make signoff`` from 06:23 to 06:28 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
+These are the schematic figures of the sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
 
 .. include:: ota3_corners.inc
 
 .. include:: ota3_range.inc
 
-The least figures over the rows are 59.82 dB of DC gain and 1.421 MHz of GBW (ss_hot_0v76_rlow_chigh), 48.97 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.61 dB (fs_hot_0v76_rlow_clow) and 1.098 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.039 mV.
+The least figures over the rows are 59.56 dB of DC gain and 1.481 MHz of GBW (ss_hot_0v76_rlow_chigh), 48.74 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.31 dB (fs_hot_0v76_rlow_clow) and 1.148 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.040 mV.
 
 The input range
 ===============
 
-The specification's input range runs from 0.4 V up to VDD, but the rows over it stop 0.15 V above VCM, 0.55 V on 0.8 V, where OUT still follows INP with the gain that the specification asks for at every corner and crossing. MR's body stays at VCM while the bodies of M1 and M2 follow the inputs, so as INP rises the pair loses forward bias, current and gmb, and the open-loop gain falls. With INP 0.15 V above VCM the least DC gain is 55.61 dB, at fs, 85 C, 0.76 V with rhigh low.
+The specification's input range runs from 0.4 V up to VDD, but the rows over it stop 0.15 V above VCM, 0.55 V on 0.8 V, where OUT still follows INP with the gain that the specification asks for at every corner and crossing. MR's body stays at VCM while the bodies of M1 and M2 follow the inputs, so as INP rises the pair loses forward bias, current and gmb, and the open-loop gain falls. With INP 0.15 V above VCM the least DC gain is 55.31 dB, at fs, 85 C, 0.76 V with rhigh low.
 
-The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the sign-off run of 06:23 UTC printed these output errors over the 21 corners:
+The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the sign-off run of 07:21 UTC printed these output errors over the 21 corners:
 
 .. list-table::
    :header-rows: 1
@@ -129,13 +129,13 @@ The pair's current also falls against the fixed current of M6, so the second sta
    * - INP above VCM (V)
      - OUT less INP, least and most (mV)
    * - 0
-     - -0.09 (ss_hot_0v76_rlow_chigh) to 0.02 (ff_hot_0v84)
+     - -0.10 (ss_hot_0v76_rlow_chigh) to 0.02 (ff_hot_0v84)
    * - 0.1
-     - -18.2 (ss_hot_0v76_rlow_chigh) to -10.6 (ff_cold_0v84_rhigh_clow)
+     - -18.7 (ss_hot_0v76_rlow_chigh) to -10.8 (ff_cold_0v84_rhigh_clow)
    * - 0.15
-     - -29.6 (fs_hot_0v76_rlow_clow) to -17.0 (ff_cold_0v84_rhigh_clow)
+     - -30.5 (ss_hot_0v76_rlow_chigh) to -17.4 (ff_cold_0v84_rhigh_clow)
 
-Above the range, ``signoff sim signoff/ota3.toml op ac loop --schematic`` at the 15 corners of the specification with ``--at inp_above=0.2`` (06:32 UTC on 25 December 2026) and ``--at inp_above=0.3,0.4`` (06:32 to 06:33 UTC) gave, on 0.8 V:
+Above the range, ``signoff sim signoff/ota3.toml op ac loop --schematic`` at the 15 corners of the specification with ``--at inp_above=0.2,0.3,0.4`` (07:27 UTC on 25 December 2026) gave, on 0.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -146,22 +146,22 @@ Above the range, ``signoff sim signoff/ota3.toml op ac loop --schematic`` at the
      - Least PM (deg)
      - OUT less INP (mV)
    * - 0.6
-     - 55.16 (ff_hot)
-     - 1.126 (ss_hot)
-     - 67.7 (ss_hot)
-     - -38.7 to -26.7
+     - 54.92 (ff_hot)
+     - 1.176 (ss_hot)
+     - 69.0 (ss_hot)
+     - -39.7 to -27.3
    * - 0.7
      - 45.32 (ff_hot)
-     - 0.923 (fs_hot)
-     - 75.2 (ss_hot)
-     - -72.9 to -48.0
+     - 0.966 (fs_hot)
+     - 77.1 (ss_hot)
+     - -74.7 to -49.3
    * - 0.8
-     - 31.32 (ff_hot)
-     - 0.714 (ss_hot)
-     - 80.6 (ss_hot)
-     - -123.1 to -79.4
+     - 31.62 (ff_hot)
+     - 0.732 (ff_cold)
+     - 82.7 (ss_hot)
+     - -125.6 to -81.7
 
-At 0.6 V the gain still holds on 0.8 V with typical passives, but at 0.76 V with rhigh low the top of the rows, 0.15 V above VCM, keeps only 0.61 dB, so the rows stop there. The design point was sized for that crossing by the window of ``python -m elect.sizing.window`` (``doc/ota3_sizing.rst``).
+At 0.6 V the gain falls under 55 dB at ff_hot on 0.8 V with typical passives, and at 0.76 V with rhigh low the top of the rows, 0.15 V above VCM, keeps only 0.31 dB, so the rows stop there. The design point was sized for that crossing by the window of ``python -m elect.sizing.window`` (``doc/ota3_sizing.rst``).
 
 The stretch benches
 ===================
@@ -176,15 +176,15 @@ The stretch benches
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make signoff`` from 06:23 to 06:28 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
+These are the figures of the sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 8.80 mV over its 40 samples at tt, against the stretch row's 5 mV. Of the stretch rows the run met psrr_plus (least 59.18 dB), input_noise (most 202.2 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.56 to 20.16 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 8.80 mV over its 40 samples at tt, against the stretch row's 5 mV. Of the stretch rows the run met psrr_plus (least 58.97 dB), input_noise (most 203.8 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.32 to 20.02 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
-The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 18.00 dB, against 18.33 dB from the bench. With R alone it would be 26.38 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
+The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.82 dB, against 18.15 dB from the bench. With R alone it would be 25.91 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
-The bulk current rises by four decades from -20 C to 85 C, as a forward-biased junction's saturation current does, and at 85 C it takes 3.33 nA of the 4 nA row at ff. Above the range the follower's error grows to 79 to 123 mV at 0.8 V (the input range above). That is the same loss of pair current that limits the input-range rows to 0.15 V above VCM.
+The bulk current rises by four decades from -20 C to 85 C, as a forward-biased junction's saturation current does, and at 85 C it takes 3.33 nA of the 4 nA row at ff. Above the range the follower's error grows to 82 to 126 mV at 0.8 V (the input range above). That is the same loss of pair current that limits the input-range rows to 0.15 V above VCM.
 
 Step response
 =============
@@ -193,41 +193,41 @@ Step response
 
 ``python3 -m elect.post step`` finds the two input edges and reads each output edge from the sample before the input edge to the last sample before the next one. The slew rate is the 10 to 90 % swing of the output's own step over the time between those levels, in V/us. The settling time runs from the input edge to the last sample outside 1 % of the output step around its final value. The script refuses a file with other than two input edges, two output edges in the same direction, or a second half much shorter than the first, which would mean a run cut short during an edge.
 
-The figures of ``signoff sim signoff/ota3.toml step --schematic -j 8`` from 06:33 to 06:34 UTC on 25 December 2026, at the 21 corners, were:
+The figures of ``signoff sim signoff/ota3.toml step --schematic -j 8`` from 07:25 to 07:27 UTC on 25 December 2026, at the 21 corners, were:
 
 .. csv-table::
    :header: Corner, SR+ (V/us), SR- (V/us), "Settling, rising (ns)", "Settling, falling (ns)"
 
-   tt, 1.553, 0.963, 963, 731
-   tt_cold, 1.676, 1.015, 935, 693
-   tt_hot, 1.388, 0.886, 759, 791
-   ss, 1.423, 0.947, 1063, 743
-   ss_cold, 1.576, 0.998, 1031, 705
-   ss_hot, 1.305, 0.879, 1075, 807
-   ff, 1.642, 0.975, 857, 715
-   ff_cold, 1.743, 1.033, 839, 677
-   ff_hot, 1.447, 0.878, 697, 773
-   sf, 1.581, 0.970, 981, 733
-   sf_cold, 1.695, 1.018, 949, 695
-   sf_hot, 1.437, 0.901, 991, 795
-   fs, 1.517, 0.957, 941, 725
-   fs_cold, 1.651, 1.012, 921, 689
-   fs_hot, 1.329, 0.868, 759, 783
-   ss_hot_0v84_clow, 1.440, 0.984, 1035, 753
-   fs_hot_0v76_rlow_clow, 1.320, 0.911, 777, 705
-   ss_hot_0v76_rlow_chigh, 1.160, 0.749, 943, 705
-   tt_cold_0v76_rhigh_clow, 1.589, 1.115, 933, 659
-   ff_cold_0v84_rhigh_clow, 2.551, 1.157, 791, 635
-   ff_hot_0v84, 1.504, 0.890, 677, 771
+   tt, 1.481, 1.055, 931, 631
+   tt_cold, 1.645, 1.121, 901, 601
+   tt_hot, 1.347, 0.969, 927, 691
+   ss, 1.366, 1.037, 1025, 637
+   ss_cold, 1.481, 1.101, 991, 609
+   ss_hot, 1.275, 0.957, 1047, 699
+   ff, 1.610, 1.071, 837, 623
+   ff_cold, 1.733, 1.140, 811, 591
+   ff_hot, 1.411, 0.964, 675, 671
+   sf, 1.514, 1.063, 949, 641
+   sf_cold, 1.668, 1.125, 913, 607
+   sf_hot, 1.390, 0.985, 969, 703
+   fs, 1.443, 1.047, 911, 617
+   fs_cold, 1.614, 1.116, 887, 593
+   fs_hot, 1.299, 0.949, 735, 537
+   ss_hot_0v84_clow, 1.394, 1.075, 1003, 675
+   fs_hot_0v76_rlow_clow, 1.297, 0.993, 751, 527
+   ss_hot_0v76_rlow_chigh, 1.134, 0.810, 907, 687
+   tt_cold_0v76_rhigh_clow, 1.597, 1.232, 895, 587
+   ff_cold_0v84_rhigh_clow, 1.853, 1.282, 759, 573
+   ff_hot_0v84, 1.468, 0.979, 657, 681
 
-The rising edge is the faster one at every corner. The least slew rate is 0.749 V/us on the falling edge at ss_hot_0v76_rlow_chigh, and the slowest settling 1075 ns at ss_hot. At the earlier point the two edges read 1.509 and 1.229 V/us at tt, against 1.553 and 0.963 V/us now, so the falling edge is the one that slowed with the new point.
+The rising edge is the faster one at every corner. The least slew rate is 0.810 V/us on the falling edge at ss_hot_0v76_rlow_chigh, and the slowest settling 1047 ns at ss_hot. At the earlier point the two edges read 1.509 and 1.229 V/us at tt, against 1.481 and 1.055 V/us now.
 
-The output stage is class AB, so it is not what limits the slew. At the earlier point a probe run at tt (03:15 UTC) put 0 V sources in series with the sink group M7, the output group M8 and CC2 in a copy of the netlist. M7 sank up to 20.0 uA on the falling edge and M8 sourced up to 46.1 uA on the rising one, against 4.1 and 6.1 uA at rest. On the falling edge CC2 carried at most 1.38 uA from N2, close to the 1.5 uA of M6, so the second stage set that edge. That probe was not run again at today's point. The quiescent 6 uA over the load, 0.6 V/us, is 1.6 to 2.6 times under today's rates at tt, and the comparison of the output stage's current over CL within 30 % is kept in ``tests/test_ota3.py`` as a listed miss.
+The output stage is class AB, so it is not what limits the slew. At the earlier point a probe run at tt (03:15 UTC) put 0 V sources in series with the sink group M7, the output group M8 and CC2 in a copy of the netlist. M7 sank up to 20.0 uA on the falling edge and M8 sourced up to 46.1 uA on the rising one, against 4.1 and 6.1 uA at rest. On the falling edge CC2 carried at most 1.38 uA from N2, close to the 1.5 uA of M6, so the second stage set that edge. That probe was not run again at today's point. The quiescent 6 uA over the load, 0.6 V/us, is 1.8 to 2.5 times under today's rates at tt, and the comparison of the output stage's current over CL within 30 % is kept in ``tests/test_ota3.py`` as a listed miss.
 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 06:23 UTC on 25 December 2026, at the 21 corners:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 07:21 UTC on 25 December 2026, at the 21 corners:
 
 .. list-table::
    :header-rows: 1
@@ -237,21 +237,21 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - Target
      - Result
    * - cc1_quarter
-     - the block generator builds CC1 from a quarter of the point's units, 5 in place of 20
+     - the block generator builds CC1 from a quarter of the point's units, 5 in place of 21
      - phase_margin
-     - caught, 33.09 to 45.62 deg, 20 of 21 corners under 45 deg, least at tt_cold_0v76_rhigh_clow
+     - caught, 30.26 to 42.96 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
      - every finger of M6 narrowed to a quarter, 1.125 um
      - systematic_offset
-     - caught, 29.31 mV at tt
+     - caught, 29.94 mV at tt
    * - m6_narrow_current
      - the same patch
      - supply_current
-     - survives, the current falls to 11.11 to 11.96 uA (17.51 to 19.13 uA without it)
+     - survives, the current falls to 11.10 to 11.95 uA (17.51 to 19.13 uA without it)
    * - m6_narrow_gain
      - the same patch
      - dc_gain
-     - survives, the gain rises to 60.56 to 68.33 dB (59.82 to 66.68 dB without it)
+     - survives, the gain rises to 60.32 to 68.18 dB (59.56 to 66.53 dB without it)
    * - mr_body_vdd
      - MR's well on VDD
      - supply_current

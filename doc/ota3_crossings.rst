@@ -39,7 +39,7 @@ The cases are named after process, temperature, supply and the two passives, for
 The run
 =======
 
-The grid ran outside CI on 25 December 2026 from 05:50:07 to 06:21:33 UTC (31.4 min with six parallel runs), under signoff 1.6c and ngspice-45, on the working tree of this repair with the design point of ``python -m elect.sizing.window`` (IB 3 uA, R 950 kOhm, CC1 648 fF, CC2 1264 fF, ``doc/ota3_sizing.rst``). It ran on the schematic:
+The grid ran outside CI on 25 December 2026 from 06:48:04 to 07:20:10 UTC (32.1 min with six parallel runs), under signoff 1.6c and ngspice-45, on the working tree of this repair with the design point of ``python -m elect.sizing.window`` (IB 3 uA, R 900 kOhm, CC1 681 fF, CC2 1102 fF, ``doc/ota3_sizing.rst``). It ran on the schematic:
 
 .. code-block:: sh
 
@@ -48,7 +48,9 @@ The grid ran outside CI on 25 December 2026 from 05:50:07 to 06:21:33 UTC (31.4 
    python3 study/crossings.py worst /tmp/grid/run.XXXX
    python3 study/crossings.py misses /tmp/grid/run.XXXX
 
-``misses`` compares every value of the run's ``spec/values.csv`` with the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, and it printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.097 to +0.017 mV.
+``misses`` compares every value of the run's ``spec/values.csv`` with the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, and it printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.099 to +0.017 mV.
+
+An earlier grid, from 05:50 to 06:21 UTC the same day, ran the point of 950 kOhm that the window chose before it carried an allowance for wiring on G34 (``doc/ota3_sizing.rst``). It also held every row at every case, with least figures within 0.3 dB, 0.06 MHz and 0.3 deg of those below.
 
 Results
 =======
@@ -64,34 +66,34 @@ Every row holds at all 405 cases and, for the input-range rows, at all 1215 case
      - Case
    * - dc_gain
      - at least 55 dB
-     - 59.82 dB
+     - 59.56 dB
      - ss, 85 C, 0.76 V, rhigh bcs (cap_cmim does not enter)
    * - dc_gain_input_range
      - at least 55 dB
-     - 55.61 dB
+     - 55.31 dB
      - fs, 85 C, 0.76 V, rhigh bcs, INP 0.15 V above VCM
    * - gbw
      - at least 1 MHz
-     - 1.421 MHz
+     - 1.481 MHz
      - ss, 85 C, 0.76 V, rhigh bcs, cap_cmim wcs
    * - gbw_input_range
      - at least 1 MHz
-     - 1.098 MHz
+     - 1.148 MHz
      - the same case, INP 0.15 V above VCM
    * - phase_margin and phase_margin_input_range
      - at least 45 deg
-     - 48.97 deg
+     - 48.74 deg
      - ss, 85 C, 0.84 V, rhigh typ, cap_cmim bcs, at VCM
    * - ringing and ringing_input_range
      - at most 1 mV
      - 0.0001 mV
-     - ss, -20 C, 0.76 V, rhigh wcs, cap_cmim wcs
+     - tt, -20 C, 0.76 V, rhigh and cap_cmim bcs, INP 0.15 V above VCM
    * - supply_current and supply_current_input_range
      - at most 40 uA
      - 19.13 uA
      - ff, 85 C, 0.84 V, typical passives, at VCM
 
-The least phase margin now lies hot, with ss or sf transistors and low capacitors, and it is the margin at the first unity crossing. The region of DR17 is closed. Over the 45 cases at -20 C with rhigh at wcs the least margin is 53.13 deg (ss, 0.76 V, cap_cmim bcs), and ff at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs, where the earlier point read 16.71 deg, reads 56.88 deg. With typical transistors at -20 C and rhigh at wcs the margin is 54.68 to 60.41 deg over the supplies and capacitors. The least margin by temperature and rhigh corner:
+The least phase margin now lies hot, with ss or sf transistors and low capacitors, and it is the margin at the first unity crossing. The region of DR17 is closed. Over the 45 cases at -20 C with rhigh at wcs the least margin is 54.18 deg (ss, 0.76 V, cap_cmim bcs), and ff at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs, where the earlier point read 16.71 deg, reads 58.14 deg. With typical transistors at -20 C and rhigh at wcs the margin is 55.81 to 61.73 deg over the supplies and capacitors. The least margin by temperature and rhigh corner:
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +103,19 @@ The least phase margin now lies hot, with ss or sf transistors and low capacitor
      - rhigh typ
      - rhigh wcs
    * - -20 C
-     - 50.84 deg
-     - 51.63 deg
-     - 53.13 deg
+     - 51.26 deg
+     - 52.36 deg
+     - 54.18 deg
    * - 27 C
-     - 50.19 deg
-     - 50.26 deg
-     - 51.06 deg
+     - 50.20 deg
+     - 50.55 deg
+     - 51.60 deg
    * - 85 C
-     - 49.70 deg
-     - 48.97 deg
-     - 49.18 deg
+     - 49.21 deg
+     - 48.74 deg
+     - 49.15 deg
 
-The DC gain at the top of the input range keeps only 0.61 dB over its row at fs, 85 C, 0.76 V with rhigh low, and the GBW there 0.098 MHz. The margins come from the window of ``python -m elect.sizing.window``, whose floors of 55.5 dB, 50 deg and 1.05 MHz sit just inside the rows. The margin floor was held at its cases, every process at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs and ss at 85 C on 0.76 V. The grid's least margin, 48.97 deg, lies at a case that the window did not run.
+The DC gain at the top of the input range keeps only 0.31 dB over its row at fs, 85 C, 0.76 V with rhigh low, and the GBW there 0.148 MHz. The margins come from the window of ``python -m elect.sizing.window``, whose floors of 55.25 dB, 50 deg and 1.05 MHz sit just inside the rows. The margin floor was held at its cases with 10 fF added on G34, every process at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs and ss at 85 C on 0.76 V. The grid's least margin, 48.74 deg, lies at a case that the window did not run.
 
 Sign-off corners
 ================
@@ -128,16 +130,16 @@ Six crossings of the grid are corners of ``signoff/ota3.toml``, so that every ru
      - Why
    * - ``ss_hot_0v84_clow``
      - ss, 85 C, 0.84 V, cap_cmim bcs
-     - the least phase margin, 48.97 deg
+     - the least phase margin, 48.74 deg
    * - ``fs_hot_0v76_rlow_clow``
      - fs, 85 C, 0.76 V, rhigh and cap_cmim bcs
-     - the least DC gain over the input range, 55.61 dB
+     - the least DC gain over the input range, 55.31 dB
    * - ``ss_hot_0v76_rlow_chigh``
      - ss, 85 C, 0.76 V, rhigh bcs, cap_cmim wcs
-     - the least DC gain at VCM, 59.82 dB, and the least GBW, 1.421 and 1.098 MHz
+     - the least DC gain at VCM, 59.56 dB, and the least GBW, 1.481 and 1.148 MHz
    * - ``tt_cold_0v76_rhigh_clow``
      - tt, -20 C, 0.76 V, rhigh wcs, cap_cmim bcs
-     - the least margin of typical transistors at -20 C with rhigh high, 54.68 deg
+     - the least margin of typical transistors at -20 C with rhigh high, 55.81 deg
    * - ``ff_cold_0v84_rhigh_clow``
      - ff, -20 C, 0.84 V, rhigh wcs, cap_cmim bcs
      - the case where the earlier point fell to 16.71 deg, and where the window is bound
@@ -150,7 +152,7 @@ No crossing misses a row, so none is listed under ``roadmap:study:crossings``. T
 The extracted netlist
 =====================
 
-These are schematic figures. The layout of OTA3 does not exist yet, and its extraction adds wire resistance and capacitance to every node. G34 matters most. At ff, -20 C, 0.84 V with rhigh wcs and cap_cmim bcs, 10 fF more on G34 takes the margin from 57.0 to 46.4 deg with a second unity crossing (``doc/ota3_sizing.rst``). The grid must run again on the extracted netlist once the layout exists, with the same commands less ``--schematic``.
+These are schematic figures. The layout of OTA3 does not exist yet, and its extraction adds wire resistance and capacitance to every node. G34 matters most. At ff, -20 C, 0.84 V with rhigh wcs and cap_cmim bcs the design point keeps 59.8 deg with 10 fF more on G34 and falls to 46.8 deg with 20 fF, where the loop crosses 0 dB downward twice (``doc/ota3_sizing.rst``). The grid must run again on the extracted netlist once the layout exists, with the same commands less ``--schematic``.
 
 The earlier design point
 ========================

@@ -6,7 +6,7 @@ MACRO ota3_resistors
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ota3_resistors 0 0 ;
-  SIZE 25.420 BY 22.130 ;
+  SIZE 25.420 BY 21.160 ;
   PIN A1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -51,61 +51,61 @@ MACRO ota3_resistors
     LAYER Metal1 ;
       RECT 12.140 1.830 13.280 2.090 ;
       RECT 11.560 1.390 13.860 1.650 ;
-      RECT 0.180 0.540 0.540 21.590 ;
-      RECT 24.880 0.540 25.240 21.590 ;
-      RECT 0.180 21.590 25.240 21.950 ;
-      RECT 21.660 20.630 22.800 20.890 ;
-      RECT 12.820 20.630 13.280 20.890 ;
-      RECT 14.860 20.630 15.320 20.890 ;
-      RECT 12.920 20.890 13.180 21.070 ;
-      RECT 14.960 20.890 15.220 21.070 ;
-      RECT 12.920 21.070 15.220 21.330 ;
-      RECT 15.540 20.630 16.000 20.890 ;
-      RECT 17.580 20.630 18.040 20.890 ;
-      RECT 15.640 20.890 15.900 21.070 ;
-      RECT 17.680 20.890 17.940 21.070 ;
-      RECT 15.640 21.070 17.940 21.330 ;
-      RECT 18.260 20.630 18.720 20.890 ;
-      RECT 20.300 20.630 20.760 20.890 ;
-      RECT 18.360 20.890 18.620 21.070 ;
-      RECT 20.400 20.890 20.660 21.070 ;
-      RECT 18.360 21.070 20.660 21.330 ;
-      RECT 20.980 20.630 21.440 20.890 ;
-      RECT 23.020 20.630 23.480 20.890 ;
-      RECT 21.080 20.890 21.340 21.070 ;
-      RECT 23.120 20.890 23.380 21.070 ;
-      RECT 21.080 21.070 23.380 21.330 ;
-      RECT 23.700 20.630 24.160 20.890 ;
-      RECT 13.500 20.630 14.640 20.890 ;
-      RECT 23.800 20.890 24.060 21.590 ;
-      RECT 16.220 20.630 17.360 20.890 ;
-      RECT 18.940 20.630 20.080 20.890 ;
-      RECT 5.340 20.630 6.480 20.890 ;
-      RECT 8.060 20.630 9.200 20.890 ;
-      RECT 10.780 20.630 11.920 20.890 ;
-      RECT 1.940 20.630 2.400 20.890 ;
-      RECT 3.980 20.630 4.440 20.890 ;
-      RECT 2.040 20.890 2.300 21.070 ;
-      RECT 4.080 20.890 4.340 21.070 ;
-      RECT 2.040 21.070 4.340 21.330 ;
-      RECT 4.660 20.630 5.120 20.890 ;
-      RECT 6.700 20.630 7.160 20.890 ;
-      RECT 4.760 20.890 5.020 21.070 ;
-      RECT 6.800 20.890 7.060 21.070 ;
-      RECT 4.760 21.070 7.060 21.330 ;
-      RECT 7.380 20.630 7.840 20.890 ;
-      RECT 9.420 20.630 9.880 20.890 ;
-      RECT 7.480 20.890 7.740 21.070 ;
-      RECT 9.520 20.890 9.780 21.070 ;
-      RECT 7.480 21.070 9.780 21.330 ;
-      RECT 10.100 20.630 10.560 20.890 ;
-      RECT 1.260 20.630 1.720 20.890 ;
-      RECT 12.140 20.630 12.600 20.890 ;
-      RECT 10.200 20.890 10.460 21.070 ;
-      RECT 1.360 20.890 1.620 21.590 ;
-      RECT 12.240 20.890 12.500 21.070 ;
-      RECT 10.200 21.070 12.500 21.330 ;
-      RECT 2.620 20.630 3.760 20.890 ;
+      RECT 0.180 0.540 0.540 20.620 ;
+      RECT 24.880 0.540 25.240 20.620 ;
+      RECT 0.180 20.620 25.240 20.980 ;
+      RECT 21.660 19.660 22.800 19.920 ;
+      RECT 12.820 19.660 13.280 19.920 ;
+      RECT 14.860 19.660 15.320 19.920 ;
+      RECT 12.920 19.920 13.180 20.100 ;
+      RECT 14.960 19.920 15.220 20.100 ;
+      RECT 12.920 20.100 15.220 20.360 ;
+      RECT 15.540 19.660 16.000 19.920 ;
+      RECT 17.580 19.660 18.040 19.920 ;
+      RECT 15.640 19.920 15.900 20.100 ;
+      RECT 17.680 19.920 17.940 20.100 ;
+      RECT 15.640 20.100 17.940 20.360 ;
+      RECT 18.260 19.660 18.720 19.920 ;
+      RECT 20.300 19.660 20.760 19.920 ;
+      RECT 18.360 19.920 18.620 20.100 ;
+      RECT 20.400 19.920 20.660 20.100 ;
+      RECT 18.360 20.100 20.660 20.360 ;
+      RECT 20.980 19.660 21.440 19.920 ;
+      RECT 23.020 19.660 23.480 19.920 ;
+      RECT 21.080 19.920 21.340 20.100 ;
+      RECT 23.120 19.920 23.380 20.100 ;
+      RECT 21.080 20.100 23.380 20.360 ;
+      RECT 23.700 19.660 24.160 19.920 ;
+      RECT 13.500 19.660 14.640 19.920 ;
+      RECT 23.800 19.920 24.060 20.620 ;
+      RECT 16.220 19.660 17.360 19.920 ;
+      RECT 18.940 19.660 20.080 19.920 ;
+      RECT 5.340 19.660 6.480 19.920 ;
+      RECT 8.060 19.660 9.200 19.920 ;
+      RECT 10.780 19.660 11.920 19.920 ;
+      RECT 1.940 19.660 2.400 19.920 ;
+      RECT 3.980 19.660 4.440 19.920 ;
+      RECT 2.040 19.920 2.300 20.100 ;
+      RECT 4.080 19.920 4.340 20.100 ;
+      RECT 2.040 20.100 4.340 20.360 ;
+      RECT 4.660 19.660 5.120 19.920 ;
+      RECT 6.700 19.660 7.160 19.920 ;
+      RECT 4.760 19.920 5.020 20.100 ;
+      RECT 6.800 19.920 7.060 20.100 ;
+      RECT 4.760 20.100 7.060 20.360 ;
+      RECT 7.380 19.660 7.840 19.920 ;
+      RECT 9.420 19.660 9.880 19.920 ;
+      RECT 7.480 19.920 7.740 20.100 ;
+      RECT 9.520 19.920 9.780 20.100 ;
+      RECT 7.480 20.100 9.780 20.360 ;
+      RECT 10.100 19.660 10.560 19.920 ;
+      RECT 1.260 19.660 1.720 19.920 ;
+      RECT 12.140 19.660 12.600 19.920 ;
+      RECT 10.200 19.920 10.460 20.100 ;
+      RECT 1.360 19.920 1.620 20.620 ;
+      RECT 12.240 19.920 12.500 20.100 ;
+      RECT 10.200 20.100 12.500 20.360 ;
+      RECT 2.620 19.660 3.760 19.920 ;
       RECT 11.460 1.830 11.920 2.090 ;
       RECT 2.025 1.285 2.315 1.575 ;
       RECT 2.040 1.575 2.300 1.830 ;

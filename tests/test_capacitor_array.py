@@ -204,7 +204,7 @@ def test_dummies_tied_only_to_themselves(draw):
 
     assert not vias.is_empty()
     assert (vias - top).is_empty() and (vias - bottom).is_empty()
-    assert len(units_on(drawing, top)) == 10 * 10 - (20 + 39)
+    assert len(units_on(drawing, top)) == 9 * 10 - (21 + 34)
 
 
 def test_no_dummies_no_vss(draw):
@@ -255,7 +255,7 @@ def test_port_order_top_plate_first():
     assert COMPENSATION.ports == ["T1", "B1", "T2", "B2", "VSS"]
     name, ports, units = subcircuit(COMPENSATION.netlist())
     assert (name, ports) == ("ota3_compensation", COMPENSATION.ports)
-    assert len(units) == 10 * 10
+    assert len(units) == 9 * 10
 
 
 def test_units_are_kit_devices_with_their_size():
@@ -273,9 +273,9 @@ def test_units_are_kit_devices_with_their_size():
 #   area       4.595 * 4.595 = 21.114025 um2, 21.114025 * 1.5 fF = 31.6710 fF
 #   perimeter  4 * 4.595 = 18.38 um,           18.38 * 0.04 fF   =  0.7352 fF
 #   unit                                                           32.4062 fF
-#   CC1  20 units   648.125 fF (design point 648.125 fF)
-#   CC2  39 units  1263.843 fF (design point 1263.84 fF)
-HAND = {"T1": (20, 648.1248e-15), "T2": (39, 1263.8433e-15)}
+#   CC1  21 units   680.531 fF (design point 680.531 fF)
+#   CC2  34 units  1101.812 fF (design point 1101.81 fF)
+HAND = {"T1": (21, 680.5310e-15), "T2": (34, 1101.8121e-15)}
 
 
 @pytest.fixture(scope="module")
@@ -291,8 +291,8 @@ def readings(built_netlist):
 
 
 def test_hand_figures_within_two_percent_of_design_point():
-    assert HAND["T1"][1] == pytest.approx(0.648125e-12, rel=0.02)
-    assert HAND["T2"][1] == pytest.approx(1.26384e-12, rel=0.02)
+    assert HAND["T1"][1] == pytest.approx(0.680531e-12, rel=0.02)
+    assert HAND["T2"][1] == pytest.approx(1.10181e-12, rel=0.02)
     assert COMPENSATION.counts == (HAND["T1"][0], HAND["T2"][0])
     assert COMPENSATION.unit_farad == pytest.approx(32.40624e-15, rel=1e-5)
 
@@ -328,16 +328,16 @@ def all_swapped(netlist):
 
 
 @pytest.mark.parametrize("fault, expected", [
-    (left_out, r"^T1 drives 19 units by their top plate, the hand count is 20$"),
-    (counted_twice, r"^T1 drives 21 units by their top plate, the hand count is 20$"),
-    (one_swapped, r"^T1 drives 19 units by their top plate, the hand count is 20$"),
-    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 39$"),
+    (left_out, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
+    (counted_twice, r"^T1 drives 22 units by their top plate, the hand count is 21$"),
+    (one_swapped, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
+    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 34$"),
 ], ids=["left_out", "counted_twice", "one_swapped", "all_swapped"])
 def test_wrong_netlist_fails_the_comparison(built_netlist, fault, expected):
     wrong = fault(built_netlist)
     assert wrong != built_netlist
 
-    # each fault gives its count line first; a unit of 20 left out also moves the capacitance by 5 %
+    # each fault gives its count line first, and a unit left out of few may also move the capacitance
     found = problems(measure(wrong, ["T1", "T2"]), HAND)
     assert 1 <= len(found) <= 2
     assert re.match(expected, found[0])

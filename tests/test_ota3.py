@@ -442,9 +442,9 @@ def test_dc_gain_by_8a(small, point, ac):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "(11) sets GBW by gmb / CC1 alone; at the design point of window.py, where CC2 (1264 fF) is about "
-    "twice CC1 (648 fF), it reads 3.199 MHz against 1.806 MHz from the loop bench at tt (ratio 1.77), "
-    "while at the earlier point (CC1 900 fF, CC2 750 fF) it held within 0.3"))
+    "(11) sets GBW by gmb / CC1 alone; at the design point of window.py, where CC2 (1102 fF) is "
+    "larger than CC1 (681 fF), it reads 3.047 MHz against 1.879 MHz from the loop bench at tt "
+    "(ratio 1.62), while at the earlier point (CC1 900 fF, CC2 750 fF) it held within 0.3"))
 def test_gbw_by_11(small, point, ac, loop):
     hand_mhz = eq.gain_bandwidth(small["m1"]["gmb"], point.cc1) / (2 * math.pi) / 1e6
     print(f"\nGBW by (11) {hand_mhz:.3f} MHz (gmb {1e6 * small['m1']['gmb']:.2f} uA/V), "
@@ -695,7 +695,7 @@ def test_step_figures_by_meas(step):
 
 @pytest.mark.xfail(strict=True, reason=(
     "the output stage is class AB, so its current is not its quiescent 6 uA during an edge; at the "
-    "design point of window.py 6 uA / 10 pF gives 0.6 V/us against 1.553 (rising) and 0.963 V/us "
+    "design point of window.py 6 uA / 10 pF gives 0.6 V/us against 1.481 (rising) and 1.055 V/us "
     "(falling) from the step bench at tt"))
 def test_slew_rate_by_output_current(point, step):
     hand_vus = ota3.currents(point)["m7"] / CLOAD_F / 1e6

@@ -348,4 +348,6 @@ def test_step_down():
 def test_check_reports_the_committed_point(capsys):
     assert ota3.main(["--check"]) == 0
     out = capsys.readouterr().out
-    assert "hand rules:" in out and "IB 3.00 uA, R 950 kOhm" in out
+    point = ota3.read_point()
+    assert "hand rules:" in out
+    assert f"IB {point.ib * 1e6:.2f} uA, R {point.r / 1e3:.0f} kOhm" in out

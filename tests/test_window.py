@@ -168,11 +168,8 @@ def test_hand_budget_refused(budget):
 
 # parasitic capacitance on G34, which the layout will add
 
-@pytest.mark.xfail(strict=True, reason=(
-    "10 fF added from G34 to VSS takes the committed point at ff, -20 C, 0.84 V, res_wcs, cap_bcs "
-    "from 57.0 deg with one unity crossing to 46.4 deg with two (python -m elect.sizing.study, "
-    "06:11 UTC on 25 December 2026); the window holds no allowance for wiring on G34"))
 def test_committed_point_holds_the_margin_with_10_ff_on_g34(point, tables):
+    # the point of 950 kOhm sized without the allowance fell to 46.4 deg with two crossings here
     case = window.Case("ff", -20.0, 0.84, "wcs", "bcs", 0.0)
     loop = study.run_loop(point, window.corner_of(case), 0.42, window.seed(point, case, tables),
                           study.Passives("wcs", "bcs", (("G34", 10e-15),)))
@@ -180,8 +177,16 @@ def test_committed_point_holds_the_margin_with_10_ff_on_g34(point, tables):
 
 
 def test_committed_point_margin_without_added_capacitance(point, tables):
-    # the same run without the added capacitor, so that the case above fails by the capacitor alone
     case = window.Case("ff", -20.0, 0.84, "wcs", "bcs", 0.0)
     loop = study.run_loop(point, window.corner_of(case), 0.42, window.seed(point, case, tables),
                           study.Passives("wcs", "bcs"))
     assert loop.pm.value >= window.MARGIN_FLOOR_DEG and loop.crossings == 1
+
+
+def test_every_follower_run_carries_the_g34_allowance(monkeypatch, point, tables):
+    seen = []
+    monkeypatch.setattr(study, "run_loop", lambda *arguments: seen.append(arguments[-1]))
+    case = window.Case(*window.LOOP_CASES[0])
+    window.run_loop(point, case, window.seed(point, case, tables))
+    assert seen == [study.Passives(case.res, case.cap, (("G34", window.G34_ALLOWANCE_F),))]
+    assert window.G34_ALLOWANCE_F == 10e-15

@@ -66,7 +66,7 @@ The resistor segments matter for stability. The kit's rhigh model puts half of a
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at all 15 corners, and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at the 15 corners of the specification and at six crossings of the passive corners that `signoff/ota3.toml` adds (`doc/ota3_crossings.rst`), and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -98,8 +98,8 @@ Our own rows in `signoff/ota3.toml` hold the binding limits over the input range
 | `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S VDD |
 | `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD |
-| `ota3_resistors` | `ResistorArray(w=0.5, l=18.24, segments=16, resistors=2)` | R1 and R2, 950.1 kOhm each at tt | A1 B1 A2 B2 VSS |
-| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(20, 39), rows=8, space=1.44)` | CC1 (0.648 pF) and CC2 (1.264 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
+| `ota3_resistors` | `ResistorArray(w=0.5, l=17.27, segments=16, resistors=2)` | R1 and R2, 899.9 kOhm each at tt | A1 B1 A2 B2 VSS |
+| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(21, 34), rows=7, space=1.44)` | CC1 (0.681 pF) and CC2 (1.102 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
 
 The edge cells draw each primitive at the low end of its range, where its spaces and areas are tightest: the shortest gate (0.13 um), the narrowest finger that still holds the cell's Metal2 tracks (0.895 um for two tracks, 1.395 um for three), the fewest fingers or units, the shortest and narrowest rhigh segment and the smallest MIM unit. Each is a signed-off cell like the others, so that a change to a primitive that breaks its range shows up in the kit's DRC and LVS of every run. The upper ends draw the same spaces around larger shapes and have no cell of their own. Areas are from the sign-off run of 03:35 UTC on 25 December 2026.
 
