@@ -74,7 +74,7 @@ The passive corners
 
 rhigh moves by 25 % between its corner sections and cap_cmim by 10 % (``doc/ota3_crossings.rst``), and rhigh's temperature coefficients move R by another 11 % up at -20 C and 13 % down at 85 C. R is pressed from both sides. It is largest when cold with rhigh high, where the resistor loop is strongest, and smallest when hot with rhigh low, where the first-stage gain needs it. The hand rules of ``elect/sizing/ota3.py`` are therefore judged at the passive corners: the first-stage gain and the DC gain with R at res_bcs and the corner's temperature (``GAIN_RES``), and the resistor loop with R at res_wcs and CC2 at cap_bcs (``LOOP_RES``, ``LOOP_CAP``). The search keeps the unit counts fixed and searches the input length and the NMOS length over the table lengths (0.5, 1 and 2 um), with NMOS fingers of 1.5 um, and IB from 1 to 6.5 uA in steps of 0.5 uA. For each candidate it takes CC1 from (11), the least R for the gain rules and the least CC2 for the stability rules, in the order and the steps of the rules table below.
 
-Within the plan's 20 uA no candidate passes (``python -m elect.sizing.ota3`` at 05:56 UTC on 25 December 2026, ``study/ota3_search_20ua.txt``). With NMOS devices of 2 um and input devices of 0.5 or 1 um, every IB from 1.5 to 3 uA puts z1 of (8c) in the right half plane at ss_hot for every CC2 that the search tries, and input devices of 2 um leave the resistor loop at 3.83 or more or reach no gain target. Shorter NMOS devices reach no gain target with R up to 4 MOhm, except NMOS devices of 1 um with input devices of 0.5 um, which leave the resistor loop at 1.80 to 3.20 and z1 in the right half plane. With the supply row's 40 uA as the budget (``--budget 40``, ``study/ota3_search_40ua.txt``) ten candidates pass, all with NMOS devices of 2 um and IB of 4 uA or more, the smallest at IB of 4.5 uA with input devices of 0.5 um (R 600 kOhm, CC1 1350 fF, CC2 760 fF, 1777 um2).
+Within the plan's 20 uA no candidate passes (``python -m elect.sizing.ota3`` at 06:48 UTC on 25 December 2026, ``study/ota3_search_20ua.txt``). With NMOS devices of 2 um and input devices of 0.5 or 1 um, every IB from 1.5 to 3 uA puts z1 of (8c) in the right half plane at ss_hot for every CC2 that the search tries, and input devices of 2 um leave the resistor loop at 3.83 or more or reach no gain target. Shorter NMOS devices reach no gain target with R up to 4 MOhm, except NMOS devices of 1 um with input devices of 0.5 um, which leave the resistor loop at 1.80 to 3.20 and z1 in the right half plane. With the supply row's 40 uA as the budget (``--budget 40``, ``study/ota3_search_40ua.txt``) ten candidates pass, all with NMOS devices of 2 um and IB of 4 uA or more, the smallest at IB of 4.5 uA with input devices of 0.5 um (R 600 kOhm, CC1 1350 fF, CC2 760 fF, 1777 um2).
 
 ``python -m elect.sizing.window --hand 40`` ran the window's cases (below) on those ten points from 06:55 to 06:56 UTC (``study/ota3_window_hand40.txt``), and none of them holds. Every one reads 52.5 to 55.0 dB of DC gain at ss, 85 C, 0.76 V with low passives and INP 0.15 V above VCM, under the window's floor of 55.25 dB and all but one under the row's 55 dB, because the hand gain rule reads the gain at VCM and 0.8 V, where the pair has its full forward bias. The four points with input devices of 1 um, and the one at 6.5 uA with 0.5 um, also cross 0 dB downward twice at ff, -20 C, 0.84 V with rhigh at wcs and cap_cmim at bcs, with 36.6 to 49.1 deg.
 
