@@ -43,12 +43,13 @@ The grid ran outside CI on 25 December 2026 from 06:48:04 to 07:20:10 UTC (32.1 
 
 .. code-block:: sh
 
+   out=$(mktemp -d)
    signoff sim study/ota3_crossings.toml op ac loop --schematic \
-       --corner "$(python3 study/crossings.py names)" -j 6 --out "$(mktemp -d /tmp/grid/run.XXXX)"
-   python3 study/crossings.py worst /tmp/grid/run.XXXX
-   python3 study/crossings.py misses /tmp/grid/run.XXXX
+       --corner "$(python3 study/crossings.py names)" -j 6 --out "$out"
+   python3 study/crossings.py worst "$out"
+   python3 study/crossings.py misses "$out"
 
-``misses`` compares every value of the run's ``spec/values.csv`` with the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, and it printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.099 to +0.017 mV.
+``worst`` and ``misses`` read the run's ``spec/values.csv`` and the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, which also tell ``worst`` whether a row's worst is its least, its greatest or its largest magnitude. ``misses`` printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.099 to +0.017 mV.
 
 An earlier grid, from 05:50 to 06:21 UTC the same day, ran the point of 950 kOhm that the window chose before it carried an allowance for wiring on G34 (``doc/ota3_sizing.rst``). It also held every row at every case, with least figures within 0.3 dB, 0.06 MHz and 0.3 deg of those below.
 

@@ -102,7 +102,7 @@ The window
      - 1.05 MHz
      - ss at 85 C and at -20 C, 0.76 V, rhigh at bcs and cap_cmim at wcs, INP 0.15 V above VCM
 
-Every follower run of the window carries 10 fF from G34 to VSS, an allowance for the wiring that the layout will add to that net (see the next section). The DC gain does not move with capacitance, so its floor keeps only 0.25 dB over the row. For a family of IB, input length and NMOS finger the window takes the least R, from 600 kOhm in steps of 50 kOhm, that holds the gain floor, and then for each CC1 of 14 to 32 units the least CC2 of 16 to 64 units that holds the margin, by bisection. The point of least capacitor units wins, then the least current. The run of 25 December 2026 from 06:42 to 06:47 UTC (300 s, printed in ``study/ota3_window.txt``) gave these families:
+Every follower run of the window carries 10 fF from G34 to VSS, an allowance for the wiring that the layout will add to that net (see the next section). The DC gain does not move with capacitance, so its floor keeps only 0.25 dB over the row. For a family of IB, input length and NMOS finger the window takes the least R, from 600 kOhm in steps of 50 kOhm, that holds the gain floor, and then for each CC1 of 14 to 32 units the least CC2 of 16 to 64 units that holds the margin, by bisection. The point of least capacitor units wins, then the least current. The run of 25 December 2026 from 06:42 to 06:47 UTC (300 s) gave these families, and a second run from 07:42 to 07:48 UTC (387 s), after the window took its corners from the specification, printed the same figures and wrote the same point (``study/ota3_window.txt``):
 
 .. list-table::
    :header-rows: 1

@@ -4,10 +4,10 @@
                                      # build/signoff/ota3/spec/values.csv
 """
 
-import csv
-import math
 import sys
 from pathlib import Path
+
+from elect import values
 
 HERE = Path(__file__).resolve().parent
 VALUES = HERE / "ota3_values.csv"
@@ -34,24 +34,17 @@ TABLES = (
 def read(path: Path) -> dict:
     """{(row, corner, level): value}, with level None where the place names none."""
     try:
-        with path.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise SystemExit(f"tables: cannot read {path}: {error}")
-    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
-        raise SystemExit(f"tables: {path} is not a values table of signoff")
+        rows = values.read(path)
+    except values.ValuesError as error:
+        raise SystemExit(f"tables: {error}")
     found = {}
     for row in rows:
         # a place reads "tt", "tt inp_above=0.1" or, for a mismatch row, "tt, sigma of 40 samples"
         where = row["where"].split(",")[0].split()
+        if not where or len(where) > 2:
+            raise SystemExit(f"tables: {path}: cannot read the place of {row['row']}, {row['where']!r}")
         level = where[1].removeprefix("inp_above=") if len(where) == 2 else None
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value) or not where or len(where) > 2:
-            raise SystemExit(f"tables: {path}: cannot read {row['row']} at {row['where']!r}")
-        found[(row["row"], where[0], level)] = value
+        found[(row["row"], where[0], level)] = row["value"]
     return found
 
 

@@ -6,26 +6,20 @@
     python3 study/crossings.py misses DIR [DIR..] # every value past its row's limit
 """
 
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
+
+from elect import values
+from elect.sizing.tables import PROCESSES, TEMPERATURES_C
 
 HERE = Path(__file__).resolve().parent
 CONFIG = HERE / "ota3_crossings.toml"
 LIMIT_FILES = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3.toml")
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (("", 27), ("_cold", -20), ("_hot", 85))
 PASSIVES = ("typ", "bcs", "wcs")
 SUPPLIES = (0.76, 0.8, 0.84)
 PARAMS = "{cload = 1e-11, icmr_span = 0.4}"
-
-# rows whose limit is a floor; the rest are ceilings, and systematic_offset has both
-FLOORS = {"dc_gain", "gbw", "phase_margin", "dc_gain_input_range", "gbw_input_range",
-          "phase_margin_input_range", "cmrr", "psrr_plus"}
-
 
 def name(process: str, suffix: str, vdd: float, res: str, cap: str) -> str:
     return f"{process}{suffix}_{vdd:.2f}".replace(".", "v") + f"_r{res}_c{cap}"
@@ -33,7 +27,7 @@ def name(process: str, suffix: str, vdd: float, res: str, cap: str) -> str:
 
 def corners() -> list[tuple]:
     return [(name(process, suffix, vdd, res, cap), process, temp, vdd, res, cap)
-            for process in PROCESSES for suffix, temp in TEMPERATURES for vdd in SUPPLIES
+            for process in PROCESSES for suffix, temp in TEMPERATURES_C for vdd in SUPPLIES
             for res in PASSIVES for cap in PASSIVES]
 
 
@@ -55,40 +49,32 @@ def config() -> str:
 def read_values(folders) -> list[dict]:
     rows = []
     for folder in folders:
-        path = Path(folder) / "spec" / "values.csv"
         try:
-            with path.open(newline="") as handle:
-                found = list(csv.DictReader(handle))
-        except OSError as error:
-            raise SystemExit(f"crossings: cannot read {path}: {error}")
-        if not found or set(found[0]) != {"row", "where", "value", "unit", "netlist"}:
-            raise SystemExit(f"crossings: {path} is not a values table of signoff")
-        for row in found:
-            try:
-                row["value"] = float(row["value"])
-            except (TypeError, ValueError):
-                row["value"] = math.nan
-            if not math.isfinite(row["value"]):
-                raise SystemExit(f"crossings: {path}: the value of {row['row']} at {row['where']} "
-                                 "is not a number")
-        rows += found
+            rows += values.read(Path(folder) / "spec" / "values.csv")
+        except values.ValuesError as error:
+            raise SystemExit(f"crossings: {error}")
     return rows
 
 
-def worst(rows: list[dict]) -> dict:
-    """The worst value of each row with its place, least for a floor and greatest otherwise."""
+def worst(rows: list[dict], limits: dict) -> dict:
+    """The worst value of each row with its place: the least under a floor alone, the
+    greatest under a ceiling alone, and the largest magnitude between two limits."""
     found = {}
     for row in rows:
         key = row["row"]
-        pick = min if key in FLOORS else max
-        if key == "systematic_offset":
-            best = found.get(key)
-            if best is None or abs(row["value"]) > abs(best["value"]):
-                found[key] = row
-            continue
+        if key not in limits:
+            raise SystemExit(f"crossings: no limit for row {key!r}")
+        low, high = limits[key]
+        if low is not None and high is not None:
+            badness = abs(row["value"])
+        elif low is not None:
+            badness = -row["value"]
+        else:
+            badness = row["value"]
         best = found.get(key)
-        found[key] = row if best is None else pick(best, row, key=lambda item: item["value"])
-    return found
+        if best is None or badness > best[0]:
+            found[key] = (badness, row)
+    return {key: row for key, (_, row) in found.items()}
 
 
 def read_limits(paths=LIMIT_FILES) -> dict:
@@ -128,7 +114,7 @@ def main(argv: list[str]) -> int:
         return 0
     if argv[:1] == ["worst"] and len(argv) > 1:
         rows = read_values(argv[1:])
-        for key, row in sorted(worst(rows).items()):
+        for key, row in sorted(worst(rows, read_limits()).items()):
             print(f"{key}: {row['value']:g} {row['unit']} at {row['where']} ({len([r for r in rows if r['row'] == key])} values)")
         return 0
     if argv[:1] == ["misses"] and len(argv) > 1:

@@ -47,7 +47,7 @@ def test_worst_takes_least_floor_and_greatest_ceiling(order):
             {"row": "phase_margin", "value": 48.0, "where": "b"},
             {"row": "supply_current", "value": 18.0, "where": "c"},
             {"row": "supply_current", "value": 19.0, "where": "d"}][::order]
-    found = crossings.worst(rows)
+    found = crossings.worst(rows, {"phase_margin": (45, None), "supply_current": (None, 40)})
     assert found["phase_margin"]["where"] == "b"
     assert found["supply_current"]["where"] == "d"
 
@@ -56,7 +56,12 @@ def test_worst_takes_least_floor_and_greatest_ceiling(order):
 def test_worst_offset_by_magnitude(order):
     rows = [{"row": "systematic_offset", "value": 0.3, "where": "a"},
             {"row": "systematic_offset", "value": -0.5, "where": "b"}][::order]
-    assert crossings.worst(rows)["systematic_offset"]["where"] == "b"
+    assert crossings.worst(rows, {"systematic_offset": (-5, 5)})["systematic_offset"]["where"] == "b"
+
+
+def test_worst_of_a_row_without_limit_fails():
+    with pytest.raises(SystemExit, match="no limit"):
+        crossings.worst([{"row": "gain", "value": 60.0, "where": "tt"}], {})
 
 
 def test_values_read(tmp_path):
@@ -69,7 +74,7 @@ def test_values_read(tmp_path):
                                    ["dc_gain,ss_hot,,dB,schematic"], ["dc_gain,ss_hot,nan,dB,schematic"],
                                    ["dc_gain,ss_hot,inf,dB,schematic"], ["dc_gain,ss_hot"]])
 def test_garbled_value_fails(tmp_path, lines):
-    with pytest.raises(SystemExit, match="not a number"):
+    with pytest.raises(SystemExit, match="cannot read the value"):
         crossings.read_values([values_file(tmp_path, lines)])
 
 

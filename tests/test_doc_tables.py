@@ -26,12 +26,13 @@ def test_places_with_levels_and_samples(tmp_path):
     assert values == {("dc_gain_input_range", "ss_hot", "0.15"): 55.61, ("offset_sigma", "tt", None): 8.8}
 
 
-@pytest.mark.parametrize("line", ["dc_gain,tt,nan,dB,schematic", "dc_gain,tt,,dB,schematic",
-                                  "dc_gain,tt a b,60,dB,schematic", "dc_gain,,60,dB,schematic"])
-def test_garbled_value_fails(tmp_path, line):
+@pytest.mark.parametrize("line, message", [
+    ("dc_gain,tt,nan,dB,schematic", "cannot read the value"), ("dc_gain,tt,,dB,schematic", "cannot read the value"),
+    ("dc_gain,tt a b,60,dB,schematic", "cannot read the place"), ("dc_gain,,60,dB,schematic", "cannot read the place")])
+def test_garbled_value_or_place_fails(tmp_path, line, message):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + line + "\n")
-    with pytest.raises(SystemExit, match="cannot read"):
+    with pytest.raises(SystemExit, match=message):
         tables.read(path)
 
 

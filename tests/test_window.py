@@ -7,7 +7,7 @@ import pytest
 from elect.blocks.ota3 import capacitor_units
 from elect.sizing import ota3, study, window
 from elect.sizing.margins import Reading
-from elect.sizing.tables import SimulationError
+from elect.sizing.tables import PROCESSES, SimulationError
 from elect.sizing.window import Window
 
 
@@ -138,7 +138,7 @@ def test_gain_deck_takes_the_case(point, tables):
 
 def test_cases_cover_every_process():
     for cases in (window.GAIN_CASES, window.LOOP_CASES):
-        assert {row[0] for row in cases} == set(ota3.PROCESSES)
+        assert {row[0] for row in cases} == set(PROCESSES)
     assert math.isclose(max(row[2] for row in window.LOOP_CASES), 0.84)
     assert math.isclose(min(row[2] for row in window.GAIN_CASES), 0.76)
 

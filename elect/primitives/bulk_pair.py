@@ -24,8 +24,8 @@ class BulkPair(Primitive):
     well_space: n-well to n-well spacing
     split: A halved into a well at each end, B in the middle (ABBA)
 
-    An n+ ring on VDD always closes around the p+ ring, because both wells are
-    bulk-driven inputs to the geometry checks, which want that ring around them.
+    An n+ ring on VDD always closes around the p+ ring, because the guard_rings
+    check reads both wells as input wells, which need that ring around them.
     """
 
     w: float = 9.0

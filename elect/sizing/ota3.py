@@ -25,9 +25,6 @@ ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "signoff" / "ota3.limits.toml"
 POINT = Path(__file__).resolve().parent / "ota3.toml"
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-VDD_V = 0.8
-
 # design targets, each with margin over its row
 GBW_TARGET_HZ = 1.3e6
 DC_GAIN_HOT_DB = 57.5
@@ -80,7 +77,7 @@ CMIM_F_PER_UM2 = 1.5e-15
 # against cap_typ (cornerCAP.lib). The end resistance of rhigh does not move
 # with the corner, and the hand figures scale the whole resistor, which is off
 # by under 1 % for the block's segments.
-RHIGH_SHEET_CORNER_OHM = {"bcs": 1020.0, "typ": 1360.0, "wcs": 1700.0}
+RHIGH_SHEET_CORNER_OHM = {"bcs": 1020.0, "typ": RHIGH_SHEET_OHM, "wcs": 1700.0}
 CMIM_CORNER = {"bcs": 0.9, "typ": 1.0, "wcs": 1.1}
 
 # The gain rules take rhigh low, where R // ro1 is least, and the resistor
@@ -614,8 +611,6 @@ def main(argv=None) -> int:
     parser.add_argument("--budget", type=float, default=SUPPLY_BUDGET_A * 1e6,
                         help=f"supply current budget of the search in uA "
                              f"(default {SUPPLY_BUDGET_A * 1e6:g})")
-    parser.add_argument("--out", type=Path,
-                        help="write the point of least area that the hand rules pass here")
     args = parser.parse_args(argv)
     if not 0 < args.budget < math.inf:
         parser.error(f"--budget {args.budget:g} must be a positive current")
@@ -632,16 +627,6 @@ def main(argv=None) -> int:
                 print(f"{label}: R {sized.r / 1e3:.0f} kOhm, CC1 {sized.cc1 * 1e15:.0f} fF, "
                       f"CC2 {sized.cc2 * 1e15:.0f} fF, {area['total']:.0f} um2")
         print()
-        if args.out is not None:
-            try:
-                best = size(corners, tables, budget=args.budget * 1e-6)
-            except SizingError as error:
-                print(f"nothing written: {error}")
-                return 1
-            write_point(best, args.out)
-            print(f"wrote the hand point to {args.out}")
-            print(report(best, corners, tables))
-            return 0
     point = read_point()
     print(report(point, corners, tables_for(point)))
     return 0

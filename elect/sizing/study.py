@@ -17,7 +17,7 @@ from pathlib import Path
 from elect.blocks import Ota3
 from elect.sizing import ota3
 from elect.sizing.margins import Reading, crossings, gain_bandwidth, parse_wrdata, phase_margin
-from elect.sizing.tables import SimulationError, run_deck
+from elect.sizing.tables import VDD_V, SimulationError, run_deck
 
 OUT = Path(__file__).resolve().parent / "study.csv"
 HEADER = "r_ohm,cc2_f,inp_v,corner,a0_db,gbw_hz,pm_deg,crossings,ring_mv,resistor_loop,damping"
@@ -231,6 +231,12 @@ def run_step(point: ota3.DesignPoint, corner: ota3.Corner, inp: float | None = N
     return ring
 
 
+def seed_bias(point: ota3.DesignPoint, corner: ota3.Corner, tables: dict) -> ota3.Bias:
+    """The hand bias that seeds a run's operating point, read at the supply of the tables
+    whatever the corner's, because the tables hold only that supply's VCM."""
+    return ota3.bias(point, replace(corner, vdd=VDD_V), tables)
+
+
 def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = JOBS,
           levels=(None,), passives: Passives = TYPICAL) -> list[Row]:
     """One row for every INP level, R, CC2 and corner, where a level of None is VCM.
@@ -239,9 +245,7 @@ def study(point: ota3.DesignPoint, resistors, capacitors, corners, jobs: int = J
     and the passives.
     """
     tables = ota3.tables_for(point)
-    # the hand bias only seeds the operating point; the tables hold the nominal supply's VCM
-    biases = {corner.name: ota3.bias(point, replace(corner, vdd=ota3.VDD_V), tables)
-              for corner in corners}
+    biases = {corner.name: seed_bias(point, corner, tables) for corner in corners}
     cases = [(input_level(corner, inp), r, cc2, corner) for inp in levels for r in resistors
              for cc2 in capacitors for corner in corners]
 

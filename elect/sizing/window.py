@@ -7,6 +7,7 @@ the same cases on the points that the hand rules pass within 40 uA, and writes n
 """
 
 import argparse
+import functools
 import math
 import sys
 import time
@@ -18,7 +19,7 @@ from elect.primitives.capacitor_array import unit_farad
 from elect.sizing import ota3, study
 from elect.sizing.margins import parse_wrdata
 from elect.sizing.study import Passives
-from elect.sizing.tables import SimulationError, run_deck
+from elect.sizing.tables import PROCESSES, TEMPERATURES_C, SimulationError, run_deck
 
 JOBS = 8
 
@@ -33,8 +34,8 @@ GBW_FLOOR_HZ = 1.05e6
 G34_ALLOWANCE_F = 10e-15
 
 # the crossings that bound the window, each (process, temperature, VDD, res, cap, INP above VCM)
-GAIN_CASES = tuple((process, 85.0, 0.76, "bcs", "bcs", 0.15) for process in ota3.PROCESSES)
-LOOP_CASES = tuple((process, -20.0, 0.84, "wcs", "bcs", 0.0) for process in ota3.PROCESSES) + (
+GAIN_CASES = tuple((process, 85.0, 0.76, "bcs", "bcs", 0.15) for process in PROCESSES)
+LOOP_CASES = tuple((process, -20.0, 0.84, "wcs", "bcs", 0.0) for process in PROCESSES) + (
     ("ss", 85.0, 0.76, "bcs", "bcs", 0.0),)
 GBW_CASES = (("ss", 85.0, 0.76, "bcs", "wcs", 0.15), ("ss", -20.0, 0.76, "bcs", "wcs", 0.15))
 
@@ -92,15 +93,19 @@ def cases(rows) -> list[Case]:
     return [Case(*row) for row in rows]
 
 
+@functools.cache
+def spec_corners() -> dict:
+    return {corner.name: corner for corner in ota3.read_spec()}
+
+
 def corner_of(case: Case) -> ota3.Corner:
-    suffix = {-20.0: "_cold", 27.0: "", 85.0: "_hot"}[case.temp]
-    return ota3.Corner(case.process + suffix, case.temp, case.vdd, 1e-11)
+    """The specification's corner of the case's process and temperature, at its supply."""
+    suffix = {float(temp): suffix for suffix, temp in TEMPERATURES_C}[case.temp]
+    return replace(spec_corners()[case.process + suffix], vdd=case.vdd)
 
 
 def seed(point: ota3.DesignPoint, case: Case, tables: dict) -> ota3.Bias:
-    """The hand bias at the case's process and temperature, which sets the nodeset."""
-    corner = corner_of(case)
-    return ota3.bias(point, replace(corner, vdd=ota3.VDD_V), tables)
+    return study.seed_bias(point, corner_of(case), tables)
 
 
 def gain_deck(point: ota3.DesignPoint, case: Case, bias: ota3.Bias) -> str:
@@ -292,7 +297,7 @@ def main(argv=None) -> int:
     if arguments.committed:
         return 0 if point == ota3.read_point() else 1
     ota3.write_point(point, writer="python -m elect.sizing.window")
-    print(f"wrote {ota3.POINT}")
+    print(f"wrote {ota3.POINT.relative_to(ota3.ROOT)}")
     return 0
 
 
