@@ -1,15 +1,12 @@
-* BulkPair ota3_input: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS and an n+ ring on VDD
+* BulkGroup ota3_input: 4 sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS and an n+ ring on VDD
 * written by python -m elect build
-.subckt ota3_input DA DB G S BA BB VSS VDD
-XA1 DA G S BA sg13_lv_pmos w=9u l=1u ng=2 m=1
-XB2 DB G S BB sg13_lv_pmos w=9u l=1u ng=2 m=1
-.ends
-
-* BulkPair ota3_bias: two sg13_lv_pmos, each body its own n-well, inside a p+ ring on VSS and an n+ ring on VDD
-* written by python -m elect build
-.subckt ota3_bias DA DB G S BA BB VSS VDD
-XA1 DA G S BA sg13_lv_pmos w=9u l=1u ng=2 m=1
-XB2 DB G S BB sg13_lv_pmos w=4.5u l=1u ng=1 m=1
+.subckt ota3_input O1 O2 N2 IB VDD INP INN VCM VSS
+XD1 INP INP INP INP sg13_lv_pmos w=4.5u l=1u ng=1 m=1
+XM1 O1 IB VDD INP sg13_lv_pmos w=9u l=1u ng=2 m=1
+XM2 O2 IB VDD INN sg13_lv_pmos w=9u l=1u ng=2 m=1
+XMR IB IB VDD VCM sg13_lv_pmos w=9u l=1u ng=2 m=1
+XM6 N2 IB VDD VCM sg13_lv_pmos w=4.5u l=1u ng=1 m=1
+XD2 VCM VCM VCM VCM sg13_lv_pmos w=4.5u l=1u ng=1 m=1
 .ends
 
 * Pair ota3_load_pair: NMOS 2 + 2 units placed dABd/dBAd
@@ -96,9 +93,9 @@ XR1_16 N1_15 B1 VSS rhigh w=0.5u l=17.27u m=1 b=0
 XD2 VSS VSS VSS rhigh w=0.5u l=17.27u m=1 b=0
 .ends
 
-* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 35 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 0 dummies
 * written by python -m elect build
-.subckt ota3_compensation T1 B1 T2 B2 VSS
+.subckt ota3_compensation T1 B1 T2 B2
 XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_2 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_3 T1 B1 cap_cmim w=4.595u l=4.595u
@@ -154,52 +151,16 @@ XC2_31 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_32 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_33 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_34 T2 B2 cap_cmim w=4.595u l=4.595u
-XD1 VSS VSS cap_cmim w=4.595u l=4.595u
-XD2 VSS VSS cap_cmim w=4.595u l=4.595u
-XD3 VSS VSS cap_cmim w=4.595u l=4.595u
-XD4 VSS VSS cap_cmim w=4.595u l=4.595u
-XD5 VSS VSS cap_cmim w=4.595u l=4.595u
-XD6 VSS VSS cap_cmim w=4.595u l=4.595u
-XD7 VSS VSS cap_cmim w=4.595u l=4.595u
-XD8 VSS VSS cap_cmim w=4.595u l=4.595u
-XD9 VSS VSS cap_cmim w=4.595u l=4.595u
-XD10 VSS VSS cap_cmim w=4.595u l=4.595u
-XD11 VSS VSS cap_cmim w=4.595u l=4.595u
-XD12 VSS VSS cap_cmim w=4.595u l=4.595u
-XD13 VSS VSS cap_cmim w=4.595u l=4.595u
-XD14 VSS VSS cap_cmim w=4.595u l=4.595u
-XD15 VSS VSS cap_cmim w=4.595u l=4.595u
-XD16 VSS VSS cap_cmim w=4.595u l=4.595u
-XD17 VSS VSS cap_cmim w=4.595u l=4.595u
-XD18 VSS VSS cap_cmim w=4.595u l=4.595u
-XD19 VSS VSS cap_cmim w=4.595u l=4.595u
-XD20 VSS VSS cap_cmim w=4.595u l=4.595u
-XD21 VSS VSS cap_cmim w=4.595u l=4.595u
-XD22 VSS VSS cap_cmim w=4.595u l=4.595u
-XD23 VSS VSS cap_cmim w=4.595u l=4.595u
-XD24 VSS VSS cap_cmim w=4.595u l=4.595u
-XD25 VSS VSS cap_cmim w=4.595u l=4.595u
-XD26 VSS VSS cap_cmim w=4.595u l=4.595u
-XD27 VSS VSS cap_cmim w=4.595u l=4.595u
-XD28 VSS VSS cap_cmim w=4.595u l=4.595u
-XD29 VSS VSS cap_cmim w=4.595u l=4.595u
-XD30 VSS VSS cap_cmim w=4.595u l=4.595u
-XD31 VSS VSS cap_cmim w=4.595u l=4.595u
-XD32 VSS VSS cap_cmim w=4.595u l=4.595u
-XD33 VSS VSS cap_cmim w=4.595u l=4.595u
-XD34 VSS VSS cap_cmim w=4.595u l=4.595u
-XD35 VSS VSS cap_cmim w=4.595u l=4.595u
 .ends
 
 * OTA3 ota3: bulk-driven three-stage class-AB OTA
 * written by python -m elect build
 .subckt ota3 INP INN OUT VCM IB VDD VSS
-XINPUT O1 O2 IB VDD INP INN VSS VDD ota3_input
-XBIAS IB N2 IB VDD VCM VCM VSS VDD ota3_bias
+XINPUT O1 O2 N2 IB VDD INP INN VCM VSS ota3_input
 XLOAD O1 O2 G34 VSS VSS ota3_load_pair
 XSECOND N2 N10 O2 VSS VSS ota3_second
 XSINK OUT N2 VSS VSS ota3_sink
 XOUTPUT OUT N10 N10 VDD VDD ota3_output_pair
 XRESISTORS O1 G34 O2 G34 VSS ota3_resistors
-XCOMPENSATION O1 OUT N2 OUT VSS ota3_compensation
+XCOMPENSATION O1 OUT N2 OUT ota3_compensation
 .ends

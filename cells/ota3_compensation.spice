@@ -1,6 +1,6 @@
-* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 35 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 4.595 x 4.595 um, counts 21, 34, 0 dummies
 * written by python -m elect build
-.subckt ota3_compensation T1 B1 T2 B2 VSS
+.subckt ota3_compensation T1 B1 T2 B2
 XC1_1 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_2 T1 B1 cap_cmim w=4.595u l=4.595u
 XC1_3 T1 B1 cap_cmim w=4.595u l=4.595u
@@ -56,39 +56,4 @@ XC2_31 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_32 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_33 T2 B2 cap_cmim w=4.595u l=4.595u
 XC2_34 T2 B2 cap_cmim w=4.595u l=4.595u
-XD1 VSS VSS cap_cmim w=4.595u l=4.595u
-XD2 VSS VSS cap_cmim w=4.595u l=4.595u
-XD3 VSS VSS cap_cmim w=4.595u l=4.595u
-XD4 VSS VSS cap_cmim w=4.595u l=4.595u
-XD5 VSS VSS cap_cmim w=4.595u l=4.595u
-XD6 VSS VSS cap_cmim w=4.595u l=4.595u
-XD7 VSS VSS cap_cmim w=4.595u l=4.595u
-XD8 VSS VSS cap_cmim w=4.595u l=4.595u
-XD9 VSS VSS cap_cmim w=4.595u l=4.595u
-XD10 VSS VSS cap_cmim w=4.595u l=4.595u
-XD11 VSS VSS cap_cmim w=4.595u l=4.595u
-XD12 VSS VSS cap_cmim w=4.595u l=4.595u
-XD13 VSS VSS cap_cmim w=4.595u l=4.595u
-XD14 VSS VSS cap_cmim w=4.595u l=4.595u
-XD15 VSS VSS cap_cmim w=4.595u l=4.595u
-XD16 VSS VSS cap_cmim w=4.595u l=4.595u
-XD17 VSS VSS cap_cmim w=4.595u l=4.595u
-XD18 VSS VSS cap_cmim w=4.595u l=4.595u
-XD19 VSS VSS cap_cmim w=4.595u l=4.595u
-XD20 VSS VSS cap_cmim w=4.595u l=4.595u
-XD21 VSS VSS cap_cmim w=4.595u l=4.595u
-XD22 VSS VSS cap_cmim w=4.595u l=4.595u
-XD23 VSS VSS cap_cmim w=4.595u l=4.595u
-XD24 VSS VSS cap_cmim w=4.595u l=4.595u
-XD25 VSS VSS cap_cmim w=4.595u l=4.595u
-XD26 VSS VSS cap_cmim w=4.595u l=4.595u
-XD27 VSS VSS cap_cmim w=4.595u l=4.595u
-XD28 VSS VSS cap_cmim w=4.595u l=4.595u
-XD29 VSS VSS cap_cmim w=4.595u l=4.595u
-XD30 VSS VSS cap_cmim w=4.595u l=4.595u
-XD31 VSS VSS cap_cmim w=4.595u l=4.595u
-XD32 VSS VSS cap_cmim w=4.595u l=4.595u
-XD33 VSS VSS cap_cmim w=4.595u l=4.595u
-XD34 VSS VSS cap_cmim w=4.595u l=4.595u
-XD35 VSS VSS cap_cmim w=4.595u l=4.595u
 .ends

@@ -42,7 +42,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
      - MR gets a VCM n-well of its own, and the signed-off benches print figures of the ports only.
      - The mr_body_vdd fault, which should raise the supply current to 62 to 74 uA.
-     - MR and M6 are separate devices of ``ota3_bias``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 43.1 to 58.0 uA over the 21 corners at today's point (``doc/ota3_benches.rst``). The layout half waits under ``roadmap:layout:ota3``.
+     - MR and M6 are separate devices of the input group ``ota3_input``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 43.1 to 58.0 uA over the 21 corners at today's point (``doc/ota3_benches.rst``). The layout half waits under ``roadmap:layout:ota3``.
    * - DR5
      - medium
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
@@ -103,6 +103,36 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - M1.f is added, with cases just past 10 um of width and run and just under 0.6 um of spacing.
      - The tests of the wide-metal check.
      - The wide_metal check of ``python -m elect check`` holds M1.f and Mn.f, with cases at and just past 10 um of width and run and just under 0.6 um of space (``tests/cases/m3f_*.toml``), and it fails the two Metal1 lines of the finding at 0.4 um (``tests/cases/m1f_review.toml``). A run of the kit's deck on 24 December 2026, as sign-off runs it, did not flag those two lines, nor any space between two wide lines on Metal1 or Metal5, while it flagged a wide line beside a narrow one. That stands in ``signoff/pending`` as the tool row ``kit:drc:wide_metal``.
+
+Third round: the layout step
+============================
+
+One reader took the requirements, the plan and the drafts of the repairs, device-groups and block-layout issues before they were filed, and looked for faults where the parts meet. Both findings were reproduced before the drafts were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 27 24 18 18
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Today
+   * - DR15
+     - high
+     - Two VCM wells 1.0 um apart, each with its own tie and a VCM label and no metal between them, pass ``python -m elect check`` ("every NWell is on one net") but fail NW.b1 in the kit's deck, which finds nets by connectivity and ignores labels. MR's and M6's wells in the input group cell are this case, because sign-off checks the group alone before the block joins VCM.
+     - The group cell joins the two VCM well ties with metal, or keeps the wells NW.b1 apart. The own checks treat unjoined islands with one label as separate nets, as the deck does.
+     - The two-well case in tests/cases, which must fail; DRC of the input group cell.
+     - ``ota3_input`` (``BulkGroup``) places the VCM wells of MR and M6 side by side, 1.8 um apart, and joins their ties with a Metal2 track over the p+ ring's lower side. In a copy of the project without that track, the kit's DRC still passed, because the wells are 1.8 um apart, and LVS failed with the cell's VCM port open (08:51 UTC on 25 December 2026). It passed the kit's DRC and LVS, the LEF check and extraction in the sign-off run of 08:51 UTC on 25 December 2026, and all four own checks. ``nwell_separation`` and ``guard_rings`` now key a net by its extracted identity, so ``tests/cases/nwell_vcm_not_joined.toml`` (the case of the finding) fails at 1.000 um, ``nwell_vcm_apart_1795.toml`` fails at 1.795 um, ``rings_vcm_not_joined.toml`` fails with the two VCM wells sharing one hole, and the same wells joined by Metal1 pass (``nwell_vcm_joined.toml``, ``rings_vcm_joined.toml``). The kit's deck, run flat on the two nwell cases on 25 December 2026, gave NW.b1 on the unjoined pair, with NBL.c and NBL.d from the buried layer that it derives from NWell as on the older unlabelled pair, and nothing on the joined one.
+   * - DR16
+     - medium
+     - The block-layout draft adds three faults (m6_narrow_layout, mr_body_vdd_layout, input_ring_gap) and says a survivor stays listed, but the locked pending list had no rows for them, so a survivor would turn SIGNOFF OPEN into FAIL with no legal way to list it.
+     - Rows for the three faults added to the locked pending list before the issue was filed.
+     - signoff lock
+     - The locked list holds ``ota3:faults:m6_narrow_layout``, ``ota3:faults:mr_body_vdd_layout`` and ``ota3:faults:input_ring_gap``, and ``signoff lock`` passed in the sign-off run of 08:51 UTC. The three faults come with the block layout and are not run yet, so the project's own list does not carry their rows.
+
+The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. Whether the MIM array may sit over the devices, and whether a layout that fails LVS is still extracted for r_short_gain, were read and not run, and wait for the block layout.
 
 Fourth round: the design point against the crossing grid
 ========================================================
@@ -165,11 +195,11 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
 What runs today
 ===============
 
-The library holds six primitives in ``elect/primitives/``. GuardRing draws a closed p+ or n+ tap ring around a box, and every other primitive draws its rings through it. BulkPair draws two PMOS, each in an n-well that is its body port, inside a p+ ring on VSS, either as two wells or split into A, BB, A wells, and the input pair cells add an n+ ring on VDD around it. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with a ring of dummies.
+The library holds seven primitives in ``elect/primitives/``. GuardRing draws a closed p+ or n+ tap ring around a box, and every other primitive draws its rings through it. BulkGroup draws PMOS of one unit finger, each in an n-well that is its body port, inside a p+ ring on VSS and an n+ ring on VDD, with wells of one body joined by metal, diodes joined to the gate and dummies at the outer ends. BulkPair is a BulkGroup of two devices, either as two wells or split into A, BB, A wells. Mirror draws units of one finger under a shared gate, with ratios as whole counts, and an NMOS Mirror closes itself in its own p+ ring as substrate tie. Both reject a finger wider than 10 um, a finger under 0.3 um that is not a multiple of 10 nm, a gate length outside 0.13 to 10 um and any size off the 5 nm grid, and BulkPair rejects wells closer than NW.b1. Pair draws two matched devices of one model, interdigitated in one row or common-centroid in two, with a dummy at each row end, and refuses a placement whose centroids of A and B differ. ResistorArray joins straight rhigh segments of the kit's PCell in series on Metal1, interleaved along one row between two dummies. CapacitorArray places cap_cmim units of one size, 2.4 um or more on a side, in a grid with or without a ring of dummies. Every device group of OTA3 is a signed-off cell drawn from the design point (the cell tables of ``README.md``).
 
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, the hand procedure that prints the rules at every corner and the passive corners, and the simulated window that sizes R, CC1 and CC2 of OTA3 into ``elect/sizing/ota3.toml`` (``doc/ota3_sizing.rst``). A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, gives the margin over R, CC2, the passive corners and added node capacitance. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at the 15 corners of the specification and six crossings of the passive corners, and over the input range up to 0.15 V above VCM (``doc/ota3_benches.rst``). The cmrr, psrr, noise, icmr and offset benches measure the stretch rows, the step bench gives the slew rate and settling time, and ``doc/ota3_crossings.rst`` runs op, ac and loop at all 405 crossings of process, temperature, supply and the passive corners.
 
-The sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the eighteen listed cells, and the guard_ring_spacing and gate_strip_area faults were caught by the kit DRC. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
+The sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the 21 listed cells, seven of them the device groups of OTA3, and the guard_ring_spacing fault was caught by the kit DRC on ``ota3_input`` and the gate_strip_area fault on ``edge_bulk_pair_short``. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

@@ -108,7 +108,7 @@ The same file checks the signs first. In open loop OUT rises with INP, and the r
 Figures at every corner
 =======================
 
-These are the schematic figures of the sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
+These are the schematic figures of the sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
 
 .. include:: ota3_corners.inc
 
@@ -121,7 +121,7 @@ The input range
 
 The specification's input range runs from 0.4 V up to VDD, but the rows over it stop 0.15 V above VCM, 0.55 V on 0.8 V, where OUT still follows INP with the gain that the specification asks for at every corner and crossing. MR's body stays at VCM while the bodies of M1 and M2 follow the inputs, so as INP rises the pair loses forward bias, current and gmb, and the open-loop gain falls. With INP 0.15 V above VCM the least DC gain is 55.31 dB, at fs, 85 C, 0.76 V with rhigh low.
 
-The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the sign-off run of 07:21 UTC printed these output errors over the 21 corners:
+The pair's current also falls against the fixed current of M6, so the second stage needs a differential input to balance and the follower's output sits below INP. The op bench of the sign-off run of 07:21 UTC printed these output errors over the 21 corners, and the run of 08:51 UTC, with the input group's dummies in the netlist, gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -176,11 +176,11 @@ The stretch benches
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make signoff`` from 07:21 to 07:25 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
+These are the figures of the sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 8.80 mV over its 40 samples at tt, against the stretch row's 5 mV. Of the stretch rows the run met psrr_plus (least 58.97 dB), input_noise (most 203.8 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.32 to 20.02 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 8.04 mV over its 40 samples at tt, against the stretch row's 5 mV. The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 58.97 dB), input_noise (most 203.8 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.32 to 20.02 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
 The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.82 dB, against 18.15 dB from the bench. With R alone it would be 25.91 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
@@ -227,7 +227,7 @@ The output stage is class AB, so it is not what limits the slew. At the earlier 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 07:21 UTC on 25 December 2026, at the 21 corners:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 08:51 UTC on 25 December 2026, at the 21 corners, with the same figures as the run of 07:21 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - phase_margin
      - caught, 30.26 to 42.96 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
-     - every finger of M6 narrowed to a quarter, 1.125 um
+     - M6 narrowed to a quarter of its width, 1.125 um
      - systematic_offset
      - caught, 29.94 mV at tt
    * - m6_narrow_current
@@ -257,4 +257,4 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - supply_current
      - caught, 43.13 to 58.03 uA over the corners
 
-A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` stops the build when it finds another number of M6 fingers than the point gives, so neither carries a value of the design point (review finding DR21).
+A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` stops the build when it does not find M6 in the input group with the point's width and finger count, so neither carries a value of the design point (review finding DR21).

@@ -337,7 +337,7 @@ These are the mirror ratios at VCM. Above VCM the input pair carries less. The s
 Area
 ====
 
-CC1 and CC2 together are 1782 fF, which is 1188 um2 of cap_cmim at 1.5 fF/um2 by the search's hand figure (the block draws 55 units of 21.1 um2 each), and they can sit over the devices. The two resistors are 278 um of 0.5 um rhigh each, 556 um2 by the same figure. The device gates add 71.5 um2, so the layout should stay well under the plan's 5000 um2.
+CC1 and CC2 together are 1782 fF, which is 1188 um2 of cap_cmim at 1.5 fF/um2 by the search's hand figure (the block draws 55 units of 21.1 um2 each), and they can sit over the devices. The two resistors are 278 um of 0.5 um rhigh each, 556 um2 by the same figure. The device gates add 71.5 um2, so the layout should stay well under the plan's 5000 um2. Drawn with their rings, dummies and tracks, the seven group cells take 3164.27 um2 side by side in the sign-off run of 08:51 UTC on 25 December 2026: 2017.92 um2 for the capacitor array, 537.89 um2 for the resistors and 608.46 um2 for the transistor groups (the cell table of ``README.md``).
 
 Device tables
 =============

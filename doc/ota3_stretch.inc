@@ -13,7 +13,7 @@
    ff_cold, 19.32, 65.77, 159.3, 0.000214
    ff_hot, 16.62, 63.77, 178.8, 3.33
    sf, 18.16, 64.21, 174.6, 0.0319
-   sf_cold, 19.29, 65.11, 162.6, 0.000206
+   sf_cold, 19.29, 65.11, 162.6, 0.000205
    sf_hot, 16.66, 63.23, 183.3, 3.21
    fs, 18.14, 63.00, 180.0, 0.0296
    fs_cold, 19.29, 64.07, 166.7, 0.00019
@@ -22,5 +22,5 @@
    fs_hot_0v76_rlow_clow, 15.36, 59.64, 195.7, 3
    ss_hot_0v76_rlow_chigh, 15.32, 58.97, 203.8, 2.91
    tt_cold_0v76_rhigh_clow, 19.79, 64.00, 167.3, 0.000198
-   ff_cold_0v84_rhigh_clow, 20.02, 67.39, 154.7, 0.000214
+   ff_cold_0v84_rhigh_clow, 20.02, 67.39, 154.7, 0.000213
    ff_hot_0v84, 16.68, 64.78, 173.5, 3.33

@@ -14,23 +14,17 @@ def blocks() -> list:
 
 
 def cells() -> list:
-    groups = Ota3(read_point()).groups()
+    return list(Ota3(read_point()).groups().values()) + variants() + edges()
+
+
+def variants() -> list:
+    """Primitives between their edges, in arrangements that the block does not use."""
     return [
-        # M1 and M2 of OTA3
-        BulkPair("ota3_input_pair", w=9.0, l=1.0, fingers=2),
-        # the same pair in ABBA wells, the layout that trades area for matching
-        BulkPair("ota3_input_pair_abba", w=9.0, l=1.0, fingers=4, split=True),
-        # the NMOS pseudo-mirror group
-        Mirror("ota3_nmos_mirror", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
-        # M10 and M8 in their shared VDD well as a Mirror; ota3_output_pair below
-        # lays out the same devices as the design point's Pair
-        Mirror("ota3_pmos_mirror", model="sg13_lv_pmos", finger=2.0, l=1.0, ratios=(1, 4)),
-        # the groups of the OTA3 design point that are laid out so far
-        groups["load"],
-        groups["output"],
-        groups["resistors"],
-        groups["compensation"],
-    ] + edges()
+        BulkPair("bulk_pair_two_fingers", w=9.0, l=1.0, fingers=2),
+        BulkPair("bulk_pair_abba", w=9.0, l=1.0, fingers=4, split=True),
+        Mirror("mirror_nmos_three_outputs", model="sg13_lv_nmos", finger=2.0, l=1.0, ratios=(1, 1, 2)),
+        Mirror("mirror_pmos_one_to_four", model="sg13_lv_pmos", finger=2.0, l=1.0, ratios=(1, 4)),
+    ]
 
 
 def edges() -> list:

@@ -66,26 +66,39 @@ def test_each_instance_fits_its_group(block):
         assert len(words) - 2 == len(ports), line
 
 
-def test_mr_and_m6_have_bodies_of_their_own(block):
-    line = next(line for line in block.instances() if line.startswith("XBIAS"))
-    drains_gate_source_bodies = line.split()[1:-1]
-    assert drains_gate_source_bodies[:4] == ["IB", "N2", "IB", "VDD"]
-    assert drains_gate_source_bodies[4:6] == ["VCM", "VCM"]
-    assert drains_gate_source_bodies[6:] == ["VSS", "VDD"]
+def test_input_group_ports_are_the_block_nets(block):
+    line = next(line for line in block.instances() if line.startswith("XINPUT"))
+    group = block.groups()["input"]
+    assert line.split()[1:-1] == group.ports
+    assert group.ports == ["O1", "O2", "N2", "IB", "VDD", "INP", "INN", "VCM", "VSS"]
 
-    bias = block.groups()["bias"]
-    assert bias.ports[4:6] == ["BA", "BB"]
+
+def test_mr_and_m6_have_wells_of_their_own(block):
+    group = block.groups()["input"]
+    assert [(device, body) for device, _, _, body in group.wells] == [
+        ("M1", "INP"), ("M2", "INN"), ("MR", "VCM"), ("M6", "VCM")]
+    assert group.joined == {"VCM": [2, 3]}
+    assert [(device, drain) for device, _, drain, _ in group.wells][2] == ("MR", group.gate)
 
 
 def test_device_counts_follow_the_design_point(block, point):
     groups = block.groups()
     p, n, q = point.pmos_input, point.nmos, point.pmos_output
-    assert [fingers for _, fingers in groups["input"].wells] == [p.counts["m1"], p.counts["m2"]]
-    assert [fingers for _, fingers in groups["bias"].wells] == [p.counts["mr"], p.counts["m6"]]
+    assert {device: fingers for device, fingers, _, _ in groups["input"].wells} == {
+        "MR": p.counts["mr"], "M1": p.counts["m1"], "M2": p.counts["m2"], "M6": p.counts["m6"]}
+    assert groups["input"].finger == p.finger_um and groups["input"].l == p.l_um
     assert groups["load"].units == (n.counts["m3"], n.counts["m4"])
     assert groups["second"].ratios == (n.counts["m5"], n.counts["m9"])
     assert groups["sink"].ratios == (n.counts["m7"],)
     assert groups["output"].units == (q.counts["m8"], q.counts["m10"])
+
+
+def test_compensation_has_no_dummies(block):
+    array = block.groups()["compensation"]
+    assert not array.dummies
+    assert array.ports == ["T1", "B1", "T2", "B2"]
+    line = next(line for line in block.instances() if line.startswith("XCOMPENSATION"))
+    assert line.split()[1:-1] == ["O1", "OUT", "N2", "OUT"]
 
 
 def test_kit_devices_only_inside_groups(block):

@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -13,6 +14,7 @@ from elect.primitives.capacitor_array import least_space, plate_margin
 from elect.sizing.tables import SimulationError, run_deck
 
 COMPENSATION = next(cell for cell in cells() if cell.name == "ota3_compensation")
+RINGED = replace(COMPENSATION, name="ringed", dummies=True)
 
 
 # Parameter checks
@@ -198,7 +200,7 @@ def test_dummy_ring_and_leftover_slots(draw):
 
 
 def test_dummies_tied_only_to_themselves(draw):
-    drawing = draw(COMPENSATION)
+    drawing = draw(RINGED)
     vias = drawing.region("TopVia1.drawing")
     top, bottom = plates(drawing, "TopMetal1")["VSS"], plates(drawing, "Metal5")["VSS"]
 
@@ -252,16 +254,18 @@ def test_ports_labelled_on_plate_layers(draw, kit, primitive):
 # Netlist
 
 def test_port_order_top_plate_first():
-    assert COMPENSATION.ports == ["T1", "B1", "T2", "B2", "VSS"]
+    assert COMPENSATION.ports == ["T1", "B1", "T2", "B2"]
     name, ports, units = subcircuit(COMPENSATION.netlist())
     assert (name, ports) == ("ota3_compensation", COMPENSATION.ports)
-    assert len(units) == 9 * 10
+    assert len(units) == 21 + 34
+    assert RINGED.ports == ["T1", "B1", "T2", "B2", "VSS"]
+    assert len(subcircuit(RINGED.netlist())[2]) == 9 * 10
 
 
 def test_units_are_kit_devices_with_their_size():
     lines = [line.split() for line in COMPENSATION.netlist().splitlines() if line.startswith("X")]
 
-    assert {tuple(words[1:3]) for words in lines} == {("T1", "B1"), ("T2", "B2"), ("VSS", "VSS")}
+    assert {tuple(words[1:3]) for words in lines} == {("T1", "B1"), ("T2", "B2")}
     assert {tuple(words[3:]) for words in lines} == {("cap_cmim", "w=4.595u", "l=4.595u")}
     assert [words for words in lines if any(word.lower().startswith("m=") for word in words)] == []
 

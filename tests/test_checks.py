@@ -11,7 +11,7 @@ from elect.build import write_gds
 from elect.checks import CHECKS, Flat, InputError, Options, read_gds
 from elect.checks import guard_rings
 from elect.primitives import BulkPair
-from elect.primitives.bulk_pair import RING_SPACE
+from elect.primitives.bulk_group import RING_SPACE
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -116,6 +116,14 @@ def test_ring_nets_follow_the_taps(tmp_path, kit):
     (ring,) = guard_rings.rings("p", (activ & psd) - nwell, flat.nets("ptap"))
     assert ring.nets == {"VSS"}
     assert ring.hole.bbox() == db.Box(360, 360, 11640, 11640)
+
+
+@pytest.mark.parametrize("name, count", [("nwell_vcm_not_joined", 2), ("nwell_vcm_joined", 1)])
+def test_one_label_is_one_net_only_when_joined(name, count, tmp_path, kit):
+    layout = read_gds(drawn(name, tmp_path, kit), kit)
+    wells = Flat(kit, layout, layout.top_cells()[0]).nets("NWell")
+    assert {net.name for net, _ in wells} == {"VCM"}
+    assert len({net for net, _ in wells}) == count
 
 
 def test_bulk_pair_figures_match_its_drawing(tmp_path, kit):

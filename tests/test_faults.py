@@ -34,12 +34,12 @@ def test_patch_applies_to_the_sources(patch):
 PROBE = """
 import sys
 from elect.blocks.ota3 import Ota3
-from elect.primitives import BulkPair
+from elect.primitives import BulkGroup
 from elect.sizing import ota3
 block = Ota3(ota3.read_point())
 if sys.argv[1] == "renamed":
-    plain = BulkPair.netlist
-    BulkPair.netlist = lambda self: plain(self).replace("XB", "XM")
+    plain = BulkGroup.netlist
+    BulkGroup.netlist = lambda self: plain(self).replace("XM6 ", "XMSIX ")
 print(block.netlist())
 """
 
@@ -59,16 +59,16 @@ def probe(copy, mode):
                           env=dict(os.environ, PYTHONPATH=str(copy)))
 
 
-def test_m6_narrow_narrows_every_finger_of_m6(narrowed):
+def test_m6_narrow_narrows_m6_alone(narrowed):
     result = probe(narrowed, "plain")
     assert result.returncode == 0, result.stderr
-    bias = result.stdout.split(".subckt ota3_bias ")[1].split(".ends")[0]
-    m6 = [line for line in bias.splitlines() if line.startswith("XB") and " DB G S BB " in line]
-    assert m6 and all(" w=1.125u " in line for line in m6)
-    assert " w=9u " in result.stdout.split(".subckt ota3_input ")[1].split(".ends")[0]
+    group = result.stdout.split(".subckt ota3_input ")[1].split(".ends")[0]
+    devices = {line.split()[0]: line for line in group.splitlines() if line.startswith("X")}
+    assert " w=1.125u l=1u ng=1 " in devices["XM6"]
+    assert all(" w=9u " in devices[name] for name in ("XMR", "XM1", "XM2"))
 
 
 def test_m6_narrow_stops_the_build_when_m6_is_not_found(narrowed):
     result = probe(narrowed, "renamed")
     assert result.returncode != 0
-    assert "m6_narrow: 0 fingers of M6 found" in result.stderr
+    assert "m6_narrow: 0 devices M6 found" in result.stderr

@@ -361,8 +361,8 @@ def test_out_rises_with_inp(transfer_committed):
 
 
 def test_swapped_inputs_make_out_fall(netlist, point):
-    swapped = edit(netlist, "XINPUT", BA="INN", BB="INP")
-    assert (nets_of(swapped, "XINPUT")["BA"], nets_of(swapped, "XINPUT")["BB"]) == ("INN", "INP")
+    swapped = edit(netlist, "XINPUT", INP="INN", INN="INP")
+    assert (nets_of(swapped, "XINPUT")["INP"], nets_of(swapped, "XINPUT")["INN"]) == ("INN", "INP")
     inp, out = transfer(swapped, point)
     assert not out_rises(inp, out, VCM)
 

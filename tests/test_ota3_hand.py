@@ -46,8 +46,8 @@ def first_stage(netlist: str) -> str:
     if count != len(LATER_STAGES):
         raise ValueError(f"cut {count} instances of ota3, expected {len(LATER_STAGES)}")
 
-    # M6 shares the bias group with MR, so its drain goes to VDD and it carries nothing
-    return with_port(with_port(edit(stage, "XBIAS", DB="VDD"), "O1"), "O2")
+    # M6 stays in the input group, so its drain goes to VDD and it carries nothing
+    return with_port(with_port(edit(stage, "XINPUT", N2="VDD"), "O1"), "O2")
 
 
 def first_stage_deck(ib: float) -> str:
@@ -231,9 +231,9 @@ def test_within_factor(factor):
 
 def test_first_stage(netlist):
     stage = first_stage(netlist)
-    assert [words[0] for words in subcircuits(stage)["ota3"][1]] == ["XINPUT", "XBIAS", "XLOAD", "XRESISTORS"]
+    assert [words[0] for words in subcircuits(stage)["ota3"][1]] == ["XINPUT", "XLOAD", "XRESISTORS"]
     assert subcircuits(stage)["ota3"][0][-2:] == ["O1", "O2"]
-    assert nets_of(stage, "XBIAS")["DB"] == "VDD"
+    assert nets_of(stage, "XINPUT")["N2"] == "VDD"
     with pytest.raises(ValueError):
         first_stage(netlist.replace("XSINK ", "XOTHER "))
 

@@ -38,16 +38,17 @@ def test_ring_gap_fails_the_ring_check(tmp_path, patched):
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    built = elect(copy, "build", "--out", "build", "ota3_input_pair")
+    built = elect(copy, "build", "--out", "build", "ota3_input")
     assert built.returncode == 0, built.stderr
-    checked = elect(copy, "check", "build/gds/ota3_input_pair.gds")
+    checked = elect(copy, "check", "build/gds/ota3_input.gds")
 
-    [ring] = lines_of(checked.stdout, "ota3_input_pair", "guard_rings")
+    [ring] = lines_of(checked.stdout, "ota3_input", "guard_rings")
     if patched:
         assert checked.returncode == 1, checked.stdout + checked.stderr
         assert ring.split()[2] == "FAIL"
-        assert "well BB at" in ring and "p+ ring none closed around it" in ring
-        assert "well BA at" not in ring
+        assert "well VCM at" in ring and "p+ ring none closed around it" in ring
+        assert ring.count("none closed") == 1
+        assert "well INP at" not in ring and "well INN at" not in ring
     else:
         assert checked.returncode == 0, checked.stdout + checked.stderr
         assert ring.split()[2] == "PASS"

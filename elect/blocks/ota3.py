@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from elect import kit as kitmod
 from elect.primitive import Primitive, check_name
-from elect.primitives import BulkPair, CapacitorArray, Mirror, Pair, ResistorArray
+from elect.primitives import BulkGroup, CapacitorArray, Mirror, Pair, ResistorArray
 from elect.primitives.capacitor_array import least_space, unit_farad
 from elect.sizing.ota3 import RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM, DesignPoint
 
@@ -55,20 +55,21 @@ class Ota3:
         p, n, q = self.point.pmos_input, self.point.nmos, self.point.pmos_output
         cc1, cc2 = capacitor_units(self.point.cc1), capacitor_units(self.point.cc2)
         return {
-            # M1 (A) and M2 (B), their wells on INP and INN
-            "input": BulkPair(f"{self.name}_input", w=p.width_um("m1"), l=p.l_um,
-                              fingers=p.counts["m1"]),
-            # MR (A) and M6 (B), each in a VCM well of its own
-            "bias": BulkPair(f"{self.name}_bias", w=p.width_um("mr"), l=p.l_um,
-                             fingers=p.counts["mr"], fingers_b=p.counts["m6"]),
+            # M1 and M2 side by side, then MR and M6 in VCM wells of their own
+            "input": BulkGroup(f"{self.name}_input", finger=p.finger_um, l=p.l_um,
+                               wells=(("M1", p.counts["m1"], "O1", "INP"),
+                                      ("M2", p.counts["m2"], "O2", "INN"),
+                                      ("MR", p.counts["mr"], "IB", "VCM"),
+                                      ("M6", p.counts["m6"], "N2", "VCM")),
+                               gate="IB", source="VDD", dummies=True),
             # M3 (A) and M4 (B)
             "load": Pair(f"{self.name}_load_pair", model=n.model, finger=n.finger_um, l=n.l_um,
                          units=(n.counts["m3"], n.counts["m4"]), pattern="common_centroid",
                          joined=True),
-            # M5 and M9 on O2
+            # M5 and M9 on O2, a unit each, so no common centroid
             "second": Mirror(f"{self.name}_second", model=n.model, finger=n.finger_um, l=n.l_um,
                              ratios=(n.counts["m5"], n.counts["m9"])),
-            # M7
+            # M7, which matches no other device
             "sink": Mirror(f"{self.name}_sink", model=n.model, finger=n.finger_um, l=n.l_um,
                            ratios=(n.counts["m7"],)),
             # M8 (A) and the diode M10 (B)
@@ -82,26 +83,27 @@ class Ota3:
             "compensation": CapacitorArray(
                 f"{self.name}_compensation", w=CAPACITOR_UNIT_UM, l=CAPACITOR_UNIT_UM,
                 counts=(cc1, cc2), rows=math.ceil((cc1 + cc2) / math.ceil(math.sqrt(cc1 + cc2))),
-                space=least_space(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)),
+                space=least_space(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM), dummies=False),
         }
 
     def instances(self) -> list[str]:
         groups = self.groups()
         nets = {
-            "input": "O1 O2 IB VDD INP INN VSS VDD",
-            "bias": "IB N2 IB VDD VCM VCM VSS VDD",
-            "load": "O1 O2 G34 VSS VSS",
-            "second": "N2 N10 O2 VSS VSS",
-            "sink": "OUT N2 VSS VSS",
-            "output": "OUT N10 N10 VDD VDD",
-            "resistors": "O1 G34 O2 G34 VSS",
-            "compensation": "O1 OUT N2 OUT VSS",
+            "input": {"O1": "O1", "O2": "O2", "N2": "N2", "IB": "IB", "VDD": "VDD", "INP": "INP",
+                      "INN": "INN", "VCM": "VCM", "VSS": "VSS"},
+            "load": {"DA": "O1", "DB": "O2", "G": "G34", "S": "VSS", "VSS": "VSS"},
+            "second": {"D1": "N2", "D2": "N10", "G": "O2", "S": "VSS", "VSS": "VSS"},
+            "sink": {"D1": "OUT", "G": "N2", "S": "VSS", "VSS": "VSS"},
+            "output": {"DA": "OUT", "DB": "N10", "G": "N10", "S": "VDD", "VDD": "VDD"},
+            "resistors": {"A1": "O1", "B1": "G34", "A2": "O2", "B2": "G34", "VSS": "VSS"},
+            "compensation": {"T1": "O1", "B1": "OUT", "T2": "N2", "B2": "OUT"},
         }
         lines = []
         for role, primitive in groups.items():
-            if len(nets[role].split()) != len(primitive.ports):
-                raise RuntimeError(f"{role}: {nets[role]!r} does not fit the ports {primitive.ports}")
-            lines.append(f"X{role.upper()} {nets[role]} {primitive.name}")
+            if sorted(nets[role]) != sorted(primitive.ports):
+                raise RuntimeError(f"{role}: nets for {sorted(nets[role])} do not fit the ports {primitive.ports}")
+            connections = " ".join(nets[role][port] for port in primitive.ports)
+            lines.append(f"X{role.upper()} {connections} {primitive.name}")
         return lines
 
     def netlist(self) -> str:

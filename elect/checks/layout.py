@@ -27,6 +27,18 @@ class Options:
     vss: frozenset = frozenset({"VSS"})
 
 
+@dataclass(frozen=True, order=True)
+class Net:
+    """An extracted net, named by its labels or by KLayout ($12).
+
+    Two islands that carry one label but have no drawn path between them
+    are two nets in the kit's deck, so the index keeps them apart here too.
+    """
+
+    name: str
+    index: int
+
+
 @dataclass
 class Result:
     """What one check found in one cell. Figures are in nm, None where nothing was measured."""
@@ -112,7 +124,7 @@ class Flat:
             self._regions[name] = db.Region(self.cell.begin_shapes_rec(self.index(name))).merged()
         return self._regions[name]
 
-    def nets(self, layer: str) -> list[tuple[str, db.Region]]:
+    def nets(self, layer: str) -> list[tuple[Net, db.Region]]:
         """The merged shapes of each net on NWell, ntap, ptap or any layer of the stack."""
         if self._nets is None:
             self._nets = self._extract()
@@ -151,13 +163,13 @@ class Flat:
         l2n.extract_netlist()
 
         found = {}
-        for circuit in l2n.netlist().each_circuit():
-            for net in circuit.each_net():
-                name = net.name or net.expanded_name()
-                for layer, region in layers.items():
-                    shapes = l2n.shapes_of_net(net, region, True).merged()
-                    if not shapes.is_empty():
-                        found.setdefault(layer, []).append((name, shapes))
+        nets = (net for circuit in l2n.netlist().each_circuit() for net in circuit.each_net())
+        for index, net in enumerate(nets):
+            key = Net(net.name or net.expanded_name(), index)
+            for layer, region in layers.items():
+                shapes = l2n.shapes_of_net(net, region, True).merged()
+                if not shapes.is_empty():
+                    found.setdefault(layer, []).append((key, shapes))
         return found
 
 

@@ -18,7 +18,7 @@ def check(flat: Flat, options: Options) -> Result:
     if not wells:
         return Result(NAME, True, "no NWell")
     if len(wells) == 1:
-        return Result(NAME, True, f"every NWell is on one net ({next(iter(wells))})")
+        return Result(NAME, True, f"every NWell is on one net ({next(iter(wells)).name})")
 
     least, nets = None, ()
     for first, second in itertools.combinations(sorted(wells), 2):
@@ -29,5 +29,9 @@ def check(flat: Flat, options: Options) -> Result:
         raise RuntimeError("wells of different nets found, but no space between them was measured")
 
     passed = least >= rule
-    summary = f"least {format_um(least)} um between {nets[0]} and {nets[1]}, NW.b1 {format_um(rule)} um"
-    return Result(NAME, passed, summary, {"least": least}, nets)
+    first, second = nets[0].name, nets[1].name
+    between = f"{first} and {second}"
+    if first == second:
+        between += " (same label, not joined)"
+    summary = f"least {format_um(least)} um between {between}, NW.b1 {format_um(rule)} um"
+    return Result(NAME, passed, summary, {"least": least}, (first, second))

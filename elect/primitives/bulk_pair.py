@@ -5,12 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from elect import rows
-from elect.draw import Painter, grid_up, middle, nm, um
-from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range, spice_um
-from elect.primitives.guard_ring import GuardRing
-from elect.rows import RING, RING_CLEAR, TAP, TAP_GAP, WELL
-
-RING_SPACE = 500    # NWell to ring Activ (NW.f with the ring's pSD kept off the well)
+from elect.draw import nm
+from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range
+from elect.primitives.bulk_group import BulkGroup
 
 
 @dataclass(frozen=True)
@@ -74,99 +71,17 @@ class BulkPair(Primitive):
             return [("A", half), ("B", self.fingers), ("A", half)]
         return [("A", self.fingers), ("B", self.fingers if self.fingers_b is None else self.fingers_b)]
 
+    def group(self) -> BulkGroup:
+        """The same devices as a BulkGroup, which draws them."""
+        wells = tuple((f"{device}{index + 1}", fingers, f"D{device}", f"B{device}")
+                      for index, (device, fingers) in enumerate(self.wells))
+        return BulkGroup(self.name, kit=self.kit, finger=self.finger, l=self.l, wells=wells,
+                         well_space=self.well_space)
+
     def netlist(self) -> str:
-        devices = []
-        for index, (device, fingers) in enumerate(self.wells):
-            width = round(self.finger * fingers, 6)
-            devices.append(f"X{device}{index + 1} D{device} G S B{device} sg13_lv_pmos "
-                           f"w={spice_um(width)} l={spice_um(self.l)} ng={fingers} m=1")
         title = (f"BulkPair {self.name}: two sg13_lv_pmos, each body its own n-well, inside a p+ ring "
                  "on VSS and an n+ ring on VDD")
-        return self.subckt(title, devices)
+        return self.subckt(title, self.group().devices())
 
     def draw(self, layout: db.Layout) -> db.Cell:
-        cell = layout.create_cell(self.name)
-        paint = Painter(self.kit, layout, cell)
-        finger, length = nm(self.finger), nm(self.l)
-        space = nm(self.well_space)
-
-        # rows: ring, well, well tie, device, gate strip, well, ring
-        well_bottom = RING + RING_SPACE
-        tap_bottom = well_bottom + WELL
-        device_bottom = tap_bottom + TAP + TAP_GAP
-        device_top = device_bottom + finger
-        well_top = device_top + WELL
-        inner_top = grid_up(max(well_top + RING_SPACE, device_top + rows.GATE_TOP + RING_CLEAR))
-
-        # wells side by side
-        devices, wells = [], []
-        well_left = RING + RING_SPACE
-        for _, fingers in self.wells:
-            device = rows.place(paint, "sg13_lv_pmos", finger, length, fingers,
-                                well_left + WELL, device_bottom)
-            well_right = device.activ.right + WELL
-            paint.box("NWell.drawing", well_left, well_bottom, well_right, well_top)
-            paint.tap("n", device.activ.left, tap_bottom, device.activ.right, tap_bottom + TAP)
-            devices.append(device)
-            wells.append((well_left, well_right))
-            well_left = well_right + space
-
-        # p+ ring with a bar between neighbouring wells
-        bars = []
-        for (_, right_edge), (next_left, _) in zip(wells, wells[1:]):
-            bars.append(um(grid_up(right_edge + (next_left - right_edge - RING) // 2)))
-        inner = (wells[0][0], well_bottom, wells[-1][1], inner_top - RING_SPACE)
-        ring = GuardRing(f"{self.name}_ring", kit=self.kit, inner=tuple(um(value) for value in inner),
-                         width=um(RING), kind="p", spacing=um(RING_SPACE), net="VSS", bars=tuple(bars))
-        ring.place(paint)
-
-        # The n+ ring's well stays NW.b1 from the input wells beside it.
-        spacing = nm(self.kit.rule("NW.b1")) - RING_SPACE - RING + nm(self.kit.rule("NW.e"))
-        outer = GuardRing(f"{self.name}_outer_ring", kit=self.kit,
-                          inner=tuple(um(value) for value in ring.activ_nm), width=um(RING),
-                          kind="n", spacing=um(spacing), net="VDD")
-        outer.place(paint)
-        edge = outer.extent_nm
-
-        # source and drain tracks over the Activ, gate track over the strips,
-        # reaching past the rings to the cell edge
-        start, end = edge[0], edge[2]
-        source_y = rows.track_y(device_bottom, 0)
-        drain_y = {"A": rows.track_y(device_bottom, 1),
-                   "B": rows.track_y(device_bottom, 2 if self.split else 1)}
-        strips = [rows.gate_strip(paint, device.gates, device_top) for device in devices]
-        gate_y = middle(strips[0][1], strips[0][3])
-        for (name, _), device, strip in zip(self.wells, devices, strips):
-            for index, x in enumerate(device.centres):
-                paint.via1(x, drain_y[name] if index % 2 else source_y)
-            paint.via1(middle(strip[0], strip[2]), gate_y)
-        rows.track(paint, source_y, start, end)
-        rows.track(paint, gate_y, start, end)
-        if self.split:
-            rows.track(paint, drain_y["A"], start, end)
-        else:
-            rows.track(paint, drain_y["A"], start, devices[0].activ.right)
-        rows.track(paint, drain_y["B"], devices[1].activ.left, end)
-
-        # The split A wells share one body through a track over the ring's
-        # bottom bar, so that it never runs over the well tie of B.
-        if self.split:
-            tap_y, ring_y = tap_bottom + TAP // 2, RING // 2
-            half = rows.TRACK_HALF
-            ends = [middle(device.activ.left, device.activ.right) for device in (devices[0], devices[2])]
-            for x in ends:
-                paint.via1(x, tap_y)
-                paint.box("Metal2.drawing", x - half, ring_y - half, x + half, tap_y + half)
-            rows.track(paint, ring_y, ends[0] - half, ends[1] + half)
-
-        # ports
-        half = rows.TRACK_HALF
-        left_pin, right_pin = ring.activ_nm[0] + RING, ring.activ_nm[2] - RING
-        paint.label("S", 2, start, source_y - half, left_pin, source_y + half)
-        paint.label("G", 2, start, gate_y - half, left_pin, gate_y + half)
-        paint.label("DA", 2, start, drain_y["A"] - half, left_pin, drain_y["A"] + half)
-        paint.label("DB", 2, right_pin, drain_y["B"] - half, end, drain_y["B"] + half)
-        for net, device in (("BA", devices[0]), ("BB", devices[1])):
-            paint.label(net, 1, device.activ.left, tap_bottom, device.activ.right, tap_bottom + TAP)
-        paint.frame()
-        return cell
+        return self.group().draw(layout)

@@ -2,10 +2,10 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO ota3_pmos_mirror
+MACRO mirror_pmos_one_to_four
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  FOREIGN ota3_pmos_mirror 0 0 ;
+  FOREIGN mirror_pmos_one_to_four 0 0 ;
   SIZE 13.640 BY 3.810 ;
   PIN D1
     DIRECTION INOUT ;
@@ -98,6 +98,6 @@ MACRO ota3_pmos_mirror
       RECT 0.310 2.275 13.640 2.565 ;
       RECT 0.310 3.495 13.640 3.785 ;
   END
-END ota3_pmos_mirror
+END mirror_pmos_one_to_four
 
 END LIBRARY

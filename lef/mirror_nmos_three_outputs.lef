@@ -2,10 +2,10 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO ota3_nmos_mirror
+MACRO mirror_nmos_three_outputs
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  FOREIGN ota3_nmos_mirror 0 0 ;
+  FOREIGN mirror_nmos_three_outputs 0 0 ;
   SIZE 13.410 BY 4.540 ;
   PIN D1
     DIRECTION INOUT ;
@@ -104,6 +104,6 @@ MACRO ota3_nmos_mirror
       RECT 0.540 2.745 13.410 3.035 ;
       RECT 0.540 3.465 13.410 3.755 ;
   END
-END ota3_nmos_mirror
+END mirror_nmos_three_outputs
 
 END LIBRARY

@@ -2,10 +2,10 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO ota3_input_pair
+MACRO bulk_pair_two_fingers
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  FOREIGN ota3_input_pair 0 0 ;
+  FOREIGN bulk_pair_two_fingers 0 0 ;
   SIZE 14.440 BY 11.335 ;
   PIN DA
     DIRECTION INOUT ;
@@ -106,6 +106,6 @@ MACRO ota3_input_pair
       RECT 8.430 4.415 12.300 4.705 ;
       RECT 2.140 8.635 14.440 8.925 ;
   END
-END ota3_input_pair
+END bulk_pair_two_fingers
 
 END LIBRARY

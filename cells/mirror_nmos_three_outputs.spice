@@ -1,6 +1,6 @@
-* Mirror ota3_nmos_mirror: NMOS ratios 1:1:2 of one 2.0 um unit, 1 dummy at each end
+* Mirror mirror_nmos_three_outputs: NMOS ratios 1:1:2 of one 2.0 um unit, 1 dummy at each end
 * written by python -m elect build
-.subckt ota3_nmos_mirror D1 D2 D3 G S VSS
+.subckt mirror_nmos_three_outputs D1 D2 D3 G S VSS
 XU1 S G S VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XU2 D3 G S VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XU3 D1 G S VSS sg13_lv_nmos w=2u l=1u ng=1 m=1

@@ -2,17 +2,17 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO ota3_input_pair_abba
+MACRO bulk_pair_abba
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  FOREIGN ota3_input_pair_abba 0 0 ;
+  FOREIGN bulk_pair_abba 0 0 ;
   SIZE 22.680 BY 9.085 ;
   PIN DA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 4.415 2.140 4.705 ;
+        RECT 0.000 4.915 2.140 5.205 ;
     END
   END DA
   PIN DB
@@ -20,7 +20,7 @@ MACRO ota3_input_pair_abba
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.540 4.915 22.680 5.205 ;
+        RECT 0.000 4.415 2.140 4.705 ;
     END
   END DB
   PIN G
@@ -45,6 +45,7 @@ MACRO ota3_input_pair_abba
     PORT
       LAYER Metal1 ;
         RECT 2.950 2.950 6.010 3.310 ;
+        RECT 16.670 2.950 19.730 3.310 ;
     END
   END BA
   PIN BB
@@ -73,37 +74,36 @@ MACRO ota3_input_pair_abba
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 16.670 2.950 19.730 3.310 ;
       RECT 3.020 3.810 3.180 3.915 ;
       RECT 2.955 3.915 3.245 4.205 ;
       RECT 3.020 4.205 3.180 6.060 ;
-      RECT 4.400 3.810 4.560 4.415 ;
-      RECT 4.335 4.415 4.625 4.705 ;
-      RECT 4.400 4.705 4.560 6.060 ;
+      RECT 4.400 3.810 4.560 4.915 ;
+      RECT 4.335 4.915 4.625 5.205 ;
+      RECT 4.400 5.205 4.560 6.060 ;
       RECT 5.780 3.810 5.940 3.915 ;
       RECT 5.715 3.915 6.005 4.205 ;
       RECT 5.780 4.205 5.940 6.060 ;
       RECT 8.500 3.810 8.660 3.915 ;
       RECT 8.435 3.915 8.725 4.205 ;
       RECT 8.500 4.205 8.660 6.060 ;
-      RECT 9.880 3.810 10.040 4.915 ;
-      RECT 9.815 4.915 10.105 5.205 ;
-      RECT 9.880 5.205 10.040 6.060 ;
+      RECT 9.880 3.810 10.040 4.415 ;
+      RECT 9.815 4.415 10.105 4.705 ;
+      RECT 9.880 4.705 10.040 6.060 ;
       RECT 11.260 3.810 11.420 3.915 ;
       RECT 11.195 3.915 11.485 4.205 ;
       RECT 11.260 4.205 11.420 6.060 ;
-      RECT 12.640 3.810 12.800 4.915 ;
-      RECT 12.575 4.915 12.865 5.205 ;
-      RECT 12.640 5.205 12.800 6.060 ;
+      RECT 12.640 3.810 12.800 4.415 ;
+      RECT 12.575 4.415 12.865 4.705 ;
+      RECT 12.640 4.705 12.800 6.060 ;
       RECT 14.020 3.810 14.180 3.915 ;
       RECT 13.955 3.915 14.245 4.205 ;
       RECT 14.020 4.205 14.180 6.060 ;
       RECT 16.740 3.810 16.900 3.915 ;
       RECT 16.675 3.915 16.965 4.205 ;
       RECT 16.740 4.205 16.900 6.060 ;
-      RECT 18.120 3.810 18.280 4.415 ;
-      RECT 18.055 4.415 18.345 4.705 ;
-      RECT 18.120 4.705 18.280 6.060 ;
+      RECT 18.120 3.810 18.280 4.915 ;
+      RECT 18.055 4.915 18.345 5.205 ;
+      RECT 18.120 5.205 18.280 6.060 ;
       RECT 19.500 3.810 19.660 3.915 ;
       RECT 19.435 3.915 19.725 4.205 ;
       RECT 19.500 4.205 19.660 6.060 ;
@@ -123,10 +123,10 @@ MACRO ota3_input_pair_abba
       RECT 4.335 2.105 4.625 3.275 ;
       RECT 18.055 2.105 18.345 3.275 ;
       RECT 2.140 3.915 22.680 4.205 ;
-      RECT 2.140 4.415 22.680 4.705 ;
-      RECT 8.430 4.915 20.540 5.205 ;
+      RECT 2.140 4.415 14.250 4.705 ;
+      RECT 2.140 4.915 19.730 5.205 ;
       RECT 2.140 6.385 22.680 6.675 ;
   END
-END ota3_input_pair_abba
+END bulk_pair_abba
 
 END LIBRARY

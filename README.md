@@ -47,20 +47,23 @@ The tables, the design point and the study's CSV files are generated. Commit the
 
 ## OTA3 block
 
-`Ota3` (`elect/blocks/ota3.py`) takes the design point and builds the amplifier from one primitive for each device group. `python -m elect build` writes its netlist, `cells/ota3.spice`, which holds the subcircuit of every group followed by `.subckt ota3 INP INN OUT VCM IB VDD VSS`. The top subcircuit holds instances of the groups and nothing else. Every size comes from `elect/sizing/ota3.toml`, so a resized design point rebuilds the netlist, and `ota3_load_pair`, `ota3_output_pair`, `ota3_resistors` and `ota3_compensation` in the cell list are taken from the block, so that the laid-out groups are always the ones that it simulates.
+`Ota3` (`elect/blocks/ota3.py`) takes the design point and builds the amplifier from one primitive for each device group. `python -m elect build` writes its netlist, `cells/ota3.spice`, which holds the subcircuit of every group followed by `.subckt ota3 INP INN OUT VCM IB VDD VSS`. The top subcircuit holds instances of the groups and nothing else. Every size comes from `elect/sizing/ota3.toml`, so a resized design point rebuilds the netlist and redraws the groups, and the group cells in the cell list are taken from the block, so that the laid-out groups are always the ones that it simulates. `tests/test_netlists.py` reads `cells/ota3.spice` and checks that every device of the block sits in exactly one group cell that `signoff/ota3.toml` signs off, and that each group's committed netlist holds the same devices, name by name, in model, finger width, length, finger count and nets. It refuses a group with one finger fewer or a length 5 nm off.
 
 | Instance | Group | Primitive | Devices |
 |---|---|---|---|
-| XINPUT | `ota3_input` | `BulkPair`, n+ ring | M1 (A, well on INP) and M2 (B, well on INN) |
-| XBIAS | `ota3_bias` | `BulkPair` with `fingers_b`, n+ ring | MR (A, diode on IB) and M6 (B), each in a VCM well of its own |
+| XINPUT | `ota3_input` | `BulkGroup`, four wells in an n+ ring | MR (diode on IB, well on VCM), M1 (well on INP), M2 (well on INN) and M6 (well on VCM), gates on IB, sources on VDD |
 | XLOAD | `ota3_load_pair` | `Pair`, common centroid | M3 and M4 on G34 |
 | XSECOND | `ota3_second` | `Mirror` | M5 (N2) and M9 (N10) on O2 |
 | XSINK | `ota3_sink` | `Mirror` | M7 on N2 |
 | XOUTPUT | `ota3_output_pair` | `Pair` | M8 and the diode M10 on N10 |
 | XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
-| XCOMPENSATION | `ota3_compensation` | `CapacitorArray` | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
+| XCOMPENSATION | `ota3_compensation` | `CapacitorArray`, no dummies | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
 
-R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. The groups `ota3_input`, `ota3_bias`, `ota3_second` and `ota3_sink` are not laid out yet, so they are not in the cell list, and the block itself is listed with `layout = ""`, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item. Built as cells in a copy of the project outside CI (25 December 2026, 02:20 UTC), those four groups passed the kit's DRC, LVS, the LEF check and extraction in `signoff run --only drc,lvs,lef,pex`, and every check of `python -m elect check`.
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and the block itself is listed with `layout = ""` until its own layout exists, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item.
+
+The input group places M1 and M2 side by side, then MR and M6, each in an n-well of its own. MR and M6 form the 2:1 mirror that sets M6's current, so they sit side by side as M1 and M2 do, and they keep wells of their own, so that MR's body can be moved alone (the `mr_body_vdd` fault). A Metal2 track over the p+ ring's lower side joins the ties of the two VCM wells, so that the cell holds VCM as one net when sign-off checks it alone. The kit's deck finds nets by connectivity, so without the track it would see two VCM nets, and LVS would find the cell's one VCM port open (review case DR15). A dummy finger with gate, source and drain on its well sits at each outer end, beside M1 and beside M6, in a diffusion of its own 0.21 um from the device, so that the outer fingers of the group are not the last poly of the row. M5 and M9 hold one unit each, which no row can place on a common centroid, so they share one `Mirror` row (dABd) with joined gates. M7 is a `Mirror` of its own, because its current is set by the output loop and it matches no other device.
+
+The compensation array has no ring of dummy units. The ring would give the outer units the same surroundings as the inner ones, but the kit's cap_cmim model has no term for that, the rows are judged at the capacitor corners, and the ring took 1233 um2 (3250.45 against 2017.92 um2 in the sign-off runs of 07:21 and 08:51 UTC on 25 December 2026), more than a quarter of what the groups took with it. Without dummies the array has no VSS port.
 
 The resistor segments matter for stability. The kit's rhigh model puts half of a resistor's substrate capacitance at each end, so one long resistor hides the delay along it, while 16 segments spread it as the layout does. With 16 segments the loop through CC1, R, M5 and CC2 is much less damped: the design point of 24 December (IB 2 uA, R 1150 kOhm, CC1 1300 fF, CC2 520 fF) kept 108.0 deg of phase margin at ff_cold as one resistor (`python -m elect.sizing.study` at 23:13 UTC on 24 December 2026) and 13.6 deg as 16 segments, with three unity crossings (a sign-off run of the block at 01:38 UTC on 25 December 2026, on the schematic). `doc/ota3_sizing.rst` gives the study that now runs on the block netlist.
 
@@ -86,22 +89,32 @@ To run one bench on the schematic while designing:
 
     signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
-Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that the fault build turns into a new `cells/ota3.spice` with `make views`.
+Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches of `elect/blocks/ota3.py` in `tests/faults/` that the fault build turns into a new `cells/ota3.spice` with `make views`.
 
 ## Cells
 
-| Cell | Primitive | Stands for | Ports |
-|---|---|---|---|
-| `ota3_input_pair` | `BulkPair(w=9, l=1, fingers=2)` | M1 and M2, the bulk-driven input pair | DA DB G S BA BB VSS VDD |
-| `ota3_input_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True)` | M1 and M2 in A, BB, A wells, the layout that trades area for matching | DA DB G S BA BB VSS VDD |
-| `ota3_nmos_mirror` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | the NMOS pseudo-mirror group | D1 D2 D3 G S VSS |
-| `ota3_pmos_mirror` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | M10 and M8 in their shared VDD well as a Mirror; `ota3_output_pair` is the layout of the same devices at the design point | D1 D2 G S VDD |
-| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS |
-| `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD |
-| `ota3_resistors` | `ResistorArray(w=0.5, l=17.27, segments=16, resistors=2)` | R1 and R2, 899.9 kOhm each at tt | A1 B1 A2 B2 VSS |
-| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(21, 34), rows=7, space=1.44)` | CC1 (0.681 pF) and CC2 (1.102 pF) at tt, in a ring of dummies | T1 B1 T2 B2 VSS |
+The group cells of OTA3 are drawn from the design point. The areas in this section are from the sign-off run of 08:51 UTC on 25 December 2026.
 
-The edge cells draw each primitive at the low end of its range, where its spaces and areas are tightest: the shortest gate (0.13 um), the narrowest finger that still holds the cell's Metal2 tracks (0.895 um for two tracks, 1.395 um for three), the fewest fingers or units, the shortest and narrowest rhigh segment and the smallest MIM unit. Each is a signed-off cell like the others, so that a change to a primitive that breaks its range shows up in the kit's DRC and LVS of every run. The upper ends draw the same spaces around larger shapes and have no cell of their own. Areas are from the sign-off run of 03:35 UTC on 25 December 2026.
+| Cell | Primitive | Stands for | Ports | Area (um2) |
+|---|---|---|---|---|
+| `ota3_input` | `BulkGroup(finger=4.5, l=1, wells=M1 2, M2 2, MR 2, M6 1, dummies=True)` | M1, M2, MR and M6 with a dummy at each end | O1 O2 N2 IB VDD INP INN VCM VSS | 315.11 |
+| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS | 107.90 |
+| `ota3_second` | `Mirror(sg13_lv_nmos, finger=1.5, l=2, ratios=(1, 1))` | M5 (D1) and M9 (D2), placed dABd | D1 D2 G S VSS | 55.07 |
+| `ota3_sink` | `Mirror(sg13_lv_nmos, finger=1.5, l=2, ratios=(4,))` | M7, placed dAAAAd | D1 G S VSS | 78.42 |
+| `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD | 51.97 |
+| `ota3_resistors` | `ResistorArray(w=0.5, l=17.27, segments=16, resistors=2)` | R1 and R2, 899.9 kOhm each at tt | A1 B1 A2 B2 VSS | 537.89 |
+| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(21, 34), rows=7, space=1.44, dummies=False)` | CC1 (0.681 pF) and CC2 (1.102 pF) at tt | T1 B1 T2 B2 | 2017.92 |
+
+The seven groups take 3164.27 um2 side by side, 1146.35 um2 of it without the capacitor array, which the plan puts over the devices. Four more cells draw primitives between their edges in arrangements that the block does not use (a BulkPair on its own, a split BulkPair, a Mirror of three outputs and a PMOS Mirror), so that those are signed off as well.
+
+| Cell | Primitive | Variant | Area (um2) |
+|---|---|---|---|
+| `bulk_pair_two_fingers` | `BulkPair(w=9, l=1, fingers=2)` | two wells of two fingers | 163.68 |
+| `bulk_pair_abba` | `BulkPair(w=9, l=1, fingers=4, split=True)` | A, BB, A wells, the layout that trades area for matching | 206.05 |
+| `mirror_nmos_three_outputs` | `Mirror(sg13_lv_nmos, finger=2, l=1, ratios=(1, 1, 2))` | three outputs in one row | 60.88 |
+| `mirror_pmos_one_to_four` | `Mirror(sg13_lv_pmos, finger=2, l=1, ratios=(1, 4))` | a PMOS mirror in one shared VDD well | 51.97 |
+
+The edge cells draw each primitive at the low end of its range, where its spaces and areas are tightest: the shortest gate (0.13 um), the narrowest finger that still holds the cell's Metal2 tracks (0.895 um for two tracks, 1.395 um for three), the fewest fingers or units, the shortest and narrowest rhigh segment and the smallest MIM unit. Each is a signed-off cell like the others, so that a change to a primitive that breaks its range shows up in the kit's DRC and LVS of every run. The upper ends draw the same spaces around larger shapes and have no cell of their own.
 
 | Cell | Primitive | Edge | Area (um2) |
 |---|---|---|---|
@@ -118,11 +131,13 @@ The edge cells draw each primitive at the low end of its range, where its spaces
 
 `edge_capacitor_small` is extracted without wire resistance (`parasitics = "c"`), because each of its ports is a whole plate with no wire on it, and Magic writes no resistor for it.
 
-Sizes are in um. The first four cells were sized before the design point existed. `ota3_input_pair` happens to hold the same devices as M1 and M2 of today's point (`elect/sizing/ota3.toml` has input fingers of 4.5 um by 1 um), while `ota3_input_pair_abba` splits them into fingers of 2.25 um and the Mirror cells use 2 um by 1 um fingers against the point's NMOS fingers of 1.5 um by 2 um, so those three differ from it. The Pair cells, `ota3_resistors` and `ota3_compensation` are the groups of the OTA3 block and follow the design point. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` and `gate_strip_area` faults on them, and `make test` runs the geometry checks below on every built cell. Every cell but `edge_capacitor_small` is extracted with wire resistance (`parasitics = "rc"`).
+Sizes are in um. The cells are listed in `signoff/ota3.toml`, which runs the kit's DRC, LVS against the committed netlists, the LEF check and the `guard_ring_spacing` and `gate_strip_area` faults on them, and `make test` runs the geometry checks below on every built cell. Every cell but `edge_capacitor_small` is extracted with wire resistance (`parasitics = "rc"`).
 
 ## Primitives
 
-`BulkPair` draws two sg13_lv_pmos, each in an n-well of its own that is also its body port. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between the two wells, which are at least 1.8 um apart (NW.b1). With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body through a Metal2 track over their well ties. `fingers_b` gives B a finger count of its own (MR and M6 of OTA3 are 2 and 1 fingers), and each well is then as wide as its device. It can't be combined with `split`. A second ring, n+ in an n-well on VDD, always closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the input wells (NW.b1), and it is the cell's port VDD. It adds 1.6 um on each side. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, `ota3_input_pair` measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without it, and `ota3_input_pair_abba` 206.05 um2 against 114.64 um2. The ring was an option until review case DR18 found that every BulkPair drawn without it failed `guard_rings`, which reads the wells BA and BB as input wells. The pair now always draws it, and `tests/cases/rings_bulk_pair_no_outer.toml` keeps the check's side of that case.
+`BulkGroup` draws sg13_lv_pmos of one unit finger and one gate net, each device in an n-well of its own that is also its body. Its wells are given from left to right as (device, fingers, drain, body), with the gate and source nets of the group, and its ports are named after those nets, so a group cell can carry the nets of its block. Each well holds its own n+ well tie and sits inside a p+ substrate ring on VSS, with a ring bar between neighbouring wells, which are at least 1.8 um apart (NW.b1). A second ring, n+ in an n-well on VDD, always closes around the p+ ring as the thesis does against latch-up, with its well 1.8 um from the wells inside (NW.b1). It adds 1.6 um on each side. Wells that share a body are joined by a Metal2 track over the p+ ring's lower side, and the group refuses bodies whose wells overlap along the row, because they would need that track twice. A device whose drain is the gate net is a diode, and its drain climbs to the gate track inside the cell. A source on VDD is joined to the n+ ring. With `dummies=True` a single finger with gate, source and drain on its well sits at the outer end of the first and the last well. Source, drains and gate leave on Metal2 tracks over the devices: the source and gate at both cell edges, each drain at the edge nearer the middle of its wells (the left one on a tie), and drains whose tracks don't overlap share a track. A diode's drain takes the track above every other track over its wells, so that its climb to the gate track crosses none. A body on the source net is strapped up to the source track. The group refuses a finger too narrow for its tracks, the gate or a drain on VDD, a body on VDD unless the source is, and names that differ only in case, which SPICE does not tell apart.
+
+`BulkPair` is a BulkGroup of two devices A and B with the nets DA, DB, G, S, BA and BB, drawn by it. With `split=True` the wells are laid out as A, BB, A: device B keeps one well in the middle, device A is halved into a well at each end, and the two A wells share their body and drain. `fingers_b` gives B a finger count of its own, and each well is then as wide as its device. It can't be combined with `split`. In the sign-off run of `make test` at 00:14 UTC on 25 December 2026, the pair of `bulk_pair_two_fingers` (then named `ota3_input_pair`) measured 163.68 um2 (14.44 by 11.335 um) against 91.44 um2 (11.24 by 8.135 um) for the same pair drawn without the n+ ring, and `bulk_pair_abba` 206.05 um2 against 114.64 um2. The ring was an option until review case DR18 found that every BulkPair drawn without it failed `guard_rings`, which reads the wells BA and BB as input wells. The pair now always draws it, and `tests/cases/rings_bulk_pair_no_outer.toml` keeps the check's side of that case.
 
 `Mirror` draws one row of single-finger units of one width under a shared gate, with output ratios given as whole unit counts such as (1, 4). Half of each branch is placed on either side of the row centre, and a dummy unit sits at each end. An NMOS mirror is closed in its own p+ substrate ring, so that it passes LU.b when it is checked alone. A PMOS mirror gets one n-well with an n+ well tie. The body port of Mirror and Pair is named after the supply that OTA3 ties it to, VSS for NMOS and VDD for PMOS, so that the geometry checks below can tell a supply well from a bulk-driven one.
 
@@ -155,6 +170,6 @@ Extraction can't see a missing ring, and the kit's deck misses some spacings, so
 | `substrate_ties` | every point of N+ Activ outside NWell lies within 20 um of a p+ tie in the substrate (LU.b) | largest distance, to 1 nm |
 | `wide_metal` | beside a line wider than 0.3 um on Metal1 (0.39 um on Metal2 to Metal5) the space is at least 0.22 um (0.24 um) over a parallel run above 1 um, 0.6 um on Metal1 to Metal5 where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um | least space for each layer and class |
 
-Nets come from the drawn connectivity (n-well, taps, contacts, metals and vias) and the labels on the metals, never from a cell's name. A well is bulk-driven when it holds a PMOS gate and its net is not VDD, which is why Mirror and Pair name the body of a PMOS cell VDD. `--inputs`, `--vdd` and `--vss` change the net names. A ring counts as closed only when its Activ is, and corners that only touch don't close it.
+Nets come from the drawn connectivity (n-well, taps, contacts, metals and vias) and the labels on the metals, never from a cell's name. Two islands that carry the same label but have no drawn path between them are two nets, as they are to the kit's deck, so two VCM wells 1.0 um apart with a tie each and no metal between them fail `nwell_separation` (`tests/cases/nwell_vcm_not_joined.toml`, review case DR15). A well is bulk-driven when it holds a PMOS gate and its net is not VDD, which is why Mirror and Pair name the body of a PMOS cell VDD. `--inputs`, `--vdd` and `--vss` change the net names. A ring counts as closed only when its Activ is, and corners that only touch don't close it.
 
 The checks are stricter than the kit's deck in two places. The kit flags LU.b only for an N+ shape with no part within 20 um of a tie, while ours wants every point within 20 um. The kit also misses the space between two wide lines (M1.e, Mn.e, M1.f, Mn.f), which ours flags. Both are listed in `signoff/pending` as rows of the kit's deck. The test cases are TOML descriptions in `tests/cases/`, drawn by `tests/cases/draw.py`, and `python tests/cases/draw.py OUTDIR` writes them all as GDS for a run of the kit's deck.
