@@ -51,8 +51,7 @@ def drain_tracks(wells: tuple, gate: str) -> dict[str, int]:
             tracks[net] = len(ends)
     if gate in nets:
         low, high = span(wells, gate, gate)
-        below = [tracks[net] for _, _, net in spans if not (span(wells, gate, net)[1] < low
-                                                           or span(wells, gate, net)[0] > high)]
+        below = [tracks[net] for first, last, net in spans if first <= high and last >= low]
         tracks[gate] = max(below, default=0) + 1
     return tracks
 
@@ -141,10 +140,7 @@ class BulkGroup(Primitive):
 
     def _check_joins(self) -> None:
         """Bodies of more than one well share the track over the ring's lower side."""
-        spans = []
-        for body, indexes in self.joined.items():
-            spans.append((min(indexes), max(indexes), body))
-        spans.sort()
+        spans = sorted((min(indexes), max(indexes), body) for body, indexes in self.joined.items())
         for (_, high, first), (low, _, second) in zip(spans, spans[1:]):
             if low <= high:
                 raise ValueError(f"the wells of {first} and {second} overlap along the row, so their bodies "

@@ -4,9 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from elect import rows
-from elect.draw import nm
-from elect.primitive import Primitive, check_count, check_finger, check_grid, check_length, check_range
+from elect.primitive import Primitive, check_count, check_finger, check_grid, check_range
 from elect.primitives.bulk_group import BulkGroup
 
 
@@ -47,13 +45,9 @@ class BulkPair(Primitive):
         check_range("w", self.w, 0.15, 10.0 * self.fingers)
         check_grid("w", self.w)
         check_finger("w / fingers", self.finger)
-        check_length("l", self.l)
-        check_range("well_space", self.well_space, self.kit.rule("NW.b1"), 50.0)
-        check_grid("well_space", self.well_space)
-        tracks = 3 if self.split else 2
-        if not rows.tracks_fit(nm(self.finger), tracks):
-            raise ValueError(f"w / fingers = {self.finger} um leaves no room for {tracks} tracks; "
-                             f"allowed {rows.least_finger_um(tracks)} to 10 um")
+
+        # length, well space and track room are the group's checks
+        self.group()
 
     @property
     def finger(self) -> float:
