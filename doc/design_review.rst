@@ -24,25 +24,25 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With the thesis sizes (L = 1 um, CC2 = 30 fF) the loop gain comes back above 0 dB after its first crossing and crosses again with the phase beyond -180 deg. The follower rings, and a margin read from the unwrapped phase at the highest crossing passes it.
      - Every margin is wrapped into -180 to 180 deg and the smallest over all downward crossings is reported, from at least 200 points a decade. The ringing row bounds the follower output after a 10 mV step.
      - A pytest case at CC2 = 30 fF that must read under the margin limit and fail the ringing row, and the ringing row at every corner.
-     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -11.6 deg and 25.1 mV of ringing at tt at today's point (-22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the schematic (``doc/ota3_benches.rst``) and waits for the layout under ``ota3:spec:ringing``.
+     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -11.6 deg and 25.1 mV of ringing at tt at today's point (-22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the extracted netlist of the block layout and reads 0 mV everywhere (``doc/ota3_benches.rst``).
    * - DR2
      - high
      - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
      - CC2 is sized together with R, within a capacitor budget of about 2.5 pF, and the ringing row of DR1 catches what the AC probe misses.
      - The ringing row, and a sizing test that rejects the 100 fF point.
-     - The hand sizing rejects R = 1 MOhm with CC2 = 100 fF by its resistor-loop rule (``tests/test_sizing.py``), and the simulated window that now sizes the point rejects it by its margin floor (``tests/test_window.py``, ``doc/ota3_sizing.rst``). The rule was first set on a study netlist with each resistor as one rhigh, whose model lumps its capacitance at the ends. On the block netlist, with 16 segments, the loop rang far more (13.6 deg at ff_cold for the earlier point), so the study now runs the block netlist and the rule holds the resistor loop to 1. The ringing row runs at every corner on the schematic and waits for the layout under ``ota3:spec:ringing``.
+     - The hand sizing rejects R = 1 MOhm with CC2 = 100 fF by its resistor-loop rule (``tests/test_sizing.py``), and the simulated window that now sizes the point rejects it by its margin floor (``tests/test_window.py``, ``doc/ota3_sizing.rst``). The rule was first set on a study netlist with each resistor as one rhigh, whose model lumps its capacitance at the ends. On the block netlist, with 16 segments, the loop rang far more (13.6 deg at ff_cold for the earlier point), so the study now runs the block netlist and the rule holds the resistor loop to 1. The ringing row runs at every corner on the extracted netlist and reads 0 mV everywhere.
    * - DR3
      - high
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the schematic at all 21 corners, least 59.56 dB at ss_hot_0v76_rlow_chigh (sign-off run of 07:21 UTC on 25 December 2026), and waits for the layout under ``ota3:spec:dc_gain``.
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the extracted netlist at all 21 corners, least 59.54 dB at ss_hot_0v76_rlow_chigh (sign-off run of ``make test`` from 10:00 UTC on 25 December 2026, 59.56 dB on the schematic at 07:21 UTC).
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
      - MR gets a VCM n-well of its own, and the signed-off benches print figures of the ports only.
      - The mr_body_vdd fault, which should raise the supply current to 62 to 74 uA.
-     - MR and M6 are separate devices of the input group ``ota3_input``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 43.1 to 58.0 uA over the 21 corners at today's point (``doc/ota3_benches.rst``). The layout half waits under ``roadmap:layout:ota3``.
+     - MR and M6 are separate devices of the input group ``ota3_input``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 43.1 to 58.0 uA over the 21 corners at today's point (``doc/ota3_benches.rst``). The layout half, mr_body_vdd_layout, draws MR's well on VDD and leaves the netlist as it is, and LVS of the block catches it.
    * - DR5
      - medium
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
@@ -66,7 +66,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, r_short_gain and the layout halves wait under ``roadmap:layout:ota3``.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, m6_narrow_layout and mr_body_vdd_layout patch the drawing alone, build with ``make`` and are caught by LVS of the block, and input_ring_gap opens every n+ ring and is caught by ``python3 -m elect check build/gds/ota3.gds``. r_short_gain waits under ``roadmap:extraction:ota3``.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -132,7 +132,7 @@ One reader took the requirements, the plan and the drafts of the repairs, device
      - signoff lock
      - The locked list holds ``ota3:faults:m6_narrow_layout``, ``ota3:faults:mr_body_vdd_layout`` and ``ota3:faults:input_ring_gap``, and ``signoff lock`` passed in the sign-off run of 08:51 UTC. The three faults come with the block layout and are not run yet, so the project's own list does not carry their rows.
 
-The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. Whether the MIM array may sit over the devices, and whether a layout that fails LVS is still extracted for r_short_gain, were read and not run, and wait for the block layout.
+The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. The block layout now puts the MIM array over the devices, and the kit's deck passed it. Whether a layout that fails LVS is still extracted for r_short_gain was read and not run, and waits under ``roadmap:extraction:ota3``.
 
 Fourth round: the design point against the crossing grid
 ========================================================
@@ -200,6 +200,8 @@ The library holds seven primitives in ``elect/primitives/``. GuardRing draws a c
 The sizing package ``elect/sizing`` holds the design equations, device tables of both models at every corner, the hand procedure that prints the rules at every corner and the passive corners, and the simulated window that sizes R, CC1 and CC2 of OTA3 into ``elect/sizing/ota3.toml`` (``doc/ota3_sizing.rst``). A schematic study of the design point's follower (``python -m elect.sizing.study``), run on the block netlist, gives the margin over R, CC2, the passive corners and added node capacitance. ``Ota3`` in ``elect/blocks/ota3.py`` builds the amplifier's netlist from one primitive a device group, and the op, ac and loop benches judge every binding row on it at the 15 corners of the specification and six crossings of the passive corners, and over the input range up to 0.15 V above VCM (``doc/ota3_benches.rst``). The cmrr, psrr, noise, icmr and offset benches measure the stretch rows, the step bench gives the slew rate and settling time, and ``doc/ota3_crossings.rst`` runs op, ac and loop at all 405 crossings of process, temperature, supply and the passive corners.
 
 The sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the 21 listed cells, seven of them the device groups of OTA3, and the guard_ring_spacing fault was caught by the kit DRC on ``ota3_input`` and the gate_strip_area fault on ``edge_bulk_pair_short``. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
+
+The sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026 added the block's own layout. It passed the kit DRC, LVS, the LEF check and extraction on all 22 cells, and judged every row on the netlist extracted from the block, where all binding rows and our own rows held at the 21 corners and over the input range, the phase margin with 0.60 deg to spare (45.60 deg at ss_hot_0v84_clow, 48.74 deg on the schematic). The faults cc1_quarter (22.62 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

@@ -2,7 +2,7 @@
 OTA3 benches
 ============
 
-Three benches judge the binding rows of OTA3 on its netlist: ``op`` for the supply current and the follower's offset, ``ac`` for the open-loop gain, and ``loop`` for the gain-bandwidth, the phase margin and the ringing. Five more measure the stretch rows (``cmrr``, ``psrr``, ``noise``, ``icmr`` and ``offset``), and ``step`` gives the slew rate and settling time for the datasheet. Each is a plain ngspice deck in ``benches/`` that instantiates ``ota3`` by name, so that sign-off can run it on the schematic today and on the extracted layout later. Sign-off supplies the corner models, ``.temp``, ``vdd``, ``cload`` and ``icmr_span``, and the cells. The decks add the bias: VCM at VDD/2 and an ideal sink of ``ib`` (3 uA, the design point's IB) from the IB port, which is the diode node of MR. These two sources are bench elements. The block holds no ideal element.
+Three benches judge the binding rows of OTA3 on its netlist: ``op`` for the supply current and the follower's offset, ``ac`` for the open-loop gain, and ``loop`` for the gain-bandwidth, the phase margin and the ringing. Five more measure the stretch rows (``cmrr``, ``psrr``, ``noise``, ``icmr`` and ``offset``), and ``step`` gives the slew rate and settling time for the datasheet. Each is a plain ngspice deck in ``benches/`` that instantiates ``ota3`` by name, so that sign-off runs it on the netlist that it extracts from the block's layout, and ``signoff sim --schematic`` on the schematic. Sign-off supplies the corner models, ``.temp``, ``vdd``, ``cload`` and ``icmr_span``, and the cells. The decks add the bias: VCM at VDD/2 and an ideal sink of ``ib`` (3 uA, the design point's IB) from the IB port, which is the diode node of MR. These two sources are bench elements. The block holds no ideal element.
 
 Only port nets are probed. Under a layout fault sign-off can reach only the nets labelled in the top cell, and a figure that reads an inner node would then be void.
 
@@ -108,13 +108,15 @@ The same file checks the signs first. In open loop OUT rises with INP, and the r
 Figures at every corner
 =======================
 
-These are the schematic figures of the sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). The layout does not exist yet, so each row is met only in its ``/schematic`` item and stays in ``signoff/pending``. ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it.
+These are the figures of the sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026, on the netlist that sign-off extracted from the block's layout with Magic (``parasitics = "rc"``, wire resistance and capacitance), at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it. The schematic figures of the run of 08:51 UTC, before the layout existed, are kept in ``doc/ota3_values_schematic.csv``.
 
 .. include:: ota3_corners.inc
 
 .. include:: ota3_range.inc
 
-The least figures over the rows are 59.56 dB of DC gain and 1.481 MHz of GBW (ss_hot_0v76_rlow_chigh), 48.74 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.31 dB (fs_hot_0v76_rlow_clow) and 1.148 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.040 mV.
+The least figures over the rows are 59.54 dB of DC gain and 1.433 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.60 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.120 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every row is met, with 0.60 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
+
+On the schematic the same corners gave 59.56 dB, 1.481 MHz, 48.74 deg and 19.13 uA, and 55.31 dB and 1.148 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, which is the gate of M5 and M9 and a node of high resistance through R2, so its pole sits near the unity crossing. The first block layout ran O1 and O2 side by side on Metal4 trunks across the block and gave 43.62 deg at the same corner (sign-off run of 09:25 UTC on 25 December 2026), with 57 fF of wiring on O2, 26 fF of it to O1. The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg without the capacitors on O2 and 44.07 deg without those on G34, so G34, which the sizing had guarded with 10 fF, was not where the margin went. The layout was then drawn with O1 and O2 in one channel beside the resistors' A ends, landing straight on the input group's drain tracks with VSS between them, which leaves 37.0 fF on O2 (12.2 fF of it to O1), against 13.1 fF on G34, 54.2 fF on O1 and 60.2 fF on N2, all in the extracted netlist of the run above.
 
 The input range
 ===============
@@ -176,11 +178,11 @@ The stretch benches
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, on the schematic, from ``doc/ota3_values.csv``:
+These are the figures of the sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026, on the extracted netlist, from ``doc/ota3_values.csv``:
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 8.04 mV over its 40 samples at tt, against the stretch row's 5 mV. The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 58.97 dB), input_noise (most 203.8 nV/rtHz) and bulk_current (most 3.33 nA at ff_hot), and missed cmrr (15.32 to 20.02 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 9.20 mV over its 40 samples at tt, against the stretch row's 5 mV, and 8.04 mV on the schematic at 08:51 UTC. The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 59.01 dB), input_noise (most 205.8 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.31 to 20.01 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
 The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.82 dB, against 18.15 dB from the bench. With R alone it would be 25.91 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
@@ -227,7 +229,7 @@ The output stage is class AB, so it is not what limits the slew. At the earlier 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project, rebuilt with ``make views`` so that ``cells/ota3.spice`` carries it. Until the layout exists each one targets the ``/schematic`` item of its row. In the sign-off run of 08:51 UTC on 25 December 2026, at the 21 corners, with the same figures as the run of 07:21 UTC:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. The patches that change the circuit change the netlist and the layout alike and are rebuilt with ``make views``, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults change the drawing alone and are rebuilt with ``make``, so LVS compares the damaged layout with the committed netlists. In the sign-off run of ``make test`` from 10:00 UTC on 25 December 2026, at the 21 corners:
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +241,9 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
    * - cc1_quarter
      - the block generator builds CC1 from a quarter of the point's units, 5 in place of 21
      - phase_margin
-     - caught, 30.26 to 42.96 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
+     - caught, 22.62 to 37.45 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
-     - M6 narrowed to a quarter of its width, 1.125 um
+     - M6 narrowed to a quarter of its width, 1.125 um, in the netlist and the layout
      - systematic_offset
      - caught, 29.94 mV at tt
    * - m6_narrow_current
@@ -251,10 +253,26 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
    * - m6_narrow_gain
      - the same patch
      - dc_gain
-     - survives, the gain rises to 60.32 to 68.18 dB (59.56 to 66.53 dB without it)
+     - survives, the gain rises to 60.30 to 68.17 dB (59.54 to 66.51 dB without it)
    * - mr_body_vdd
-     - MR's well on VDD
+     - MR's well on VDD, in the netlist and the layout
      - supply_current
-     - caught, 43.13 to 58.03 uA over the corners
+     - caught, 42.99 to 57.82 uA over the corners
+   * - r_short_lvs
+     - Metal1 over every resistor segment from end pad to end pad, in the layout alone
+     - lvs of ota3
+     - caught, no rhigh left in the layout and O1, O2 and G34 one net
+   * - m6_narrow_layout
+     - M6 drawn at half its finger width, 2.25 um, in the layout alone
+     - lvs of ota3
+     - caught, XINPUT/XM6 W=4.5 in the schematic and 2.25 in the layout
+   * - mr_body_vdd_layout
+     - MR's well drawn on VDD and left out of the VCM join, in the layout alone
+     - lvs of ota3
+     - caught, a PMOS body moved from VCM to VDD
+   * - input_ring_gap
+     - every n+ ring drawn without its right side
+     - ``python3 -m elect check build/gds/ota3.gds``
+     - caught, INP and INN wells with no n+ ring closed around them
 
-A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` stops the build when it does not find M6 in the input group with the point's width and finger count, so neither carries a value of the design point (review finding DR21).
+A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` the input group's generator for the device named M6, so neither carries a value of the design point (review finding DR21).

@@ -3,24 +3,24 @@
 .. csv-table:: Stretch rows
    :header: Corner, CMRR (dB), PSRR+ (dB), Noise at 1 MHz (nV/rtHz), INP current (nA)
 
-   tt, 18.15, 63.56, 177.4, 0.0307
-   tt_cold, 19.28, 64.55, 164.7, 0.000198
-   tt_hot, 16.64, 62.43, 187.2, 3.1
-   ss, 18.11, 62.34, 183.6, 0.0285
-   ss_cold, 19.23, 63.35, 169.8, 0.000184
-   ss_hot, 16.62, 61.17, 195.2, 2.9
-   ff, 18.18, 64.85, 170.8, 0.0332
-   ff_cold, 19.32, 65.77, 159.3, 0.000214
-   ff_hot, 16.62, 63.77, 178.8, 3.33
-   sf, 18.16, 64.21, 174.6, 0.0319
-   sf_cold, 19.29, 65.11, 162.6, 0.000205
-   sf_hot, 16.66, 63.23, 183.3, 3.21
-   fs, 18.14, 63.00, 180.0, 0.0296
-   fs_cold, 19.29, 64.07, 166.7, 0.00019
-   fs_hot, 16.61, 61.72, 190.9, 3
-   ss_hot_0v84_clow, 16.69, 62.16, 188.2, 2.9
-   fs_hot_0v76_rlow_clow, 15.36, 59.64, 195.7, 3
-   ss_hot_0v76_rlow_chigh, 15.32, 58.97, 203.8, 2.91
-   tt_cold_0v76_rhigh_clow, 19.79, 64.00, 167.3, 0.000198
-   ff_cold_0v84_rhigh_clow, 20.02, 67.39, 154.7, 0.000213
-   ff_hot_0v84, 16.68, 64.78, 173.5, 3.33
+   tt, 18.14, 63.45, 179.2, 0.0305
+   tt_cold, 19.27, 64.43, 166.3, 0.000196
+   tt_hot, 16.63, 62.35, 189.2, 3.08
+   ss, 18.10, 62.29, 185.5, 0.0283
+   ss_cold, 19.22, 63.31, 171.4, 0.000182
+   ss_hot, 16.61, 61.13, 197.3, 2.89
+   ff, 18.17, 64.67, 172.5, 0.033
+   ff_cold, 19.31, 65.57, 160.9, 0.000213
+   ff_hot, 16.62, 63.64, 180.7, 3.31
+   sf, 18.15, 64.09, 176.4, 0.0317
+   sf_cold, 19.28, 64.99, 164.2, 0.000204
+   sf_hot, 16.66, 63.14, 185.4, 3.2
+   fs, 18.13, 62.90, 181.9, 0.0294
+   fs_cold, 19.28, 63.96, 168.3, 0.000189
+   fs_hot, 16.61, 61.66, 192.9, 2.98
+   ss_hot_0v84_clow, 16.69, 62.10, 190.1, 2.89
+   fs_hot_0v76_rlow_clow, 15.36, 59.67, 197.4, 2.98
+   ss_hot_0v76_rlow_chigh, 15.31, 59.01, 205.8, 2.89
+   tt_cold_0v76_rhigh_clow, 19.78, 63.92, 169.0, 0.000196
+   ff_cold_0v84_rhigh_clow, 20.01, 67.04, 156.3, 0.000212
+   ff_hot_0v84, 16.67, 64.61, 175.4, 3.31

@@ -4,6 +4,7 @@
                                      # build/signoff/ota3/spec/values.csv
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -39,6 +40,9 @@ def read(path: Path) -> dict:
         raise SystemExit(f"tables: {error}")
     found = {}
     for row in rows:
+        # the area row is a figure of the layout, read at no corner
+        if re.fullmatch(r"the bounding box of [a-z][a-z0-9_]*", row["where"]):
+            continue
         # a place reads "tt", "tt inp_above=0.1" or, for a mismatch row, "tt, sigma of 40 samples"
         where = row["where"].split(",")[0].split()
         if not where or len(where) > 2:

@@ -30,10 +30,12 @@ def flatten_names(layout: db.Layout, top: db.Cell) -> None:
         raise RuntimeError(f"{top.name}: subcell names clash after prefixing: {sorted(names)}")
 
 
-def write_gds(primitive: Primitive, path: Path) -> None:
+def write_gds(primitive, path: Path) -> None:
+    """Writes one cell, or a block whose draw has already named its group cells."""
     layout = new_layout()
     top = primitive.draw(layout)
-    flatten_names(layout, top)
+    if isinstance(primitive, Primitive):
+        flatten_names(layout, top)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -41,7 +43,7 @@ def write_gds(primitive: Primitive, path: Path) -> None:
 
 
 def build(cells: list[Primitive], out: Path, blocks: tuple = ()) -> list[Path]:
-    """Writes every cell's three views, and the netlist of each block."""
+    """Writes the three views of every cell and every block."""
     written = []
     for cell in cells:
         gds = out / "gds" / f"{cell.name}.gds"
@@ -54,8 +56,13 @@ def build(cells: list[Primitive], out: Path, blocks: tuple = ()) -> list[Path]:
         lef.write_text(cell.abstract())
         written += [gds, spice, lef]
     for block in blocks:
+        gds = out / "gds" / f"{block.name}.gds"
         spice = out / "spice" / f"{block.name}.spice"
+        lef = out / "lef" / f"{block.name}.lef"
+        write_gds(block, gds)
         spice.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(block.netlist())
-        written.append(spice)
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        lef.write_text(block.abstract())
+        written += [gds, spice, lef]
     return written

@@ -10,6 +10,8 @@ from elect import __main__ as command
 from elect.build import write_gds
 from elect.checks import CHECKS, Flat, InputError, Options, read_gds
 from elect.checks import guard_rings
+from elect.checks.layout import labels
+from elect.primitive import new_layout
 from elect.primitives import BulkPair
 from elect.primitives.bulk_group import RING_SPACE
 
@@ -124,6 +126,36 @@ def test_one_label_is_one_net_only_when_joined(name, count, tmp_path, kit):
     wells = Flat(kit, layout, layout.top_cells()[0]).nets("NWell")
     assert {net.name for net, _ in wells} == {"VCM"}
     assert len({net for net, _ in wells}) == count
+
+
+def labelled_pieces(kit, child_label, top_label):
+    """A child cell's Metal1 box and a top cell's box that overlaps it, each labelled or not."""
+    layout = new_layout()
+    metal, text = (layout.layer(*kit.layers[name]) for name in ("Metal1.drawing", "Metal1.text"))
+    child, top = layout.create_cell("group"), layout.create_cell("block")
+    child.shapes(metal).insert(db.Box(0, 0, 2000, 300))
+    top.shapes(metal).insert(db.Box(1500, 0, 4000, 300))
+    if child_label:
+        child.shapes(text).insert(db.Text(child_label, db.Trans(100, 150)))
+    if top_label:
+        top.shapes(text).insert(db.Text(top_label, db.Trans(3900, 150)))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    return Flat(kit, layout, top).nets("Metal1")
+
+
+def test_a_child_label_does_not_name_a_net_of_the_top(kit):
+    (only,) = labelled_pieces(kit, "S", "VSS")
+    assert only[0].name == "VSS"
+
+
+def test_a_net_with_child_labels_alone_is_unnamed(kit):
+    (only,) = labelled_pieces(kit, "S", None)
+    assert labels(only[0].name) == frozenset()
+
+
+def test_a_top_label_names_a_net_without_child_labels(kit):
+    (only,) = labelled_pieces(kit, None, "VSS")
+    assert only[0].name == "VSS"
 
 
 def test_bulk_pair_figures_match_its_drawing(tmp_path, kit):

@@ -36,6 +36,21 @@ def test_garbled_value_or_place_fails(tmp_path, line, message):
         tables.read(path)
 
 
+def test_area_row_is_left_out_of_the_corners(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "area,the bounding box of ota3,2177.1,um2,layout\n"
+                    "dc_gain,tt,63.56,dB,layout\n")
+    assert tables.read(path) == {("dc_gain", "tt", None): 63.56}
+
+
+@pytest.mark.parametrize("place", ["the bounding box of", "the bounding box of ota3 and more", "bounding box of ota3"])
+def test_garbled_area_place_fails(tmp_path, place):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + f"area,{place},2177.1,um2,layout\n")
+    with pytest.raises(SystemExit, match="cannot read the place"):
+        tables.read(path)
+
+
 def test_missing_file_or_header_fails(tmp_path):
     with pytest.raises(SystemExit, match="cannot read"):
         tables.read(tmp_path / "nowhere.csv")

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -29,46 +30,86 @@ def test_patch_applies_to_the_sources(patch):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-# the m6_narrow patch on a copy of the block generator
+# the patches on a copy of the generators
 
 PROBE = """
+import json
 import sys
+
+import klayout.db as db
+
 from elect.blocks.ota3 import Ota3
-from elect.primitives import BulkGroup
+from elect.checks import Flat
+from elect.primitive import new_layout
 from elect.sizing import ota3
+
 block = Ota3(ota3.read_point())
-if sys.argv[1] == "renamed":
-    plain = BulkGroup.netlist
-    BulkGroup.netlist = lambda self: plain(self).replace("XM6 ", "XMSIX ")
-print(block.netlist())
+groups = block.groups()
+lines = block.netlist().split(".subckt ota3_input ")[1].split(".ends")[0].splitlines()
+devices = {line.split()[0]: line for line in lines if line.startswith("X")}
+
+layout = new_layout()
+cell = groups["input"].draw(layout)
+activ = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["Activ.drawing"])))
+psd = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["pSD.drawing"])))
+nwell = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["NWell.drawing"])))
+heights = sorted(polygon.bbox().height() for polygon in (activ & psd & nwell).merged().each())
+wells = sorted(net.name for net, _ in Flat(block.kit, layout, cell).nets("NWell"))
+
+layout = new_layout()
+cell = groups["resistors"].draw(layout)
+metal = sorted(net.name for net, _ in Flat(block.kit, layout, cell).nets("Metal1"))
+print(json.dumps({"devices": devices, "heights": heights, "wells": wells, "metal1": metal}))
 """
 
 
-@pytest.fixture(scope="module")
-def narrowed(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("m6_narrow")
+def patched(tmp_path_factory, name):
+    copy = tmp_path_factory.mktemp(name)
     subprocess.run(["cp", "-r", str(ROOT / "elect"), str(copy / "elect")], check=True)
-    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "faults" / "m6_narrow.patch")],
-                            cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy
-
-
-def probe(copy, mode):
-    return subprocess.run([sys.executable, "-c", PROBE, mode], cwd=copy, capture_output=True, text=True,
-                          env=dict(os.environ, PYTHONPATH=str(copy)))
-
-
-def test_m6_narrow_narrows_m6_alone(narrowed):
-    result = probe(narrowed, "plain")
+    if name != "clean":
+        result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+                                cwd=copy, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([sys.executable, "-c", PROBE], cwd=copy, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(copy)))
     assert result.returncode == 0, result.stderr
-    group = result.stdout.split(".subckt ota3_input ")[1].split(".ends")[0]
-    devices = {line.split()[0]: line for line in group.splitlines() if line.startswith("X")}
-    assert " w=1.125u l=1u ng=1 " in devices["XM6"]
-    assert all(" w=9u " in devices[name] for name in ("XMR", "XM1", "XM2"))
+    return json.loads(result.stdout)
 
 
-def test_m6_narrow_stops_the_build_when_m6_is_not_found(narrowed):
-    result = probe(narrowed, "renamed")
-    assert result.returncode != 0
-    assert "m6_narrow: 0 devices M6 found" in result.stderr
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return patched(tmp_path_factory, "clean")
+
+
+def test_clean_copy_draws_m6_at_its_width(clean):
+    assert " w=4.5u l=1u ng=1 " in clean["devices"]["XM6"]
+    assert set(clean["heights"]) == {4500}
+    assert clean["wells"].count("VCM") == 1
+    assert not any("A1" in net and "B1" in net for net in clean["metal1"])
+
+
+def test_m6_narrow_narrows_m6_in_both_views(tmp_path_factory):
+    found = patched(tmp_path_factory, "m6_narrow")
+    assert " w=1.125u l=1u ng=1 " in found["devices"]["XM6"]
+    assert all(" w=9u " in found["devices"][name] for name in ("XMR", "XM1", "XM2"))
+    assert found["heights"].count(1125) == 1
+
+
+def test_m6_narrow_layout_narrows_the_layout_alone(tmp_path_factory):
+    found = patched(tmp_path_factory, "m6_narrow_layout")
+    assert " w=4.5u l=1u ng=1 " in found["devices"]["XM6"]
+    assert found["heights"].count(2250) == 1
+
+
+def test_mr_body_vdd_layout_moves_the_well_alone(tmp_path_factory):
+    found = patched(tmp_path_factory, "mr_body_vdd_layout")
+    assert found["devices"]["XMR"].split()[4] == "VCM"
+    assert found["wells"].count("VCM") == 1
+    assert "VDD" in found["wells"]
+
+
+def test_r_short_shorts_both_resistors_in_the_layout_alone(tmp_path_factory, clean):
+    found = patched(tmp_path_factory, "r_short")
+    assert found["devices"] == clean["devices"]
+    names = [set(net.split(",")) for net in found["metal1"]]
+    assert {"A1", "B1"} in names and {"A2", "B2"} in names

@@ -1,10 +1,16 @@
 """OTA3, the bulk-driven three-stage class-AB OTA, built from its device groups."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+import klayout.db as db
 
 from elect import kit as kitmod
-from elect.primitive import Primitive, check_name
+from elect.blocks.ota3_layout import Floorplan
+from elect.build import flatten_names
+from elect.kit import Kit
+from elect.lef import write_macro
+from elect.primitive import Primitive, check_name, new_layout
 from elect.primitives import BulkGroup, CapacitorArray, Mirror, Pair, ResistorArray
 from elect.primitives.capacitor_array import least_space, unit_farad
 from elect.sizing.ota3 import RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM, DesignPoint
@@ -40,6 +46,7 @@ class Ota3:
 
     point: DesignPoint
     name: str = "ota3"
+    kit: Kit = field(default_factory=Kit, repr=False, compare=False)
 
     def __post_init__(self):
         check_name(self.name)
@@ -86,9 +93,9 @@ class Ota3:
                 space=least_space(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM), dummies=False),
         }
 
-    def instances(self) -> list[str]:
-        groups = self.groups()
-        nets = {
+    def connections(self) -> dict[str, dict[str, str]]:
+        """The block net on each port of each group."""
+        return {
             "input": {"O1": "O1", "O2": "O2", "N2": "N2", "IB": "IB", "VDD": "VDD", "INP": "INP",
                       "INN": "INN", "VCM": "VCM", "VSS": "VSS"},
             "load": {"DA": "O1", "DB": "O2", "G": "G34", "S": "VSS", "VSS": "VSS"},
@@ -98,6 +105,10 @@ class Ota3:
             "resistors": {"A1": "O1", "B1": "G34", "A2": "O2", "B2": "G34", "VSS": "VSS"},
             "compensation": {"T1": "O1", "B1": "OUT", "T2": "N2", "B2": "OUT"},
         }
+
+    def instances(self) -> list[str]:
+        groups = self.groups()
+        nets = self.connections()
         lines = []
         for role, primitive in groups.items():
             if sorted(nets[role]) != sorted(primitive.ports):
@@ -117,3 +128,17 @@ class Ota3:
             "",
         ]))
         return "\n".join(parts)
+
+    def draw(self, layout: db.Layout) -> db.Cell:
+        """The top cell: every group cell placed once and wired, with the ports labelled on metal."""
+        top = layout.create_cell(self.name)
+        cells = {}
+        for role, group in self.groups().items():
+            cells[role] = group.draw(layout)
+            flatten_names(layout, cells[role])
+        Floorplan(self, self.kit, layout, top, cells).draw()
+        return top
+
+    def abstract(self) -> str:
+        layout = new_layout()
+        return write_macro(self.kit, layout, self.draw(layout), self.ports)

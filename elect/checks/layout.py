@@ -101,7 +101,7 @@ def within(net: str, names: frozenset) -> bool:
 
 
 class Flat:
-    """A flattened copy of one top cell, its merged layers and its nets."""
+    """A flattened copy of one top cell, its merged layers and its nets named by its own labels."""
 
     def __init__(self, kit: Kit, layout: db.Layout, cell: db.Cell):
         self.kit = kit
@@ -110,6 +110,14 @@ class Flat:
         self.layout.dbu = layout.dbu
         self.cell = self.layout.create_cell(cell.name)
         self.cell.copy_tree(cell)
+
+        # Nets take their names from the top cell's labels, as in LVS. A
+        # group cell's port labels (S, G) would otherwise name nets of a
+        # block that joins them to others.
+        texts = [self.index(f"{metal}.text") for metal in METALS]
+        for child in self.cell.called_cells():
+            for index in texts:
+                self.layout.cell(child).shapes(index).clear()
         self.cell.flatten(True)
         self._regions = {}
         self._nets = None

@@ -8,7 +8,7 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, 
 
     pip install -e '.[test]'
 
-Build every cell into `build/gds`, `build/spice` and `build/lef`, and the OTA3 block netlist into `build/spice/ota3.spice`:
+Build every cell and the OTA3 block into `build/gds`, `build/spice` and `build/lef`:
 
     make
 
@@ -59,13 +59,28 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
 | XCOMPENSATION | `ota3_compensation` | `CapacitorArray`, no dummies | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
 
-R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and the block itself is listed with `layout = ""` until its own layout exists, which sign-off notes as not laid out while it holds every row to the schematic in the row's `/schematic` item.
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and so is the block, whose rows sign-off judges on the netlist that it extracts from the block's layout.
 
 The input group places M1 and M2 side by side, then MR and M6, each in an n-well of its own. MR and M6 form the 2:1 mirror that sets M6's current, so they sit side by side as M1 and M2 do, and they keep wells of their own, so that MR's body can be moved alone (the `mr_body_vdd` fault). A Metal2 track over the p+ ring's lower side joins the ties of the two VCM wells, so that the cell holds VCM as one net when sign-off checks it alone. The kit's deck finds nets by connectivity, so without the track it would see two VCM nets, and LVS would find the cell's one VCM port open (review case DR15). A dummy finger with gate, source and drain on its well sits at each outer end, beside M1 and beside M6, in a diffusion of its own 0.21 um from the device, so that the outer fingers of the group are not the last poly of the row. M5 and M9 hold one unit each, which no row can place on a common centroid, so they share one `Mirror` row (dABd) with joined gates. M7 is a `Mirror` of its own, because its current is set by the output loop and it matches no other device.
 
 The compensation array has no ring of dummy units. The ring would give the outer units the same surroundings as the inner ones, but the kit's cap_cmim model has no term for that, the rows are judged at the capacitor corners, and the ring took 1233 um2 (3250.45 against 2017.92 um2 in the sign-off runs of 07:21 and 08:51 UTC on 25 December 2026), more than a quarter of what the groups took with it. Without dummies the array has no VSS port.
 
 The resistor segments matter for stability. The kit's rhigh model puts half of a resistor's substrate capacitance at each end, so one long resistor hides the delay along it, while 16 segments spread it as the layout does. With 16 segments the loop through CC1, R, M5 and CC2 is much less damped: the design point of 24 December (IB 2 uA, R 1150 kOhm, CC1 1300 fF, CC2 520 fF) kept 108.0 deg of phase margin at ff_cold as one resistor (`python -m elect.sizing.study` at 23:13 UTC on 24 December 2026) and 13.6 deg as 16 segments, with three unity crossings (a sign-off run of the block at 01:38 UTC on 25 December 2026, on the schematic). `doc/ota3_sizing.rst` gives the study that now runs on the block netlist.
+
+## Block layout
+
+`Ota3.draw` writes the top cell `ota3` into `build/gds/ota3.gds`, and `Ota3.abstract` its LEF, `lef/ota3.lef`. The top cell holds one instance of each group cell and the wiring between them, and no device of its own. `elect/blocks/ota3_layout.py` places the groups from their drawn sizes, so a resized design point redraws the block as well.
+
+The devices sit under the MIM array. The NMOS groups and the output pair are stacked at the left, from the load pair at the bottom to the output pair at the top, mirrored so that their ports face a channel of Metal3 columns to their right. The resistor array stands on its side to the right of the channel, turned a quarter clockwise, so that its A ends leave at its top and its B ends at its bottom, both at the side that faces the channel. G34 runs from the B ends to the load pair's gate within the channel's lowest micrometres. The input group sits above them, over the channel, and the O1 and O2 columns rise into it and land on its M1 and M2 drain tracks, with the VSS column between them. The input group is placed as near the block's centre line as those two landings allow. Four Metal4 trunks between the devices and the input group carry O1 to the array's left edge, N2 to the input group's right edge and the array's right edge, and VDD and VSS to the left edge.
+
+The top plates leave the array past its outer columns on TopMetal1, CC1 on the left and CC2 on the right, each from the unit nearest its trunk, and come down through TopVia1, a Metal5 strip and Via4 to Metal4. OUT is taken from the bottom plates by a Via4 in a Metal5 strap between two rows of CC1 and another of CC2, onto a Metal4 line at the height of that gap. The kit's deck has no rule against MIM over devices, and the array covers the whole block but its edges.
+
+| Port | Layer | Edge |
+|---|---|---|
+| IB, INP, INN, VCM | Metal3 | top |
+| VDD, VSS, OUT | Metal4 | left |
+
+The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2177.12 um2 (51.1 by 42.605 um) in the run of `make test` from 10:00 UTC on 25 December 2026, against 3164.27 um2 for its seven groups side by side. The array and the two ways down from its top plates set the width, and the input group with the top ports the height. Every row is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.60 deg to spare (`doc/ota3_benches.rst`).
 
 ## Benches
 
@@ -89,7 +104,7 @@ To run one bench on the schematic while designing:
 
     signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
-Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches of `elect/blocks/ota3.py` in `tests/faults/` that the fault build turns into a new `cells/ota3.spice` with `make views`.
+Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds each patched generator in a copy and checks that it changes what its header says and nothing else.
 
 ## Cells
 
@@ -172,4 +187,4 @@ Extraction can't see a missing ring, and the kit's deck misses some spacings, so
 
 Nets come from the drawn connectivity (n-well, taps, contacts, metals and vias) and the labels on the metals, never from a cell's name. Two islands that carry the same label but have no drawn path between them are two nets, as they are to the kit's deck, so two VCM wells 1.0 um apart with a tie each and no metal between them fail `nwell_separation` (`tests/cases/nwell_vcm_not_joined.toml`, review case DR15). A well is bulk-driven when it holds a PMOS gate and its net is not VDD, which is why Mirror and Pair name the body of a PMOS cell VDD. `--inputs`, `--vdd` and `--vss` change the net names. A ring counts as closed only when its Activ is, and corners that only touch don't close it.
 
-The checks are stricter than the kit's deck in two places. The kit flags LU.b only for an N+ shape with no part within 20 um of a tie, while ours wants every point within 20 um. The kit also misses the space between two wide lines (M1.e, Mn.e, M1.f, Mn.f), which ours flags. Both are listed in `signoff/pending` as rows of the kit's deck. The test cases are TOML descriptions in `tests/cases/`, drawn by `tests/cases/draw.py`, and `python tests/cases/draw.py OUTDIR` writes them all as GDS for a run of the kit's deck.
+Nets are named by the labels of the checked top cell alone, as in LVS, so the port labels of a block's group cells don't name the block's nets. The checks are stricter than the kit's deck in two places. The kit flags LU.b only for an N+ shape with no part within 20 um of a tie, while ours wants every point within 20 um. The kit also misses the space between two wide lines (M1.e, Mn.e, M1.f, Mn.f), which ours flags. Both are listed in `signoff/pending` as rows of the kit's deck. The test cases are TOML descriptions in `tests/cases/`, drawn by `tests/cases/draw.py`, and `python tests/cases/draw.py OUTDIR` writes them all as GDS for a run of the kit's deck.
