@@ -36,7 +36,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the extracted netlist at all 21 corners, least 59.54 dB at ss_hot_0v76_rlow_chigh (sign-off run of ``make test`` from 10:00 UTC on 25 December 2026, 59.56 dB on the schematic at 07:21 UTC).
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the extracted netlist at all 21 corners, least 59.54 dB at ss_hot_0v76_rlow_chigh (sign-off run of ``make test`` from 10:34 UTC on 25 December 2026, 59.56 dB on the schematic).
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
@@ -66,7 +66,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, m6_narrow_layout and mr_body_vdd_layout patch the drawing alone, build with ``make`` and are caught by LVS of the block, and input_ring_gap opens every n+ ring and is caught by ``python3 -m elect check build/gds/ota3.gds``. r_short_gain waits under ``roadmap:extraction:ota3``.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, m6_narrow_layout and mr_body_vdd_layout patch the drawing alone, build with ``make`` and are caught by LVS of the block, and input_ring_gap opens every n+ ring and is caught by ``python3 -m elect check build/gds/ota3.gds``. r_short_gain, the same patch as r_short_lvs, is caught by the DC gain on the extracted netlist of the damaged layout, 38.92 to 40.87 dB.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -132,7 +132,7 @@ One reader took the requirements, the plan and the drafts of the repairs, device
      - signoff lock
      - The locked list holds ``ota3:faults:m6_narrow_layout``, ``ota3:faults:mr_body_vdd_layout`` and ``ota3:faults:input_ring_gap``, and ``signoff lock`` passed in the sign-off run of 08:51 UTC. The three faults come with the block layout and are not run yet, so the project's own list does not carry their rows.
 
-The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. The block layout now puts the MIM array over the devices, and the kit's deck passed it. Whether a layout that fails LVS is still extracted for r_short_gain was read and not run, and waits under ``roadmap:extraction:ota3``.
+The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. The block layout now puts the MIM array over the devices, and the kit's deck passed it. A layout that fails LVS is still extracted and simulated by sign-off, and r_short_gain reads 38.92 to 40.87 dB of DC gain on it (``doc/ota3_layout.rst``).
 
 Fourth round: the design point against the crossing grid
 ========================================================
@@ -201,7 +201,7 @@ The sizing package ``elect/sizing`` holds the design equations, device tables of
 
 The sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the 21 listed cells, seven of them the device groups of OTA3, and the guard_ring_spacing fault was caught by the kit DRC on ``ota3_input`` and the gate_strip_area fault on ``edge_bulk_pair_short``. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
 
-The sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026 added the block's own layout. It passed the kit DRC, LVS, the LEF check and extraction on all 22 cells, and judged every row on the netlist extracted from the block, where all binding rows and our own rows held at the 21 corners and over the input range, the phase margin with 0.60 deg to spare (45.60 deg at ss_hot_0v84_clow, 48.74 deg on the schematic). The faults cc1_quarter (22.62 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
+The sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026 holds the block's own layout, 2010.0 um2 under its MIM array (``doc/ota3_layout.rst``). It passed the kit DRC, LVS, the LEF check and extraction on all 22 cells, and judged every row on the netlist extracted from the block, where all binding rows and our own rows held at the 21 corners and over the input range, the phase margin with 0.99 deg to spare (45.99 deg at ss_hot_0v84_clow, 49.07 deg on the schematic of the same block). The faults cc1_quarter (23.49 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, r_short_gain, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

@@ -108,15 +108,15 @@ The same file checks the signs first. In open loop OUT rises with INP, and the r
 Figures at every corner
 =======================
 
-These are the figures of the sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026, on the netlist that sign-off extracted from the block's layout with Magic (``parasitics = "rc"``, wire resistance and capacitance), at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it. The schematic figures of the run of 08:51 UTC, before the layout existed, are kept in ``doc/ota3_values_schematic.csv``.
+These are the figures of the sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026, on the netlist that sign-off extracted from the block's layout with Magic (``parasitics = "rc"``, wire resistance and capacitance), at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it. ``doc/ota3_values_schematic.csv`` holds the same benches on the schematic of the same block (``signoff sim --schematic``, 10:49 UTC), and ``doc/ota3_layout.rst`` sets the two side by side.
 
 .. include:: ota3_corners.inc
 
 .. include:: ota3_range.inc
 
-The least figures over the rows are 59.54 dB of DC gain and 1.433 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.60 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.120 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every row is met, with 0.60 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
+The least figures over the rows are 59.54 dB of DC gain and 1.422 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.99 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.109 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every row is met, with 0.99 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
 
-On the schematic the same corners gave 59.56 dB, 1.481 MHz, 48.74 deg and 19.13 uA, and 55.31 dB and 1.148 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, which is the gate of M5 and M9 and a node of high resistance through R2, so its pole sits near the unity crossing. The first block layout ran O1 and O2 side by side on Metal4 trunks across the block and gave 43.62 deg at the same corner (sign-off run of 09:25 UTC on 25 December 2026), with 57 fF of wiring on O2, 26 fF of it to O1. The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg without the capacitors on O2 and 44.07 deg without those on G34, so G34, which the sizing had guarded with 10 fF, was not where the margin went. The layout was then drawn with O1 and O2 in one channel beside the resistors' A ends, landing straight on the input group's drain tracks with VSS between them, which leaves 37.0 fF on O2 (12.2 fF of it to O1), against 13.1 fF on G34, 54.2 fF on O1 and 60.2 fF on N2, all in the extracted netlist of the run above.
+On the schematic of the same block the same corners gave 59.56 dB, 1.466 MHz, 49.07 deg and 19.13 uA, and 55.31 dB and 1.135 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, which is the gate of M5 and M9 and a node of high resistance through R2, so its pole sits near the unity crossing. The first block layout ran O1 and O2 side by side on Metal4 trunks across the block and gave 43.62 deg at the same corner (sign-off run of 09:25 UTC on 25 December 2026), with 57 fF of wiring on O2, 26 fF of it to O1. The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg without the capacitors on O2 and 44.07 deg without those on G34, so G34, which the sizing had guarded with 10 fF, was not where the margin went. The layout was then drawn with O1 and O2 in one channel beside the resistors' A ends, landing straight on the input group's drain tracks with VSS between them, which leaves 35.9 fF on O2 (12.2 fF of it to O1), against 13.2 fF on G34, 53.4 fF on O1 and 58.9 fF on N2 in the extracted netlist of the run above.
 
 The input range
 ===============
@@ -178,11 +178,11 @@ The stretch benches
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make test`` from 10:00 to 10:12 UTC on 25 December 2026, on the extracted netlist, from ``doc/ota3_values.csv``:
+These are the figures of the sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026, on the extracted netlist, from ``doc/ota3_values.csv``:
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 9.20 mV over its 40 samples at tt, against the stretch row's 5 mV, and 8.04 mV on the schematic at 08:51 UTC. The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 59.01 dB), input_noise (most 205.8 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.31 to 20.01 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 7.50 mV over its 40 samples at tt, against the stretch row's 5 mV, 9.20 mV at 10:00 UTC on the extracted netlist with the MIM units of 4.595 um, and 8.04 mV on the schematic (08:51 and 10:49 UTC). The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 59.01 dB), input_noise (most 206.1 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.31 to 20.01 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
 The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.82 dB, against 18.15 dB from the bench. With R alone it would be 25.91 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
@@ -229,7 +229,7 @@ The output stage is class AB, so it is not what limits the slew. At the earlier 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. The patches that change the circuit change the netlist and the layout alike and are rebuilt with ``make views``, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults change the drawing alone and are rebuilt with ``make``, so LVS compares the damaged layout with the committed netlists. In the sign-off run of ``make test`` from 10:00 UTC on 25 December 2026, at the 21 corners:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. The patches that change the circuit change the netlist and the layout alike and are rebuilt with ``make views``, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults change the drawing alone and are rebuilt with ``make``, so LVS compares the damaged layout with the committed netlists. In the sign-off run of ``make test`` from 10:34 UTC on 25 December 2026, at the 21 corners:
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +239,9 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - Target
      - Result
    * - cc1_quarter
-     - the block generator builds CC1 from a quarter of the point's units, 5 in place of 21
+     - the block generator builds CC1 from a quarter of the point's units, 4 in place of 16
      - phase_margin
-     - caught, 22.62 to 37.45 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
+     - caught, 23.49 to 38.07 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
      - M6 narrowed to a quarter of its width, 1.125 um, in the netlist and the layout
      - systematic_offset
@@ -262,6 +262,10 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - Metal1 over every resistor segment from end pad to end pad, in the layout alone
      - lvs of ota3
      - caught, no rhigh left in the layout and O1, O2 and G34 one net
+   * - r_short_gain
+     - the same patch
+     - dc_gain
+     - caught, 38.92 to 40.87 dB over the 21 corners, as sign-off extracts and simulates the layout that failed LVS
    * - m6_narrow_layout
      - M6 drawn at half its finger width, 2.25 um, in the layout alone
      - lvs of ota3

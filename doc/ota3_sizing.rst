@@ -62,7 +62,7 @@ Design point
      - 4
      - 6.0
 
-R1 and R2 are 900 kOhm each at 27 C (278 um of 0.5 um rhigh), CC1 is 681 fF and CC2 is 1102 fF. The block draws each resistor as 16 rhigh segments of 17.27 um and the capacitors from cap_cmim units of 32.4 fF, 21 for CC1 and 34 for CC2. Each mirror group is built from one unit finger, so every current is a whole-count ratio of IB. M5 takes half the current of M4 and matches M6, and M8 gives exactly the current that M7 sinks, so no systematic offset is designed in. The input devices are 9 um wide, the limit that keeps their bulk current in range (review finding DR13). The supply current is 18 uA by the mirror ratios, so the plan's budget of 20 uA stands.
+R1 and R2 are 900 kOhm each at 27 C (278 um of 0.5 um rhigh), CC1 is 681 fF and CC2 is 1102 fF. The block draws each resistor as 16 rhigh segments of 17.27 um. The window sized the capacitors in steps of 32.4 fF, 21 for CC1 and 34 for CC2, and the sizing runs build them so. The drawn block takes cap_cmim units of 43.0 fF, 16 for CC1 (688 fF) and 26 for CC2 (1118 fF), because 42 of those fill a grid of seven by six with no slot left and save area (``doc/ota3_layout.rst``). Each mirror group is built from one unit finger, so every current is a whole-count ratio of IB. M5 takes half the current of M4 and matches M6, and M8 gives exactly the current that M7 sinks, so no systematic offset is designed in. The input devices are 9 um wide, the limit that keeps their bulk current in range (review finding DR13). The supply current is 18 uA by the mirror ratios, so the plan's budget of 20 uA stands.
 
 The earlier point (IB of 3 uA, R of 850 kOhm, CC1 of 900 fF, CC2 of 750 fF, input fingers of 4.5 by 0.5 um and NMOS fingers of 2 by 2 um) met every row at the 15 corners but lost its phase margin with rhigh at its high corner and the die cold: 16.71 deg with three unity crossings at ff, -20 C, 0.84 V, res_wcs and cap_bcs (review finding DR17). Its netlist is kept as ``tests/cases/ota3_earlier_point.spice``.
 
@@ -337,7 +337,7 @@ These are the mirror ratios at VCM. Above VCM the input pair carries less. The s
 Area
 ====
 
-CC1 and CC2 together are 1782 fF, which is 1188 um2 of cap_cmim at 1.5 fF/um2 by the search's hand figure (the block draws 55 units of 21.1 um2 each), and they can sit over the devices. The two resistors are 278 um of 0.5 um rhigh each, 556 um2 by the same figure. The device gates add 71.5 um2, so the layout should stay well under the plan's 5000 um2. Drawn with their rings, dummies and tracks, the seven group cells take 3164.27 um2 side by side in the sign-off run of 08:51 UTC on 25 December 2026: 2017.92 um2 for the capacitor array, 537.89 um2 for the resistors and 608.46 um2 for the transistor groups (the cell table of ``README.md``).
+CC1 and CC2 together are 1782 fF, which is 1188 um2 of cap_cmim at 1.5 fF/um2 by the search's hand figure (the block draws 42 units of 28.1 um2 each, 1180 um2), and they can sit over the devices. The two resistors are 278 um of 0.5 um rhigh each, 556 um2 by the same figure. The device gates add 71.5 um2, so the layout should stay well under the plan's 5000 um2. Drawn with their rings, dummies and tracks, the seven group cells take 3033.35 um2 side by side in the sign-off run of ``make test`` from 10:34 UTC on 25 December 2026: 1886.99 um2 for the capacitor array of 42 units of 5.3 um, 537.89 um2 for the resistors and 608.47 um2 for the transistor groups. The block puts the array over the rest and measures 2010.0 um2 (``doc/ota3_layout.rst``).
 
 Device tables
 =============

@@ -1,17 +1,23 @@
-"""Tables of doc/ota3_benches.rst from the values of a sign-off run.
+"""Tables of doc/ota3_benches.rst and doc/ota3_layout.rst from the values of sign-off runs.
 
     python3 doc/tables.py [VALUES]   # default doc/ota3_values.csv, a copy of
                                      # build/signoff/ota3/spec/values.csv
+
+The worst value of every row on the schematic (doc/ota3_values_schematic.csv)
+and after extraction (VALUES) go side by side into ota3_compare.inc.
 """
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from elect import values
 
 HERE = Path(__file__).resolve().parent
 VALUES = HERE / "ota3_values.csv"
+SCHEMATIC = HERE / "ota3_values_schematic.csv"
+LIMITS = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3.toml")
 HEADER = ".. written by python3 doc/tables.py from {name}; do not edit"
 
 # (file, title, INP levels above VCM or None for the rows without them, columns of (row, heading, format))
@@ -69,12 +75,75 @@ def table(values: dict, title: str, level, columns, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def limits(paths=LIMITS) -> dict:
+    """{row: (min, max, unit)} of every [[spec]] row of the configuration files."""
+    found = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SystemExit(f"tables: cannot read {path}: {error}")
+        for row in rows:
+            if "min" not in row and "max" not in row:
+                raise SystemExit(f"tables: {path}: the row {row.get('name')} has no limit")
+            found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return found
+
+
+def worst(rows: list[dict], low, high) -> dict:
+    """The row's value farthest on the failing side: the least against a minimum, the
+    greatest against a maximum, the farthest from the middle of a window."""
+    if low is not None and high is not None:
+        middle = (low + high) / 2
+        return max(rows, key=lambda row: abs(row["value"] - middle))
+    if low is not None:
+        return min(rows, key=lambda row: row["value"])
+    return max(rows, key=lambda row: row["value"])
+
+
+def place(where: str) -> str:
+    corner, _, level = where.partition(" inp_above=")
+    if not level:
+        return where
+    return f"{corner}, INP at VCM" if float(level) == 0 else f"{corner}, INP {level} V above VCM"
+
+
+def compare(schematic: Path, extracted: Path, bounds: dict) -> str:
+    """The worst value of each row on the two netlists, in the order of the limits."""
+    tables = {}
+    for name, path in (("schematic", schematic), ("extracted", extracted)):
+        try:
+            tables[name] = values.read(path)
+        except values.ValuesError as error:
+            raise SystemExit(f"tables: {error}")
+    lines = [HEADER.format(name=f"{schematic.name} and {extracted.name}"), "",
+             ".. csv-table:: Worst value of every row",
+             "   :header: Row, Limit, Schematic, Extracted", ""]
+    for row, (low, high, unit) in bounds.items():
+        limit = " to ".join(f"{value:g}" for value in (low, high) if value is not None)
+        limit = f"{'at least ' if high is None else 'at most ' if low is None else ''}{limit} {unit}"
+        cells = []
+        for name in ("schematic", "extracted"):
+            found = [item for item in tables[name] if item["row"] == row]
+            if not found:
+                cells.append("not measured")
+                continue
+            item = worst(found, low, high)
+            cells.append(f"{item['value']:.4g} {item['unit']}, {place(item['where'])}")
+        if cells == ["not measured", "not measured"]:
+            raise SystemExit(f"tables: no value of {row} on either netlist")
+        lines.append(f"   {row}, {limit}, \"{cells[0]}\", \"{cells[1]}\"")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv: list[str]) -> int:
     path = Path(argv[0]) if argv else VALUES
-    values = read(path)
+    values_read = read(path)
     for file, title, level, columns in TABLES:
-        (HERE / file).write_text(table(values, title, level, columns, path.name))
+        (HERE / file).write_text(table(values_read, title, level, columns, path.name))
         print(f"wrote {HERE / file}")
+    (HERE / "ota3_compare.inc").write_text(compare(SCHEMATIC, path, limits()))
+    print(f"wrote {HERE / 'ota3_compare.inc'}")
     return 0
 
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 import pytest
 
 from elect.blocks import Ota3
-from elect.blocks.ota3 import PORTS, RESISTOR_SEGMENTS, capacitor_units, segment_length_um
+from elect.blocks.ota3 import CAPACITOR_UNIT_UM, PORTS, RESISTOR_SEGMENTS, capacitor_units, segment_length_um
 from elect.primitives import BulkPair
 from elect.primitives.capacitor_array import unit_farad
 from elect.sizing.ota3 import read_point
@@ -144,7 +144,7 @@ def test_resized_point_redraws_the_resistor(point):
 
 
 def test_capacitor_units_round_to_the_nearest(point):
-    unit = unit_farad(4.595, 4.595)
+    unit = unit_farad(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)
     assert capacitor_units(27.49 * unit) == 27
     assert capacitor_units(27.51 * unit) == 28
     assert capacitor_units(0.2 * unit) == 1
@@ -203,3 +203,22 @@ def test_unequal_wells_drawn_to_their_devices(draw, kit):
     assert widths[0] > widths[1]
     space = wells[1].bbox().left - wells[0].bbox().right
     assert space == round(kit.rule("NW.b1") * 1000)
+
+
+@pytest.mark.parametrize("unit_um, message", [(2.395, "outside the allowed range"), (73.0, "unit = 8005.18 fF is outside"),
+                                              (5.302, "off the 0.005 um grid"), ("5.3", "is not a number")])
+def test_block_refuses_a_bad_capacitor_unit(point, unit_um, message):
+    with pytest.raises(ValueError, match=message):
+        Ota3(point, unit_um=unit_um)
+
+
+@pytest.mark.parametrize("unit_um", [2.4, 72.95])
+def test_block_takes_the_capacitor_unit_limits(point, unit_um):
+    assert Ota3(point, unit_um=unit_um).groups()["compensation"].w == unit_um
+
+
+def test_sizing_runs_build_the_step_unit_and_the_block_its_own(point):
+    drawn = Ota3(point).groups()["compensation"]
+    sized = Ota3(point, unit_um=4.595).groups()["compensation"]
+    assert (drawn.w, drawn.counts) == (CAPACITOR_UNIT_UM, (16, 26))
+    assert (sized.w, sized.counts) == (4.595, (21, 34))

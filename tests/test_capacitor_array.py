@@ -206,7 +206,7 @@ def test_dummies_tied_only_to_themselves(draw):
 
     assert not vias.is_empty()
     assert (vias - top).is_empty() and (vias - bottom).is_empty()
-    assert len(units_on(drawing, top)) == 9 * 10 - (21 + 34)
+    assert len(units_on(drawing, top)) == 9 * 8 - (16 + 26)
 
 
 def test_no_dummies_no_vss(draw):
@@ -257,29 +257,29 @@ def test_port_order_top_plate_first():
     assert COMPENSATION.ports == ["T1", "B1", "T2", "B2"]
     name, ports, units = subcircuit(COMPENSATION.netlist())
     assert (name, ports) == ("ota3_compensation", COMPENSATION.ports)
-    assert len(units) == 21 + 34
+    assert len(units) == 16 + 26
     assert RINGED.ports == ["T1", "B1", "T2", "B2", "VSS"]
-    assert len(subcircuit(RINGED.netlist())[2]) == 9 * 10
+    assert len(subcircuit(RINGED.netlist())[2]) == 9 * 8
 
 
 def test_units_are_kit_devices_with_their_size():
     lines = [line.split() for line in COMPENSATION.netlist().splitlines() if line.startswith("X")]
 
     assert {tuple(words[1:3]) for words in lines} == {("T1", "B1"), ("T2", "B2")}
-    assert {tuple(words[3:]) for words in lines} == {("cap_cmim", "w=4.595u", "l=4.595u")}
+    assert {tuple(words[3:]) for words in lines} == {("cap_cmim", "w=5.3u", "l=5.3u")}
     assert [words for words in lines if any(word.lower().startswith("m=") for word in words)] == []
 
 
 # Capacitance of the built cell at 1 MHz against the hand figures
 
 # Hand calculation at tt (cornerCAP.lib cap_typ, capacitors_mod.lib cmim_core):
-# CJ = 1.5 fF/um2 of MIM and CJSW = 40 aF/um of its edge. One 4.595 um unit:
-#   area       4.595 * 4.595 = 21.114025 um2, 21.114025 * 1.5 fF = 31.6710 fF
-#   perimeter  4 * 4.595 = 18.38 um,           18.38 * 0.04 fF   =  0.7352 fF
-#   unit                                                           32.4062 fF
-#   CC1  21 units   680.531 fF (design point 680.531 fF)
-#   CC2  34 units  1101.812 fF (design point 1101.81 fF)
-HAND = {"T1": (21, 680.5310e-15), "T2": (34, 1101.8121e-15)}
+# CJ = 1.5 fF/um2 of MIM and CJSW = 40 aF/um of its edge. One 5.3 um unit:
+#   area       5.3 * 5.3 = 28.09 um2,   28.09 * 1.5 fF  = 42.135 fF
+#   perimeter  4 * 5.3 = 21.2 um,       21.2 * 0.04 fF  =  0.848 fF
+#   unit                                                  42.983 fF
+#   CC1  16 units   687.728 fF (design point 680.531 fF)
+#   CC2  26 units  1117.558 fF (design point 1101.81 fF)
+HAND = {"T1": (16, 687.728e-15), "T2": (26, 1117.558e-15)}
 
 
 @pytest.fixture(scope="module")
@@ -295,16 +295,16 @@ def readings(built_netlist):
 
 
 def test_hand_figures_within_two_percent_of_design_point():
-    assert HAND["T1"][1] == pytest.approx(0.680531e-12, rel=0.02)
-    assert HAND["T2"][1] == pytest.approx(1.10181e-12, rel=0.02)
+    assert HAND["T1"][1] == pytest.approx(0.680531e-12, rel=0.02, abs=0)
+    assert HAND["T2"][1] == pytest.approx(1.10181e-12, rel=0.02, abs=0)
     assert COMPENSATION.counts == (HAND["T1"][0], HAND["T2"][0])
-    assert COMPENSATION.unit_farad == pytest.approx(32.40624e-15, rel=1e-5)
+    assert COMPENSATION.unit_farad == pytest.approx(42.983e-15, rel=1e-5, abs=0)
 
 
 def test_array_capacitance_matches_hand(readings):
     assert problems(readings, HAND) == []
-    assert readings["T1"].farad == pytest.approx(HAND["T1"][1], rel=0.05)
-    assert readings["T2"].farad == pytest.approx(HAND["T2"][1], rel=0.05)
+    assert readings["T1"].farad == pytest.approx(HAND["T1"][1], rel=0.05, abs=0)
+    assert readings["T2"].farad == pytest.approx(HAND["T2"][1], rel=0.05, abs=0)
     assert all(unit.startswith("XC1_") for unit in readings["T1"].driven)
     assert all(unit.startswith("XC2_") for unit in readings["T2"].driven)
 
@@ -332,10 +332,10 @@ def all_swapped(netlist):
 
 
 @pytest.mark.parametrize("fault, expected", [
-    (left_out, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
-    (counted_twice, r"^T1 drives 22 units by their top plate, the hand count is 21$"),
-    (one_swapped, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
-    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 34$"),
+    (left_out, r"^T1 drives 15 units by their top plate, the hand count is 16$"),
+    (counted_twice, r"^T1 drives 17 units by their top plate, the hand count is 16$"),
+    (one_swapped, r"^T1 drives 15 units by their top plate, the hand count is 16$"),
+    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 26$"),
 ], ids=["left_out", "counted_twice", "one_swapped", "all_swapped"])
 def test_wrong_netlist_fails_the_comparison(built_netlist, fault, expected):
     wrong = fault(built_netlist)

@@ -65,3 +65,64 @@ def test_missing_value_of_a_corner_fails():
     columns = (("dc_gain", "DC gain (dB)", "{:.2f}"), ("gbw", "GBW (MHz)", "{:.3f}"))
     with pytest.raises(SystemExit, match="no value of gbw at ss"):
         tables.table(values, "At VCM", None, columns, "values.csv")
+
+
+# the side-by-side table
+
+def rows(*pairs):
+    return [{"row": "r", "where": where, "value": value, "unit": "dB", "netlist": "layout"} for where, value in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_failing_side_in_either_order(order):
+    found = rows(("tt", 60.0), ("ss", 59.5), ("ff", 61.0))[::order]
+    assert tables.worst(found, 55, None)["where"] == "ss"
+    assert tables.worst(found, None, 70)["where"] == "ff"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_window_is_farthest_from_its_middle(order):
+    found = rows(("tt", -0.07), ("ss", 0.09), ("ff", -0.02))[::order]
+    assert tables.worst(found, -5, 5)["where"] == "ss"
+
+
+def test_places_name_the_input_level():
+    assert tables.place("ss_hot inp_above=0.15") == "ss_hot, INP 0.15 V above VCM"
+    assert tables.place("ss_hot inp_above=0") == "ss_hot, INP at VCM"
+    assert tables.place("tt, sigma of 40 samples") == "tt, sigma of 40 samples"
+
+
+def write(path, lines):
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_compare_puts_both_netlists_side_by_side(tmp_path):
+    schematic = write(tmp_path / "s.csv", ["dc_gain,tt,60.2,dB,schematic", "dc_gain,ss,59.6,dB,schematic"])
+    extracted = write(tmp_path / "e.csv", ["dc_gain,tt,60.1,dB,layout", "dc_gain,ss,59.5,dB,layout",
+                                           "area,the bounding box of ota3,2010,um2,layout"])
+    text = tables.compare(schematic, extracted, {"dc_gain": (55, None, "dB"), "area": (None, 15000, "um2")})
+    assert '   dc_gain, at least 55 dB, "59.6 dB, ss", "59.5 dB, ss"' in text
+    assert '   area, at most 15000 um2, "not measured", "2010 um2, the bounding box of ota3"' in text
+
+
+def test_compare_fails_on_a_row_that_neither_netlist_holds(tmp_path):
+    schematic = write(tmp_path / "s.csv", ["dc_gain,tt,60.2,dB,schematic"])
+    with pytest.raises(SystemExit, match="no value of gbw on either netlist"):
+        tables.compare(schematic, schematic, {"gbw": (1, None, "MHz")})
+
+
+def test_limits_refuse_a_row_without_a_limit_and_a_garbled_file(tmp_path):
+    bare = tmp_path / "bare.toml"
+    bare.write_text('[[spec]]\nname = "gbw"\nfigure = "loop.gbw_mhz"\n')
+    with pytest.raises(SystemExit, match="the row gbw has no limit"):
+        tables.limits((bare,))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    with pytest.raises(SystemExit, match="cannot read"):
+        tables.limits((garbled,))
+
+
+def test_committed_comparison_is_the_script_output():
+    expected = tables.compare(tables.SCHEMATIC, tables.VALUES, tables.limits())
+    assert (tables.HERE / "ota3_compare.inc").read_text() == expected

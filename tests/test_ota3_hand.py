@@ -242,9 +242,9 @@ def test_wrapper_geometry():
     kit = kit_junction()
     # AS, PS, AD and PD as ngspice's show reports them for M1 (9 um, 2 fingers) and M6 (4.5 um, 1)
     source, drain = device_junctions(9e-6, 2, kit)
-    assert source == pytest.approx((3.06e-12, 19.36e-6 - 9e-6, 9e-6))
-    assert drain == pytest.approx((1.71e-12, 9.76e-6 - 9e-6, 9e-6))
-    assert device_junctions(4.5e-6, 1, kit)[0] == pytest.approx((1.53e-12, 9.68e-6 - 4.5e-6, 4.5e-6))
+    assert source == pytest.approx((3.06e-12, 19.36e-6 - 9e-6, 9e-6), rel=1e-6, abs=0)
+    assert drain == pytest.approx((1.71e-12, 9.76e-6 - 9e-6, 9e-6), rel=1e-6, abs=0)
+    assert device_junctions(4.5e-6, 1, kit)[0] == pytest.approx((1.53e-12, 9.68e-6 - 4.5e-6, 4.5e-6), rel=1e-6, abs=0)
 
 
 def test_junction_current():

@@ -79,7 +79,7 @@ GRID_EDGE = {"r": 1150e3, "cc2": 1000e-15}
 
 def test_netlist_is_the_block(point):
     text = study.netlist(point)
-    assert text == Ota3(point, name=study.SUBCIRCUIT).netlist()
+    assert text == Ota3(point, name=study.SUBCIRCUIT, unit_um=ota3.CAPACITOR_STEP_UM).netlist()
     found = subcircuits(text)
     ports, lines = found[study.SUBCIRCUIT]
     assert ports == ["INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS"]

@@ -4,7 +4,6 @@ from dataclasses import replace
 
 import pytest
 
-from elect.blocks.ota3 import capacitor_units
 from elect.sizing import ota3, study, window
 from elect.sizing.margins import Reading
 from elect.sizing.tables import PROCESSES, SimulationError
@@ -40,7 +39,7 @@ def test_committed_point_holds_the_window(point, tables, pool):
 
 
 def test_one_unit_less_cc2_misses_the_margin(point, tables, pool):
-    smaller = window.with_units(point, capacitor_units(point.cc1), capacitor_units(point.cc2) - 1)
+    smaller = window.with_units(point, window.steps(point.cc1), window.steps(point.cc2) - 1)
     [miss] = evaluate(smaller, tables, pool).misses()
     assert miss.startswith("phase margin")
 
@@ -62,7 +61,7 @@ def test_quarter_cc1_misses_the_margin(point, tables, pool):
 
 
 def test_units_round_trip(point):
-    assert window.with_units(point, capacitor_units(point.cc1), capacitor_units(point.cc2)) == point
+    assert window.with_units(point, window.steps(point.cc1), window.steps(point.cc2)) == point
 
 
 # floors

@@ -10,9 +10,9 @@ from elect.blocks.ota3_layout import Floorplan
 from elect.build import flatten_names
 from elect.kit import Kit
 from elect.lef import write_macro
-from elect.primitive import Primitive, check_name, new_layout
+from elect.primitive import Primitive, check_grid, check_name, check_range, new_layout
 from elect.primitives import BulkGroup, CapacitorArray, Mirror, Pair, ResistorArray
-from elect.primitives.capacitor_array import least_space, unit_farad
+from elect.primitives.capacitor_array import LEAST_SIDE_UM, least_space, unit_farad
 from elect.sizing.ota3 import RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM, DesignPoint
 
 PORTS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS")
@@ -21,8 +21,9 @@ PORTS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS")
 RHIGH_END_OHM_UM = 160.0
 RESISTOR_SEGMENTS = 16
 
-# one MIM unit for both capacitors, 32.4 fF
-CAPACITOR_UNIT_UM = 4.595
+# One MIM unit for both capacitors, 43.0 fF. At the design point 16 and 26 of
+# them fill seven columns of six rows over the devices with no slot left.
+CAPACITOR_UNIT_UM = 5.3
 
 
 def segment_length_um(r_ohm: float, segments: int = RESISTOR_SEGMENTS) -> float:
@@ -32,8 +33,8 @@ def segment_length_um(r_ohm: float, segments: int = RESISTOR_SEGMENTS) -> float:
     return kitmod.snap(length)
 
 
-def capacitor_units(farad: float) -> int:
-    return max(1, round(farad / unit_farad(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)))
+def capacitor_units(farad: float, unit_um: float = CAPACITOR_UNIT_UM) -> int:
+    return max(1, round(farad / unit_farad(unit_um, unit_um)))
 
 
 @dataclass(frozen=True)
@@ -42,16 +43,21 @@ class Ota3:
 
     point: the sized design point, elect/sizing/ota3.toml
     name: the top subcircuit
+    unit_um: side of the square MIM unit that CC1 and CC2 are built from
     """
 
     point: DesignPoint
     name: str = "ota3"
+    unit_um: float = CAPACITOR_UNIT_UM
     kit: Kit = field(default_factory=Kit, repr=False, compare=False)
 
     def __post_init__(self):
         check_name(self.name)
         if not isinstance(self.point, DesignPoint):
             raise ValueError(f"point = {self.point!r} is not a DesignPoint")
+        check_range("unit_um", self.unit_um, LEAST_SIDE_UM, kitmod.MIM_SIDE_UM[1])
+        check_grid("unit_um", self.unit_um)
+        self.groups()
 
     @property
     def ports(self) -> list[str]:
@@ -60,7 +66,7 @@ class Ota3:
     def groups(self) -> dict[str, Primitive]:
         """The device groups by role, each one primitive drawn from the design point."""
         p, n, q = self.point.pmos_input, self.point.nmos, self.point.pmos_output
-        cc1, cc2 = capacitor_units(self.point.cc1), capacitor_units(self.point.cc2)
+        cc1, cc2 = capacitor_units(self.point.cc1, self.unit_um), capacitor_units(self.point.cc2, self.unit_um)
         return {
             # M1 and M2 side by side, then MR and M6 in VCM wells of their own
             "input": BulkGroup(f"{self.name}_input", finger=p.finger_um, l=p.l_um,
@@ -88,9 +94,9 @@ class Ota3:
                                        segments=RESISTOR_SEGMENTS, resistors=2),
             # CC1 and CC2, OUT on both bottom plates
             "compensation": CapacitorArray(
-                f"{self.name}_compensation", w=CAPACITOR_UNIT_UM, l=CAPACITOR_UNIT_UM,
+                f"{self.name}_compensation", w=self.unit_um, l=self.unit_um,
                 counts=(cc1, cc2), rows=math.ceil((cc1 + cc2) / math.ceil(math.sqrt(cc1 + cc2))),
-                space=least_space(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM), dummies=False),
+                space=least_space(self.unit_um, self.unit_um), dummies=False),
         }
 
     def connections(self) -> dict[str, dict[str, str]]:

@@ -67,6 +67,7 @@ class Floorplan:
         self.columns: list[Column] = []
         self.trunks = {}
         self.trunk_ends = {}
+        self.input_y = 0
 
     # placement
 
@@ -204,8 +205,10 @@ class Floorplan:
         (ring,) = [pin for pin in self.nets("resistors")["VSS"] if pin.level == 1]
         channel["VSS"].stubs.append(self.stub("resistors", ring, channel["VSS"].x, grid_down(gaps[0])))
 
-        band = max(stack_top, outline.top + 2 * TURN) + CLEAR
-        self.trunks = {net: band + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
+        # Metal4 trunks cross the resistor array above the stack, so that the
+        # input group can sit right above the resistors' bends
+        self.trunks = {net: stack_top + CLEAR + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
+        self.input_y = max(self.trunks[TRUNKS[-1]], outline.top + 2 * TURN) + CLEAR
         for column in self.columns:
             column.trunk = self.trunks.get(column.net)
         return channel
@@ -214,7 +217,7 @@ class Floorplan:
         """Places the input group above the trunks, as near the centre line as the channel's
         landings allow, and returns the block height it needs."""
         input_width, input_height = self.size("input")
-        y = self.trunks[TRUNKS[-1]] + CLEAR
+        y = self.input_y
         self.placed["input"] = db.Trans(db.Vector(0, y))
         nets = self.nets("input")
         tracks = {net: self.track("input", [pin for pin in nets[net] if pin.level == 2][0]) for net in INTO_INPUT}
@@ -268,7 +271,7 @@ class Floorplan:
     def compensation(self, width: int) -> int:
         """Places the MIM array over the devices and takes both top plates and OUT down to Metal4."""
         array = self.block.groups()["compensation"]
-        array_width, array_height = self.size("compensation")
+        array_width, _ = self.size("compensation")
         self.place("compensation", grid_down((width - array_width) // 2), 0)
         mim = db.Region(self.cells["compensation"].begin_shapes_rec(self.paint.layer("MIM.drawing")))
         corner = mim.bbox().transformed(self.placed["compensation"]).p1
@@ -309,7 +312,7 @@ class Floorplan:
             x_strap = min(xs, key=lambda value: abs(value - out.x))
             self.wiring.via(4, x_strap, gap_y)
             self.reach("OUT", x_strap)
-        return corner.y + array_height
+        return self.outline("compensation").top
 
     def descend(self, net: str, unit: db.Box, side: int) -> None:
         """Takes a top plate out past the array's edge and down to its Metal4 trunk."""

@@ -67,7 +67,7 @@ class Row:
 def netlist(point: ota3.DesignPoint, node_caps: tuple = ()) -> str:
     """The block netlist under the name the benches instantiate, with any added
     capacitors inside its top subcircuit."""
-    text = Ota3(point, name=SUBCIRCUIT).netlist()
+    text = Ota3(point, name=SUBCIRCUIT, unit_um=ota3.CAPACITOR_STEP_UM).netlist()
     if not node_caps:
         return text
     head, tail = text.rsplit(".ends", 1)

@@ -1,0 +1,80 @@
+"""Wiring capacitance of each net in a netlist that Magic extracted with resistance.
+
+    python3 -m elect.parasitics NETLIST [NET ...]
+
+Magic splits a net into pieces named NET__piece, so every piece is counted to
+its net, and net names are compared without case. A capacitor between two
+nets counts to both, and once to the total.
+"""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
+
+
+class ParasiticsError(ValueError):
+    pass
+
+
+def net(node: str) -> str:
+    return node.split("__")[0].upper()
+
+
+def farad(text: str) -> float:
+    found = VALUE.match(text)
+    if not found or found.group(2).lower() not in SCALE:
+        raise ParasiticsError(f"cannot read the capacitance {text!r}")
+    return float(found.group(1)) * SCALE[found.group(2).lower()]
+
+
+def read(path: Path) -> tuple[dict[str, float], float]:
+    """Capacitance to each net and the total of every capacitor, in farad."""
+    if not path.is_file():
+        raise ParasiticsError(f"{path}: no such file")
+    nets, total, count = defaultdict(float), 0.0, 0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise ParasiticsError(f"{path}:{number}: a capacitor needs two nodes and a value: {line!r}")
+        value = farad(words[3])
+        first, second = net(words[1]), net(words[2])
+        nets[first] += value
+        if second != first:
+            nets[second] += value
+        total += value
+        count += 1
+    if not count:
+        raise ParasiticsError(f"{path}: no capacitor found")
+    return dict(nets), total
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m elect.parasitics")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("nets", nargs="*", help="nets to print (default: all)")
+    args = parser.parse_args(argv)
+    try:
+        nets, total = read(args.netlist)
+    except ParasiticsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    wanted = [name.upper() for name in args.nets] or sorted(nets)
+    missing = [name for name in wanted if name not in nets]
+    if missing:
+        print(f"error: {args.netlist}: no capacitor on {', '.join(missing)}", file=sys.stderr)
+        return 2
+    for name in wanted:
+        print(f"{name} = {nets[name] * 1e15:.2f} fF")
+    print(f"total = {total * 1e15:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -59,11 +59,11 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
 | XCOMPENSATION | `ota3_compensation` | `CapacitorArray`, no dummies | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
 
-R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 4.595 um units (32.41 fF). MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and so is the block, whose rows sign-off judges on the netlist that it extracts from the block's layout.
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 5.3 um units (42.98 fF), 16 for CC1 (687.7 fF) and 26 for CC2 (1117.6 fF), 1.1 and 1.4 % above the design point. The sizing runs (`elect/sizing`) build the same block from 4.595 um units (32.41 fF), the step in which the window sized CC1 and CC2, through `Ota3(point, unit_um=...)`. MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and so is the block, whose rows sign-off judges on the netlist that it extracts from the block's layout.
 
 The input group places M1 and M2 side by side, then MR and M6, each in an n-well of its own. MR and M6 form the 2:1 mirror that sets M6's current, so they sit side by side as M1 and M2 do, and they keep wells of their own, so that MR's body can be moved alone (the `mr_body_vdd` fault). A Metal2 track over the p+ ring's lower side joins the ties of the two VCM wells, so that the cell holds VCM as one net when sign-off checks it alone. The kit's deck finds nets by connectivity, so without the track it would see two VCM nets, and LVS would find the cell's one VCM port open (review case DR15). A dummy finger with gate, source and drain on its well sits at each outer end, beside M1 and beside M6, in a diffusion of its own 0.21 um from the device, so that the outer fingers of the group are not the last poly of the row. M5 and M9 hold one unit each, which no row can place on a common centroid, so they share one `Mirror` row (dABd) with joined gates. M7 is a `Mirror` of its own, because its current is set by the output loop and it matches no other device.
 
-The compensation array has no ring of dummy units. The ring would give the outer units the same surroundings as the inner ones, but the kit's cap_cmim model has no term for that, the rows are judged at the capacitor corners, and the ring took 1233 um2 (3250.45 against 2017.92 um2 in the sign-off runs of 07:21 and 08:51 UTC on 25 December 2026), more than a quarter of what the groups took with it. Without dummies the array has no VSS port.
+The compensation array has no ring of dummy units. The ring would give the outer units the same surroundings as the inner ones, but the kit's cap_cmim model has no term for that, the rows are judged at the capacitor corners, and the ring took 1233 um2 (3250.45 against 2017.92 um2 for the array of 4.595 um units in the sign-off runs of 07:21 and 08:51 UTC on 25 December 2026), more than a quarter of what the groups took with it. Without dummies the array has no VSS port.
 
 The resistor segments matter for stability. The kit's rhigh model puts half of a resistor's substrate capacitance at each end, so one long resistor hides the delay along it, while 16 segments spread it as the layout does. With 16 segments the loop through CC1, R, M5 and CC2 is much less damped: the design point of 24 December (IB 2 uA, R 1150 kOhm, CC1 1300 fF, CC2 520 fF) kept 108.0 deg of phase margin at ff_cold as one resistor (`python -m elect.sizing.study` at 23:13 UTC on 24 December 2026) and 13.6 deg as 16 segments, with three unity crossings (a sign-off run of the block at 01:38 UTC on 25 December 2026, on the schematic). `doc/ota3_sizing.rst` gives the study that now runs on the block netlist.
 
@@ -71,7 +71,7 @@ The resistor segments matter for stability. The kit's rhigh model puts half of a
 
 `Ota3.draw` writes the top cell `ota3` into `build/gds/ota3.gds`, and `Ota3.abstract` its LEF, `lef/ota3.lef`. The top cell holds one instance of each group cell and the wiring between them, and no device of its own. `elect/blocks/ota3_layout.py` places the groups from their drawn sizes, so a resized design point redraws the block as well.
 
-The devices sit under the MIM array. The NMOS groups and the output pair are stacked at the left, from the load pair at the bottom to the output pair at the top, mirrored so that their ports face a channel of Metal3 columns to their right. The resistor array stands on its side to the right of the channel, turned a quarter clockwise, so that its A ends leave at its top and its B ends at its bottom, both at the side that faces the channel. G34 runs from the B ends to the load pair's gate within the channel's lowest micrometres. The input group sits above them, over the channel, and the O1 and O2 columns rise into it and land on its M1 and M2 drain tracks, with the VSS column between them. The input group is placed as near the block's centre line as those two landings allow. Four Metal4 trunks between the devices and the input group carry O1 to the array's left edge, N2 to the input group's right edge and the array's right edge, and VDD and VSS to the left edge.
+The devices sit under the MIM array. The NMOS groups and the output pair are stacked at the left, from the load pair at the bottom to the output pair at the top, mirrored so that their ports face a channel of Metal3 columns to their right. The resistor array stands on its side to the right of the channel, turned a quarter clockwise, so that its A ends leave at its top and its B ends at its bottom, both at the side that faces the channel. G34 runs from the B ends to the load pair's gate within the channel's lowest micrometres. The input group sits above them, over the channel, and the O1 and O2 columns rise into it and land on its M1 and M2 drain tracks, with the VSS column between them. The input group is placed as near the block's centre line as those two landings allow. Four Metal4 trunks cross the block just above the stack, over the resistor array, and carry O1 to the array's left edge, N2 to the input group's right edge and the array's right edge, and VDD and VSS to the left edge. `doc/ota3_layout.rst` explains the floorplan with a picture, the area split and every row before and after extraction.
 
 The top plates leave the array past its outer columns on TopMetal1, CC1 on the left and CC2 on the right, each from the unit nearest its trunk, and come down through TopVia1, a Metal5 strip and Via4 to Metal4. OUT is taken from the bottom plates by a Via4 in a Metal5 strap between two rows of CC1 and another of CC2, onto a Metal4 line at the height of that gap. The kit's deck has no rule against MIM over devices, and the array covers the whole block but its edges.
 
@@ -80,7 +80,7 @@ The top plates leave the array past its outer columns on TopMetal1, CC1 on the l
 | IB, INP, INN, VCM | Metal3 | top |
 | VDD, VSS, OUT | Metal4 | left |
 
-The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2177.12 um2 (51.1 by 42.605 um) in the run of `make test` from 10:00 UTC on 25 December 2026, against 3164.27 um2 for its seven groups side by side. The array and the two ways down from its top plates set the width, and the input group with the top ports the height. Every row is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.60 deg to spare (`doc/ota3_benches.rst`).
+The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2010.0 um2 (50.0 by 40.2 um) in the run of `make test` from 10:34 UTC on 25 December 2026, against 3033.35 um2 for its seven groups side by side. The array and the two ways down from its top plates set both sides. Every row is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.99 deg to spare (`doc/ota3_benches.rst`).
 
 ## Benches
 
@@ -108,7 +108,7 @@ Our own rows in `signoff/ota3.toml` hold the binding limits over the input range
 
 ## Cells
 
-The group cells of OTA3 are drawn from the design point. The areas in this section are from the sign-off run of 08:51 UTC on 25 December 2026.
+The group cells of OTA3 are drawn from the design point. The areas in this section are from the sign-off run of `make test` from 10:34 UTC on 25 December 2026.
 
 | Cell | Primitive | Stands for | Ports | Area (um2) |
 |---|---|---|---|---|
@@ -118,9 +118,9 @@ The group cells of OTA3 are drawn from the design point. The areas in this secti
 | `ota3_sink` | `Mirror(sg13_lv_nmos, finger=1.5, l=2, ratios=(4,))` | M7, placed dAAAAd | D1 G S VSS | 78.42 |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD | 51.97 |
 | `ota3_resistors` | `ResistorArray(w=0.5, l=17.27, segments=16, resistors=2)` | R1 and R2, 899.9 kOhm each at tt | A1 B1 A2 B2 VSS | 537.89 |
-| `ota3_compensation` | `CapacitorArray(w=4.595, l=4.595, counts=(21, 34), rows=7, space=1.44, dummies=False)` | CC1 (0.681 pF) and CC2 (1.102 pF) at tt | T1 B1 T2 B2 | 2017.92 |
+| `ota3_compensation` | `CapacitorArray(w=5.3, l=5.3, counts=(16, 26), rows=6, space=1.44, dummies=False)` | CC1 (0.688 pF) and CC2 (1.118 pF) at tt | T1 B1 T2 B2 | 1886.99 |
 
-The seven groups take 3164.27 um2 side by side, 1146.35 um2 of it without the capacitor array, which the plan puts over the devices. Four more cells draw primitives between their edges in arrangements that the block does not use (a BulkPair on its own, a split BulkPair, a Mirror of three outputs and a PMOS Mirror), so that those are signed off as well.
+The seven groups take 3033.35 um2 side by side, 1146.36 um2 of it without the capacitor array, which lies over the devices in the block. Four more cells draw primitives between their edges in arrangements that the block does not use (a BulkPair on its own, a split BulkPair, a Mirror of three outputs and a PMOS Mirror), so that those are signed off as well.
 
 | Cell | Primitive | Variant | Area (um2) |
 |---|---|---|---|
@@ -166,7 +166,7 @@ A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm a
 
 `CapacitorArray` places cap_cmim units of one size, drawn by the kit's cmim PCell, in a grid of `rows` rows. The capacitors take the grid column by column in snake order, up one column and down the next, so that the units of each capacitor are neighbours. A ring of dummy units closes the grid, and any slots left at the end of the grid are dummies too. `dummies=False` leaves both out. Neighbouring units of one capacitor are joined by 2 um straps on TopMetal1 for the top plates and on Metal5 for the bottom plates. The dummies have both plates on VSS, tied by a TopVia1 in every strap between two dummies. Each capacitor's ports are labelled over its first unit, the top plate (T1, T2, ...) on TopMetal1 and the bottom plate (B1, B2, ...) on Metal5. VSS is labelled on both plates of a corner dummy.
 
-The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 4.595 um unit of `ota3_compensation` this is 1.44 um, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
+The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 5.3 um unit of `ota3_compensation` this is 1.44 um, as it was for the 4.595 um unit it had before, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
 
 The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge, so a finger must hold its tracks: 0.895 um for two tracks and 0.5 um more for each further one. The gate strip above a row is one contact row under a Metal1 strip 0.29 um tall. Over a single gate of 0.31 um or less that strip would hold less than the 0.09 um2 of M1.d, so it is widened about the gate until it holds that area (to 0.32 um for any gate up to 0.3 um), in BulkPair, Mirror and Pair alike. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
 
