@@ -42,7 +42,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
      - MR gets a VCM n-well of its own, and the signed-off benches print figures of the ports only.
      - The mr_body_vdd fault, which should raise the supply current to 62 to 74 uA.
-     - MR and M6 are separate devices of the input group ``ota3_input``, each in a VCM well of its own, and the benches probe port nets only. The netlist half of mr_body_vdd ties MR's well to VDD and is caught by the supply-current row on the schematic, 43.1 to 58.0 uA over the 21 corners at today's point (``doc/ota3_benches.rst``). The layout half, mr_body_vdd_layout, draws MR's well on VDD and leaves the netlist as it is, and LVS of the block catches it.
+     - MR and M6 are separate devices of the input group ``ota3_input``, each in a VCM well of its own, and the benches probe port nets only. mr_body_vdd ties MR's well to VDD in the netlist and the layout alike and is caught by the supply-current row on the extracted netlist, 42.99 to 57.82 uA over the 21 corners (``doc/ota3_benches.rst``). The layout half, mr_body_vdd_layout, draws MR's well on VDD and leaves the netlist as it is, and LVS of the block catches it.
    * - DR5
      - medium
      - Tables against current density miss the model's dependence on finger width. A 30 um single PMOS finger carries about a fifth of the expected current, and mixed finger widths in the pseudo-mirrors leave about 9 mV of follower offset.
@@ -66,7 +66,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - A ring spacing that the ring's own parameter check refuses stops the build, and a stopped build is no catch. A quarter of M6 is not a whole unit count, and one entry cannot target the supply current or the gain.
      - Each fault patches the drawing or netlist code after the parameter check with values the primitive can represent, builds with ``make``, and has one named entry for each target.
      - The fault list of ``signoff/ota3.toml``.
-     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter, m6_narrow_current, m6_narrow_gain, m6_narrow_offset and mr_body_vdd patch the design point or the block generator after the parameter checks and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, m6_narrow_layout and mr_body_vdd_layout patch the drawing alone, build with ``make`` and are caught by LVS of the block, and input_ring_gap opens every n+ ring and is caught by ``python3 -m elect check build/gds/ota3.gds``. r_short_gain, the same patch as r_short_lvs, is caught by the DC gain on the extracted netlist of the damaged layout, 38.92 to 40.87 dB.
+     - guard_ring_spacing runs today and patches the drawing code of ``GuardRing.place`` in ``elect/primitives/guard_ring.py``, after the ring's parameter check, so every ring is drawn 0.4 um inside its spacing. gate_strip_area patches ``rows.gate_strip`` so that the Metal1 strip over a single short gate is never widened, and the kit DRC catches it with M1.d on the edge cells. ``tests/test_faults.py`` checks that every patch still applies to the sources. cc1_quarter and mr_body_vdd patch the block generator, and m6_narrow_current, m6_narrow_gain and m6_narrow_offset the input group's generator, after the parameter checks, in the netlist and the layout alike, and build with ``make views``. cc1_quarter, m6_narrow_offset and mr_body_vdd are caught, and the two others survive as the plan expected and are listed in ``signoff/pending``. r_short_lvs, m6_narrow_layout and mr_body_vdd_layout patch the drawing alone, build with ``make`` and are caught by LVS of the block, and input_ring_gap opens every n+ ring and is caught by ``python3 -m elect check build/gds/ota3.gds``. r_short_gain, the same patch as r_short_lvs, is caught by the DC gain on the extracted netlist of the damaged layout, 38.92 to 40.87 dB.
    * - DR9
      - medium
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
@@ -130,7 +130,7 @@ One reader took the requirements, the plan and the drafts of the repairs, device
      - The block-layout draft adds three faults (m6_narrow_layout, mr_body_vdd_layout, input_ring_gap) and says a survivor stays listed, but the locked pending list had no rows for them, so a survivor would turn SIGNOFF OPEN into FAIL with no legal way to list it.
      - Rows for the three faults added to the locked pending list before the issue was filed.
      - signoff lock
-     - The locked list holds ``ota3:faults:m6_narrow_layout``, ``ota3:faults:mr_body_vdd_layout`` and ``ota3:faults:input_ring_gap``, and ``signoff lock`` passed in the sign-off run of 08:51 UTC. The three faults come with the block layout and are not run yet, so the project's own list does not carry their rows.
+     - The locked list holds ``ota3:faults:m6_narrow_layout``, ``ota3:faults:mr_body_vdd_layout`` and ``ota3:faults:input_ring_gap``, and ``signoff lock`` passed in the sign-off run of 08:51 UTC. The three faults run with the block layout and are caught, so the project's own list does not carry their rows.
 
 The reader also noted, without a run, that CC1's bottom plate is about 1300 um2 of Metal5 and that Metal4 routing under it couples into whichever node the plate carries. ``ota3_compensation`` puts OUT on the Metal5 bottom plate of both capacitors and O1 and N2 on the TopMetal1 top plates, so the plate's parasitic lands on the load. The block layout now puts the MIM array over the devices, and the kit's deck passed it. A layout that fails LVS is still extracted and simulated by sign-off, and r_short_gain reads 38.92 to 40.87 dB of DC gain on it (``doc/ota3_layout.rst``).
 
@@ -178,7 +178,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - ``cc1_quarter.patch`` holds IB, R, CC1 and CC2 as context, so a new R makes it fail to apply. ``m6_narrow.patch`` looks for ``w=4.5u``, so with M6 at two fingers it changes nothing and m6_narrow_offset survives.
      - Patches renewed at the new point, each failing loudly when its target is missing, every fault run before the point lands.
      - The fault list of signoff/ota3.toml.
-     - ``cc1_quarter.patch`` now patches the block generator, which builds CC1 from a quarter of the point's units, so it carries no value of the point. ``m6_narrow.patch`` narrows every finger of M6 that it finds in the built netlist and stops the build with an error when the count found differs from the point's. Both apply with ``patch --dry-run --fuzz=0`` in ``tests/test_faults.py``. ``tests/test_faults.py`` also applies ``m6_narrow.patch`` to a copy of the sources, checks that M6 is narrowed to 1.125 um, and checks that the build stops when no finger of M6 is found. In the sign-off run of 07:21 UTC at the new point cc1_quarter was caught (30.26 to 42.96 deg over the 21 corners) and m6_narrow_offset was caught (29.94 mV at tt).
+     - ``cc1_quarter.patch`` now patches the block generator, which builds CC1 from a quarter of the point's units, so it carries no value of the point. ``m6_narrow.patch`` now narrows the device named M6 in the input group's generator, in its netlist and its drawing, so it carries no value of the point either. Both apply with ``patch --dry-run --fuzz=0`` in ``tests/test_faults.py``, which also builds the patched input group in a copy and checks that M6 alone is narrowed to 1.125 um in both views. The earlier form of the patch, which stopped the build when it found no M6 in the netlist, went with the move to the generator. In the sign-off run of 07:21 UTC at the new point cc1_quarter was caught (30.26 to 42.96 deg over the 21 corners) and m6_narrow_offset was caught (29.94 mV at tt).
    * - DR22
      - medium
      - With IB at 1 uA, mr_body_vdd draws 27.9 to 35.6 uA over the 15 corners, under the 40 uA row, so the fault survives.
@@ -203,7 +203,7 @@ The sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, a
 
 The sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026 holds the block's own layout, 2010.0 um2 under its MIM array (``doc/ota3_layout.rst``). It passed the kit DRC, LVS, the LEF check and extraction on all 22 cells, and judged every row on the netlist extracted from the block, where all binding rows and our own rows held at the 21 corners and over the input range, the phase margin with 0.99 deg to spare (45.99 deg at ss_hot_0v84_clow, 49.07 deg on the schematic of the same block). The faults cc1_quarter (23.49 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, r_short_gain, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
 
-No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the schematic as far as the parts exist, and the rest waits for the layout or the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
+No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the extracted netlist of the block as far as the parts exist, and the rest waits for the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 
 Further cases
 =============

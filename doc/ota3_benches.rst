@@ -114,9 +114,9 @@ These are the figures of the sign-off run of ``make test`` from 10:34 to 10:48 U
 
 .. include:: ota3_range.inc
 
-The least figures over the rows are 59.54 dB of DC gain and 1.422 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.99 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.109 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every row is met, with 0.99 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
+The least figures over the rows are 59.54 dB of DC gain and 1.422 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.99 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.109 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every binding row and every row of our own is met, with 0.99 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
 
-On the schematic of the same block the same corners gave 59.56 dB, 1.466 MHz, 49.07 deg and 19.13 uA, and 55.31 dB and 1.135 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, which is the gate of M5 and M9 and a node of high resistance through R2, so its pole sits near the unity crossing. The first block layout ran O1 and O2 side by side on Metal4 trunks across the block and gave 43.62 deg at the same corner (sign-off run of 09:25 UTC on 25 December 2026), with 57 fF of wiring on O2, 26 fF of it to O1. The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg without the capacitors on O2 and 44.07 deg without those on G34, so G34, which the sizing had guarded with 10 fF, was not where the margin went. The layout was then drawn with O1 and O2 in one channel beside the resistors' A ends, landing straight on the input group's drain tracks with VSS between them, which leaves 35.9 fF on O2 (12.2 fF of it to O1), against 13.2 fF on G34, 53.4 fF on O1 and 58.9 fF on N2 in the extracted netlist of the run above.
+On the schematic of the same block the same corners gave 59.56 dB, 1.466 MHz, 49.07 deg and 19.13 uA, and 55.31 dB and 1.135 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, the gate of M5 and M9, whose pole sits near the unity crossing. ``doc/ota3_layout.rst`` gives the wiring of each net, the first layout that missed the row and the channel that mended it.
 
 The input range
 ===============

@@ -2,11 +2,11 @@
 OTA3 layout
 ===========
 
-The OTA3 block is one top cell, ``ota3``, that places the seven group cells once each and wires them. The MIM array of CC1 and CC2 lies over the devices and sets the block's size, and everything else fits under it. ``Ota3.draw`` in ``elect/blocks/ota3.py`` builds the cell from the design point, and ``elect/blocks/ota3_layout.py`` holds the floorplan, so a resized point redraws the block.
+The OTA3 block is one top cell, ``ota3``, that places the seven group cells once each and wires them. The MIM array of CC1 and CC2 lies over the devices, and with the strips beside it that take its top plates down it sets the block's size. Everything else fits under it. ``Ota3.draw`` in ``elect/blocks/ota3.py`` builds the cell from the design point, and ``elect/blocks/ota3_layout.py`` holds the floorplan, so a resized point redraws the block.
 
 .. figure:: ota3_layout.png
 
-   The block from ``build/gds/ota3.gds``, drawn by ``python3 doc/render.py`` with the array's Metal5, MIM, TopVia1 and TopMetal1 hidden. The outer frame is the block's boundary, and the frame just inside it the array's.
+   The block from ``build/gds/ota3.gds``, drawn by ``python3 doc/render.py`` with the array's Metal5, MIM, TopVia1 and TopMetal1 hidden. The outer frame is the block's boundary. The array's boundary shares its top and bottom and lies 1.53 um inside it at either side.
 
 Floorplan
 =========
@@ -35,7 +35,7 @@ The kit's DRC deck has no rule against MIM over devices, and passes the block as
 Area
 ====
 
-The block is 50.0 by 40.2 um, 2010.0 um2 by sign-off's area figure in the run of ``make test`` from 10:34 UTC on 25 December 2026. The array sets both sides. Its cell is 46.94 by 40.2 um, seven columns of six 5.3 um units at 6.74 um pitch, and the ways down from its top plates add 1.53 um on each side. Under it the parts take:
+The block is 50.0 by 40.2 um, 2010.0 um2 by sign-off's area figure in the run of ``make test`` from 10:34 UTC on 25 December 2026. The array's cell is 46.94 by 40.2 um, seven columns of six 5.3 um units at 6.74 um pitch, and the ways down from its top plates add 1.53 um on each side. Under it the parts take:
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The block is 50.0 by 40.2 um, 2010.0 um2 by sign-off's area figure in the run of
      - 2010.00
      - 100 %
 
-The capacitors lie over all of it, 1179.8 um2 of MIM in 42 units, 63 % of the array's cell. ``doc/ota3_sizing.rst`` estimated 1188 um2 of MIM for CC1 and CC2, 556 um2 of rhigh and 71.5 um2 of gates, and expected the layout well under the plan's 5000 um2 with the capacitors over the devices. The MIM came out as estimated. The rings, dummies, tracks and spaces of the groups take 8.5 times their gate area, and the block is the array's size, so the devices fit under the MIM with 37 % of its area left for wiring and room.
+The capacitors lie over all of it, 1179.8 um2 of MIM in 42 units, 63 % of the array's cell. ``doc/ota3_sizing.rst`` estimated 1188 um2 of MIM for CC1 and CC2, 556 um2 of rhigh and 71.5 um2 of gates, and expected the layout well under the plan's 5000 um2 with the capacitors over the devices. The MIM came out as estimated. The rings, dummies, tracks and spaces of the groups take 8.5 times their gate area, and still the devices fit under the MIM with 37 % of the block left for wiring and room.
 
 Each step below was signed off on its extracted netlist, except where the table says otherwise.
 
@@ -123,9 +123,9 @@ Sign-off extracts the block with Magic 8.3.629 on the kit's Magic tech file, wit
      - 19.22
      - M9, M10 and the gate of M8
 
-The sum of every capacitor, 316.06 fF, is the figure that sign-off reports as ``ota3.wiring_fF`` for the same run, 316.06 fF. Of O2's 35.92 fF, 12.22 fF is to O1, 12.23 fF to VSS and 4.34 fF to G34. The load pair alone, extracted by the same run, holds 7.88 fF between the drains of M3 and M4, whose tracks run side by side through both of its rows.
+The sum of every capacitor is 316.06 fF, the same as the figure that sign-off reports as ``ota3.wiring_fF`` for that run. Of O2's 35.92 fF, 12.22 fF is to O1, 12.23 fF to VSS and 4.34 fF to G34. The load pair alone, extracted by the same run, holds 7.88 fF between the drains of M3 and M4, whose tracks run side by side through both of its rows.
 
-O2 is the node that the layout must keep small. It is the gate of M5 and M9 and sees R2 and the first stage's output resistance, so its pole sits near the follower's unity crossing. The first layout ran O1 and O2 on Metal4 trunks across the whole block and gave O2 57 fF (26 fF of it to O1), and the phase margin fell from 48.74 deg on the schematic to 43.62 deg at ss_hot_0v84_clow (sign-off run of 09:25 UTC). The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg with O2's capacitors taken out, 46.53 deg with only the 26 fF from O1 to O2 taken out, and 44.07 deg with G34's taken out. The design point had been sized with 10 fF of wiring on G34 (``doc/ota3_sizing.rst``), and G34 came out at 13 fF, so the margin went to O2. The layout was redrawn with the channel, so that O2 stays beside the devices that it joins, and the margin came back to 45.60 deg, and to 45.99 deg with the larger MIM units.
+O2 is the node that the layout must keep small. It is the gate of M5 and M9 and sees R2 and the first stage's output resistance, so its pole sits near the follower's unity crossing. The first layout ran O1 and O2 on Metal4 trunks across the whole block and gave O2 57 fF (26 fF of it to O1), and the phase margin fell from 48.74 deg on the schematic to 43.62 deg at ss_hot_0v84_clow (sign-off run of 09:25 UTC). The AC part of the loop deck, run again by hand at that corner on copies of that extracted netlist, gave 49.71 deg with O2's capacitors taken out, 46.53 deg with only the 26 fF from O1 to O2 taken out, and 44.07 deg with G34's taken out. The design point had been sized with 10 fF of wiring on G34 (``doc/ota3_sizing.rst``). G34 came out at 13 fF, and all of G34's wiring was worth 0.45 deg in those runs against 6.1 deg for O2's, so the margin went to O2. The layout was redrawn with the channel, so that O2 stays beside the devices that it joins, and the margin came back to 45.60 deg, and to 45.99 deg with the larger MIM units.
 
 Rows on the schematic and after extraction
 ==========================================
@@ -141,4 +141,4 @@ The faults of the layout step are caught in the same run. r_short_lvs, m6_narrow
 Run time
 ========
 
-CI runs ``make test`` on a fresh clone, with pytest, the own checks and the sign-off run. On two cores (``taskset -c 0,1``), the clean clone of the block's first signed-off layout (commit d437b8c, from 10:13:55 to 10:38:48 UTC on 25 December 2026) took 24 min 53 s in all: pytest 141 s, and in sign-off drc 35 s, lvs 26 s, pex 31 s, spec 947 s and faults 386 s. The extracted netlists made spec and faults the long parts, as every bench now runs on a netlist of some 1700 lines with wire resistance. On six cores the run of ``make test`` from 10:34 to 10:48 UTC took 14 min 10 s, with drc 22 s, lvs 7 s, pex 8 s, spec 395 s and faults 328 s.
+CI runs ``make test`` on a fresh clone, with pytest, the own checks and the sign-off run. On two cores (``taskset -c 0,1``) the clean clone of commit 9b0293e, the block as this page describes it, took 24 min 30 s in all, from 10:54:09 to 11:18:39 UTC on 25 December 2026, well inside the hour that CI may take. pytest took 102 s, and in sign-off spec took 965 s and faults 386 s, with drc 23 s, lvs 18 s and pex 19 s. Sign-off runs some of its checks side by side, so these add up to more than the run. Spec and faults are the long parts, because every bench now runs on the extracted netlist of some 1700 lines with wire resistance. The block's first signed-off layout, commit d437b8c, took 24 min 53 s on two cores with the same split (spec 947 s, faults 386 s). On six cores the run of ``make test`` from 10:34 to 10:48 UTC took 14 min 10 s.

@@ -86,6 +86,8 @@ def limits(paths=LIMITS) -> dict:
         for row in rows:
             if "min" not in row and "max" not in row:
                 raise SystemExit(f"tables: {path}: the row {row.get('name')} has no limit")
+            if row.get("name") in found or "name" not in row:
+                raise SystemExit(f"tables: {path}: the row {row.get('name')} has no name or comes twice")
             found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
     return found
 

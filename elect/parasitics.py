@@ -1,11 +1,4 @@
-"""Wiring capacitance of each net in a netlist that Magic extracted with resistance.
-
-    python3 -m elect.parasitics NETLIST [NET ...]
-
-Magic splits a net into pieces named NET__piece, so every piece is counted to
-its net, and net names are compared without case. A capacitor between two
-nets counts to both, and once to the total.
-"""
+"""Wiring capacitance of each net in a flat netlist that Magic extracted with resistance."""
 
 import argparse
 import re
@@ -33,7 +26,11 @@ def farad(text: str) -> float:
 
 
 def read(path: Path) -> tuple[dict[str, float], float]:
-    """Capacitance to each net and the total of every capacitor, in farad."""
+    """Capacitance to each net and the total of every capacitor, in farad.
+
+    Magic splits a net into pieces named NET__piece, and each piece counts to
+    its net. A capacitor between two nets counts to both, and once to the total.
+    """
     if not path.is_file():
         raise ParasiticsError(f"{path}: no such file")
     nets, total, count = defaultdict(float), 0.0, 0
@@ -56,7 +53,8 @@ def read(path: Path) -> tuple[dict[str, float], float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m elect.parasitics")
+    parser = argparse.ArgumentParser(prog="python3 -m elect.parasitics",
+                                     description="wiring capacitance of each net of an extracted netlist")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs="*", help="nets to print (default: all)")
     args = parser.parse_args(argv)

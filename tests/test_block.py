@@ -212,6 +212,7 @@ def test_block_refuses_a_bad_capacitor_unit(point, unit_um, message):
         Ota3(point, unit_um=unit_um)
 
 
+# 2.4 um is the least side, and 72.95 um the largest unit under the PCell's 8 pF
 @pytest.mark.parametrize("unit_um", [2.4, 72.95])
 def test_block_takes_the_capacitor_unit_limits(point, unit_um):
     assert Ota3(point, unit_um=unit_um).groups()["compensation"].w == unit_um

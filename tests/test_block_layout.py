@@ -65,13 +65,16 @@ def test_drawing_stays_inside_the_boundary(block, drawn):
     assert (drawn_box.left, drawn_box.bottom, drawn_box.top) == (0, 0, boundary.top)
 
 
-def test_ports_sit_on_the_block_edge(block, drawn):
+@pytest.mark.parametrize("port, level, edge", [("IB", 3, "top"), ("INP", 3, "top"), ("INN", 3, "top"),
+                                               ("VCM", 3, "top"), ("VDD", 4, "left"), ("VSS", 4, "left"),
+                                               ("OUT", 4, "left")])
+def test_ports_sit_on_their_edge_and_layer(block, drawn, port, level, edge):
     layout, top = drawn
     frame = top.bbox()
     paint = Painter(block.kit, layout, top)
-    for port, shapes in pins(layout, paint, top, db.Trans()).items():
-        (pin,) = shapes
-        assert pin.box.left == frame.left or pin.box.top == frame.top, port
+    (pin,) = pins(layout, paint, top, db.Trans())[port]
+    assert pin.level == level
+    assert (pin.box.top == frame.top) if edge == "top" else (pin.box.left == frame.left)
 
 
 def test_capacitor_array_lies_over_the_devices(block, drawn):
@@ -86,7 +89,8 @@ def test_capacitor_array_lies_over_the_devices(block, drawn):
 def test_input_group_sits_above_the_load_pair_and_the_resistors(drawn):
     boxes = outlines(*drawn)
     above = boxes["ota3_input"].bottom
-    assert boxes["ota3_load_pair"].top < above and boxes["ota3_resistors"].top < above
+    assert all(boxes[name].top < above for name in ("ota3_load_pair", "ota3_second", "ota3_sink",
+                                                     "ota3_output_pair", "ota3_resistors"))
     centre = drawn[1].bbox().center().x
     assert abs(boxes["ota3_input"].center().x - centre) < boxes["ota3_input"].width() // 10
 
@@ -156,6 +160,22 @@ def test_pins_refuse_a_label_without_its_pin_shape(wiring, kit):
 def test_column_span_takes_stubs_trunk_and_top():
     assert Column("O1", 0, [300, 900], trunk=100).span() == (100, 900)
     assert Column("O1", 0, [900, 300], top=2000).span() == (300, 2000)
+
+
+def test_stub_refuses_a_pin_facing_away_from_its_column(block, drawn):
+    layout, top = drawn
+    plan = Floorplan(block, block.kit, layout, top, {"input": layout.cell("ota3_input")})
+    plan.placed["input"] = db.Trans()
+    with pytest.raises(RuntimeError, match="faces away from its column"):
+        plan.stub("input", Pin("O1", 2, db.Box(0, 4415, 2140, 4705)), 30000)
+
+
+def test_stub_refuses_a_ring_via_off_its_ring(block, drawn):
+    layout, top = drawn
+    plan = Floorplan(block, block.kit, layout, top, {"input": layout.cell("ota3_input")})
+    plan.placed["input"] = db.Trans()
+    with pytest.raises(RuntimeError, match="misses the pin VSS"):
+        plan.stub("input", Pin("VSS", 1, db.Box(1780, 1780, 26020, 2140)), -1000, 2400)
 
 
 def test_stub_refuses_a_pin_inside_its_cell(block, drawn):

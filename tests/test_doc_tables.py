@@ -126,3 +126,11 @@ def test_limits_refuse_a_row_without_a_limit_and_a_garbled_file(tmp_path):
 def test_committed_comparison_is_the_script_output():
     expected = tables.compare(tables.SCHEMATIC, tables.VALUES, tables.limits())
     assert (tables.HERE / "ota3_compare.inc").read_text() == expected
+
+
+def test_limits_refuse_a_row_given_twice(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    for path in (first, second):
+        path.write_text('[[spec]]\nname = "gbw"\nmin = 1\n')
+    with pytest.raises(SystemExit, match="the row gbw has no name or comes twice"):
+        tables.limits((first, second))

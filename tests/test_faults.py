@@ -54,7 +54,9 @@ activ = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["Activ.dr
 psd = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["pSD.drawing"])))
 nwell = db.Region(cell.begin_shapes_rec(layout.layer(*block.kit.layers["NWell.drawing"])))
 heights = sorted(polygon.bbox().height() for polygon in (activ & psd & nwell).merged().each())
-wells = sorted(net.name for net, _ in Flat(block.kit, layout, cell).nets("NWell"))
+wells = {}
+for net, region in Flat(block.kit, layout, cell).nets("NWell"):
+    wells[net.name] = wells.get(net.name, 0) + region.area()
 
 layout = new_layout()
 cell = groups["resistors"].draw(layout)
@@ -81,31 +83,35 @@ def clean(tmp_path_factory):
     return patched(tmp_path_factory, "clean")
 
 
+def others(found, name):
+    return {device: line for device, line in found["devices"].items() if device != name}
+
+
 def test_clean_copy_draws_m6_at_its_width(clean):
     assert " w=4.5u l=1u ng=1 " in clean["devices"]["XM6"]
     assert set(clean["heights"]) == {4500}
-    assert clean["wells"].count("VCM") == 1
     assert not any("A1" in net and "B1" in net for net in clean["metal1"])
 
 
-def test_m6_narrow_narrows_m6_in_both_views(tmp_path_factory):
+def test_m6_narrow_narrows_m6_in_both_views(tmp_path_factory, clean):
     found = patched(tmp_path_factory, "m6_narrow")
     assert " w=1.125u l=1u ng=1 " in found["devices"]["XM6"]
-    assert all(" w=9u " in found["devices"][name] for name in ("XMR", "XM1", "XM2"))
-    assert found["heights"].count(1125) == 1
+    assert others(found, "XM6") == others(clean, "XM6")
+    assert sorted(found["heights"]) == sorted(clean["heights"][1:] + [1125])
 
 
-def test_m6_narrow_layout_narrows_the_layout_alone(tmp_path_factory):
+def test_m6_narrow_layout_narrows_the_layout_alone(tmp_path_factory, clean):
     found = patched(tmp_path_factory, "m6_narrow_layout")
-    assert " w=4.5u l=1u ng=1 " in found["devices"]["XM6"]
-    assert found["heights"].count(2250) == 1
+    assert found["devices"] == clean["devices"]
+    assert sorted(found["heights"]) == sorted(clean["heights"][1:] + [2250])
 
 
-def test_mr_body_vdd_layout_moves_the_well_alone(tmp_path_factory):
+def test_mr_body_vdd_layout_moves_the_well_alone(tmp_path_factory, clean):
     found = patched(tmp_path_factory, "mr_body_vdd_layout")
-    assert found["devices"]["XMR"].split()[4] == "VCM"
-    assert found["wells"].count("VCM") == 1
-    assert "VDD" in found["wells"]
+    assert found["devices"] == clean["devices"]
+    moved = clean["wells"]["VCM"] - found["wells"]["VCM"]
+    assert 0.3 * clean["wells"]["VCM"] < moved < 0.7 * clean["wells"]["VCM"]
+    assert found["wells"]["VDD"] - clean["wells"]["VDD"] == moved
 
 
 def test_r_short_shorts_both_resistors_in_the_layout_alone(tmp_path_factory, clean):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from elect.draw import Painter, grid_down, middle
+from elect.draw import Painter, grid_down, grid_up, middle
 from elect.kit import Kit
 from elect.primitives.capacitor_array import snake
 from elect.wiring import PAD, TOP_PLATE, WIRE, Pin, Wiring, pins
@@ -23,7 +23,7 @@ LANDING = 300       # a column's cut to the end of the track it lands on
 
 # The NMOS groups and the output pair are stacked from the bottom, mirrored so
 # that their ports face the channel. The resistors stand turned on their side
-# across the channel, with both ends facing it.
+# beside the channel, with both ends facing it.
 STACK = ("load", "second", "sink", "output")
 
 # Channel columns from left to right. O1 and O2 rise into the input group and
@@ -88,7 +88,10 @@ class Floorplan:
         """The pins of a placed group by the block net that they carry."""
         found = {}
         connections = self.block.connections()[role]
-        for port, shapes in pins(self.layout, self.paint, self.cells[role], self.placed[role]).items():
+        labelled = pins(self.layout, self.paint, self.cells[role], self.placed[role])
+        if sorted(labelled) != sorted(connections):
+            raise RuntimeError(f"{role}: the cell labels {sorted(labelled)}, the block joins {sorted(connections)}")
+        for port, shapes in labelled.items():
             found.setdefault(connections[port], []).extend(shapes)
         return found
 
@@ -114,6 +117,8 @@ class Floorplan:
         box, outline = pin.box, self.outline(role)
         if pin.level == 1:
             y = middle(box.bottom, box.top) if y is None else y
+            if not box.bottom + PAD // 2 <= y <= box.top - PAD // 2:
+                raise RuntimeError(f"{role}: a Via1 at y = {y} nm misses the pin {pin.port} ({box})")
             end = box.right - PAD // 2 if x > box.right else box.left + PAD // 2
             if box.width() < 2 * PAD:
                 end = middle(box.left, box.right)
@@ -121,9 +126,13 @@ class Floorplan:
         elif pin.level != 2:
             raise RuntimeError(f"the pin {pin.port} on level {pin.level} has no stub rule")
         elif box.left == outline.left or box.right == outline.right:
+            if (box.left == outline.left) != (x < box.left):
+                raise RuntimeError(f"{role}: the pin {pin.port} faces away from its column at x = {x} nm")
             y = middle(box.bottom, box.top)
             end = box.right if x > box.right else box.left
         elif box.top == outline.top or box.bottom == outline.bottom:
+            if y is None:
+                raise RuntimeError(f"{role}: the pin {pin.port} on the top or bottom edge needs a height to bend at")
             end = middle(box.left, box.right)
             edge = box.top if box.top == outline.top else box.bottom
             self.wiring.wire(2, end, edge, end, y, PAD)
@@ -151,8 +160,9 @@ class Floorplan:
     def draw_columns(self) -> None:
         for column in self.columns:
             low, high = column.span()
-            if high > low:
-                self.wiring.wire(3, column.x, low, column.x, high)
+            if high == low:
+                raise RuntimeError(f"the {column.net} column at x = {column.x} nm joins nothing")
+            self.wiring.wire(3, column.x, low, column.x, high)
             if column.trunk is not None:
                 self.wiring.via(3, column.x, column.trunk)
                 self.reach(column.net, column.x)
@@ -218,13 +228,15 @@ class Floorplan:
         landings allow, and returns the block height it needs."""
         input_width, input_height = self.size("input")
         y = self.input_y
-        self.placed["input"] = db.Trans(db.Vector(0, y))
+        box = self.cells["input"].bbox()
+        self.placed["input"] = db.Trans(db.Vector(-box.left, y - box.bottom))
         nets = self.nets("input")
         tracks = {net: self.track("input", [pin for pin in nets[net] if pin.level == 2][0]) for net in INTO_INPUT}
         least = max(channel[net].x + LANDING - tracks[net].right for net in INTO_INPUT)
         most = min(channel[net].x - LANDING - tracks[net].left for net in INTO_INPUT)
         x = grid_down(min(max((width - input_width) // 2, least), most))
-        if x < least:
+        x = x if x >= least else grid_up(least)
+        if not least <= x <= most:
             raise RuntimeError("no place for the input group puts the channel's O1 and O2 on its tracks")
         self.place("input", x, y)
 
@@ -244,6 +256,8 @@ class Floorplan:
                     right[net].stubs.append(self.stub("input", pin, right[net].x))
         for column in (*left.values(), *right.values()):
             column.trunk = self.trunks.get(column.net)
+            if not 0 < column.x < width:
+                raise RuntimeError(f"the {column.net} column beside the input group falls outside the block")
 
         # the p+ ring at its lower left corner, the wells at their ties
         ring = [pin for pin in nets["VSS"] if pin.level == 1][0].box
@@ -307,6 +321,8 @@ class Floorplan:
         if not gaps:
             raise RuntimeError("no gap between rows holds a strap of every capacitor")
         _, gap_y, straps = min(gaps, key=lambda gap: gap[0])
+        if any(abs(gap_y - y) < TRUNK_PITCH for y in self.trunks.values()):
+            raise RuntimeError(f"the OUT line at y = {gap_y} nm comes within a trunk pitch of a trunk")
         self.trunks["OUT"] = out.trunk = gap_y
         for xs in straps.values():
             x_strap = min(xs, key=lambda value: abs(value - out.x))

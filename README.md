@@ -80,7 +80,7 @@ The top plates leave the array past its outer columns on TopMetal1, CC1 on the l
 | IB, INP, INN, VCM | Metal3 | top |
 | VDD, VSS, OUT | Metal4 | left |
 
-The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2010.0 um2 (50.0 by 40.2 um) in the run of `make test` from 10:34 UTC on 25 December 2026, against 3033.35 um2 for its seven groups side by side. The array and the two ways down from its top plates set both sides. Every row is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.99 deg to spare (`doc/ota3_benches.rst`).
+The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2010.0 um2 (50.0 by 40.2 um) in the run of `make test` from 10:34 UTC on 25 December 2026, against 3033.35 um2 for its seven groups side by side. The array and the two ways down from its top plates set both sides. Every binding row and every row of our own is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.99 deg to spare, and the stretch rows cmrr and offset_sigma are missed as on the schematic (`doc/ota3_benches.rst`).
 
 ## Benches
 
@@ -104,7 +104,7 @@ To run one bench on the schematic while designing:
 
     signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
-Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds each patched generator in a copy and checks that it changes what its header says and nothing else.
+Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `r_short_gain` plants the resistor short again and must fail the DC gain, which sign-off measures on the extracted netlist of the damaged layout. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds the generators patched by `m6_narrow`, `m6_narrow_layout`, `mr_body_vdd_layout` and `r_short` in a copy and checks that each changes what its header says and leaves the other devices as they are. The other patches are judged by the sign-off faults alone.
 
 ## Cells
 
@@ -166,7 +166,7 @@ A segment of width w and length l (in um) is 1360 l / (w - 0.08) + 160 / w ohm a
 
 `CapacitorArray` places cap_cmim units of one size, drawn by the kit's cmim PCell, in a grid of `rows` rows. The capacitors take the grid column by column in snake order, up one column and down the next, so that the units of each capacitor are neighbours. A ring of dummy units closes the grid, and any slots left at the end of the grid are dummies too. `dummies=False` leaves both out. Neighbouring units of one capacitor are joined by 2 um straps on TopMetal1 for the top plates and on Metal5 for the bottom plates. The dummies have both plates on VSS, tied by a TopVia1 in every strap between two dummies. Each capacitor's ports are labelled over its first unit, the top plate (T1, T2, ...) on TopMetal1 and the bottom plate (B1, B2, ...) on Metal5. VSS is labelled on both plates of a corner dummy.
 
-The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 5.3 um unit of `ota3_compensation` this is 1.44 um, as it was for the 4.595 um unit it had before, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
+The kit allows MIM sides from 1.14 um, but below 2.4 um the PCell draws a top plate 1.26 um wide, which fails TM1.a. So `CapacitorArray` refuses a side under 2.4 um or over 1000 um, a unit over the PCell's 8 pF and more MIM than the 174800 um2 of MIM.gR. The spacing between units must be at least `least_space(w, l)`, which keeps the bottom plates of neighbouring capacitors Mn.e apart (Mn.f once a unit's Metal5 is 10 um wide) and their top plates TM1.b apart. For the 5.3 um unit of `ota3_compensation` this is 1.44 um, and for a 2.4 um unit, whose top plate overhangs the MIM by 0.06 um on each side, it is 1.76 um.
 
 The transistor primitives refuse a finger wider than 10 um or narrower than 0.15 um, a finger under 0.3 um that is not a multiple of 10 nm, a length outside 0.13 to 10 um and any value off the 5 nm grid, with a `ValueError` that names the parameter, its value and the allowed range. Source, drain and gate leave each cell on Metal2 tracks that run over the devices and end at the cell edge, so a finger must hold its tracks: 0.895 um for two tracks and 0.5 um more for each further one. The gate strip above a row is one contact row under a Metal1 strip 0.29 um tall. Over a single gate of 0.31 um or less that strip would hold less than the 0.09 um2 of M1.d, so it is widened about the gate until it holds that area (to 0.32 um for any gate up to 0.3 um), in BulkPair, Mirror and Pair alike. ResistorArray refuses a width outside 0.5 to 10 um, a length outside 0.96 to 100 um (the lower ends are the kit's rhigh minimum), either off the 5 nm grid, and a segment count outside 1 to 64 or a resistor count outside 1 to 4.
 
