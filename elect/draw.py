@@ -88,10 +88,16 @@ class Painter:
 
     def via2(self, x: int, y: int) -> None:
         """One Via2 centred at (x, y) with Metal2 and Metal3 landing pads."""
+        self.via(2, x, y)
+
+    def via(self, level: int, x: int, y: int) -> None:
+        """One Via2, Via3 or Via4 centred at (x, y), with square pads on the metals below and above."""
+        if level not in (2, 3, 4):
+            raise ValueError(f"Via{level} is not one of Via2 to Via4")
         half = self.rule("Vn.a") // 2
         cap = self.rule("Vn.c1")
-        self.box("Via2.drawing", x - half, y - half, x + half, y + half)
-        for metal in ("Metal2.drawing", "Metal3.drawing"):
+        self.box(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
+        for metal in (f"Metal{level}.drawing", f"Metal{level + 1}.drawing"):
             self.box(metal, x - half - cap, y - half - cap, x + half + cap, y + half + cap)
 
     def tap(self, kind: str, x0: int, y0: int, x1: int, y1: int, contacts: bool = True) -> None:

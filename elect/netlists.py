@@ -7,7 +7,7 @@ from decimal import Decimal
 TRANSISTORS = {"sg13_lv_pmos", "sg13_lv_nmos"}
 PASSIVES = {"rhigh", "cap_cmim"}
 KIT_MODELS = TRANSISTORS | PASSIVES
-SCALES = {"": 0, "t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+SCALES = {"": 0, "t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 
 # Values are held as exact decimals, so a picometre is plenty of slack for w / ng.

@@ -1,13 +1,11 @@
 """Wiring capacitance of each net in a flat netlist that Magic extracted with resistance."""
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
+from elect import netlists
 
 
 class ParasiticsError(ValueError):
@@ -19,10 +17,13 @@ def net(node: str) -> str:
 
 
 def farad(text: str) -> float:
-    found = VALUE.match(text)
-    if not found or found.group(2).lower() not in SCALE:
+    try:
+        value = float(netlists.number(text))
+    except ValueError:
+        value = -1.0
+    if value < 0:
         raise ParasiticsError(f"cannot read the capacitance {text!r}")
-    return float(found.group(1)) * SCALE[found.group(2).lower()]
+    return value
 
 
 def read(path: Path) -> tuple[dict[str, float], float]:
@@ -33,10 +34,14 @@ def read(path: Path) -> tuple[dict[str, float], float]:
     """
     if not path.is_file():
         raise ParasiticsError(f"{path}: no such file")
+    try:
+        lines = netlists.logical_lines(path.read_text())
+    except ValueError as error:
+        raise ParasiticsError(f"{path}: {error}") from None
     nets, total, count = defaultdict(float), 0.0, 0
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in lines:
         words = line.split()
-        if not words or words[0][0] not in "Cc":
+        if words[0][0] not in "Cc":
             continue
         if len(words) != 4:
             raise ParasiticsError(f"{path}:{number}: a capacitor needs two nodes and a value: {line!r}")

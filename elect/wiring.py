@@ -63,15 +63,10 @@ class Wiring:
         """One cut from metal level to level + 1 at (x, y), with square pads on both."""
         if level == 1:
             self.paint.via1(x, y)
-            return
-        if level == 5:
+        elif level == 5:
             self.top_via(x, y)
-            return
-        half = self.paint.rule("Vn.a") // 2
-        pad = half + self.paint.rule("Vn.c1")
-        self.paint.box(f"Via{level}.drawing", x - half, y - half, x + half, y + half)
-        for metal in (level, level + 1):
-            self.paint.box(f"{metal_name(metal)}.drawing", x - pad, y - pad, x + pad, y + pad)
+        else:
+            self.paint.via(level, x, y)
 
     def top_via(self, x: int, y: int) -> None:
         """TopVia1 with its Metal5 pad and a TopMetal1 pad of the least TopMetal1 width."""

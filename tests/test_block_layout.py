@@ -184,3 +184,8 @@ def test_stub_refuses_a_pin_inside_its_cell(block, drawn):
     plan.placed["input"] = db.Trans()
     with pytest.raises(RuntimeError, match="not on the cell's edge"):
         plan.stub("input", Pin("O1", 2, db.Box(5000, 5000, 5290, 5290)), 0)
+
+
+def test_painter_refuses_a_via_it_does_not_draw(wiring):
+    with pytest.raises(ValueError, match="Via5 is not one of Via2 to Via4"):
+        wiring.paint.via(5, 0, 0)

@@ -35,6 +35,14 @@ def test_missing_file_or_no_capacitor_fails(tmp_path):
         read(empty)
 
 
+def test_continued_capacitor_line_counts(tmp_path):
+    path = tmp_path / "continued.spice"
+    path.write_text("C0 o1__a_1 VSS\n+ 2f\nC1 o1 VSS 1f\n")
+    nets, total = read(path)
+    assert nets["O1"] == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert total == pytest.approx(3e-15, rel=1e-9, abs=0)
+
+
 def test_short_capacitor_line_fails(tmp_path):
     path = tmp_path / "short.spice"
     path.write_text("C0 A 2f\n")

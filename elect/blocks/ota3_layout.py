@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from elect.draw import Painter, grid_down, grid_up, middle
+from elect.draw import Painter, grid_down, grid_up, middle, nm
 from elect.kit import Kit
 from elect.primitives.capacitor_array import snake
 from elect.wiring import PAD, TOP_PLATE, WIRE, Pin, Wiring, pins
@@ -289,8 +289,8 @@ class Floorplan:
         self.place("compensation", grid_down((width - array_width) // 2), 0)
         mim = db.Region(self.cells["compensation"].begin_shapes_rec(self.paint.layer("MIM.drawing")))
         corner = mim.bbox().transformed(self.placed["compensation"]).p1
-        pitch_x = round(array.w * 1000) + round(array.space * 1000)
-        pitch_y = round(array.l * 1000) + round(array.space * 1000)
+        pitch_x = nm(array.w) + nm(array.space)
+        pitch_y = nm(array.l) + nm(array.space)
         slots = array.slots
         first = next(slot for slot in snake(array.columns, array.rows) if slots.get(slot) == 0)
         plate = [pin for pin in self.nets("compensation")["O1"] if pin.level == 6][0].box
@@ -310,12 +310,12 @@ class Floorplan:
         wanted = middle(min(out.stubs), max(out.stubs))
         gaps = []
         for row in range(array.rows - 1):
-            gap_y = grid_down(corner.y + row * pitch_y + round(array.l * 1000) + round(array.space * 1000) // 2)
+            gap_y = grid_down(corner.y + row * pitch_y + nm(array.l) + nm(array.space) // 2)
             straps = {}
             for column in range(array.columns):
                 owner = slots.get((column, row))
                 if owner is not None and slots.get((column, row + 1)) == owner:
-                    straps.setdefault(owner, []).append(corner.x + column * pitch_x + middle(0, round(array.w * 1000)))
+                    straps.setdefault(owner, []).append(corner.x + column * pitch_x + middle(0, nm(array.w)))
             if len(straps) == len(array.counts):
                 gaps.append((abs(gap_y - wanted), gap_y, straps))
         if not gaps:
