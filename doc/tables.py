@@ -9,7 +9,6 @@ and after extraction (VALUES) go side by side into ota3_compare.inc.
 
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from elect import values
@@ -77,30 +76,10 @@ def table(values: dict, title: str, level, columns, name: str) -> str:
 
 def limits(paths=LIMITS) -> dict:
     """{row: (min, max, unit)} of every [[spec]] row of the configuration files."""
-    found = {}
-    for path in paths:
-        try:
-            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise SystemExit(f"tables: cannot read {path}: {error}")
-        for row in rows:
-            if "min" not in row and "max" not in row:
-                raise SystemExit(f"tables: {path}: the row {row.get('name')} has no limit")
-            if row.get("name") in found or "name" not in row:
-                raise SystemExit(f"tables: {path}: the row {row.get('name')} has no name or comes twice")
-            found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
-    return found
-
-
-def worst(rows: list[dict], low, high) -> dict:
-    """The row's value farthest on the failing side: the least against a minimum, the
-    greatest against a maximum, the farthest from the middle of a window."""
-    if low is not None and high is not None:
-        middle = (low + high) / 2
-        return max(rows, key=lambda row: abs(row["value"] - middle))
-    if low is not None:
-        return min(rows, key=lambda row: row["value"])
-    return max(rows, key=lambda row: row["value"])
+    try:
+        return values.limits(paths)
+    except values.ValuesError as error:
+        raise SystemExit(f"tables: {error}")
 
 
 def place(where: str) -> str:
@@ -130,7 +109,7 @@ def compare(schematic: Path, extracted: Path, bounds: dict) -> str:
             if not found:
                 cells.append("not measured")
                 continue
-            item = worst(found, low, high)
+            item = values.worst(found, low, high)
             cells.append(f"{item['value']:.4g} {item['unit']}, {place(item['where'])}")
         if cells == ["not measured", "not measured"]:
             raise SystemExit(f"tables: no value of {row} on either netlist")

@@ -1,7 +1,9 @@
-"""The values table, spec/values.csv, that signoff sim and signoff run leave in their folder."""
+"""The values table, spec/values.csv, that signoff sim and signoff run leave in their folder,
+and the limits of the [[spec]] rows that judge it."""
 
 import csv
 import math
+import tomllib
 from pathlib import Path
 
 COLUMNS = {"row", "where", "value", "unit", "netlist"}
@@ -30,3 +32,34 @@ def read(path: Path) -> list[dict]:
             raise ValuesError(f"{path}: cannot read the value of {row['row']} at {row['where']!r}")
         row["value"] = value
     return rows
+
+
+def limits(paths) -> dict[str, tuple]:
+    """(min, max, unit) of every [[spec]] row of the files, None where a side has no limit.
+    An unreadable file, a row without a name or a limit, or a row given twice raises ValuesError."""
+    found = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ValuesError(f"cannot read {path}: {error}") from error
+        for row in rows:
+            name = row.get("name")
+            if name is None or name in found:
+                raise ValuesError(f"{path}: the row {name} has no name or comes twice")
+            if "min" not in row and "max" not in row:
+                raise ValuesError(f"{path}: the row {name} has no limit")
+            found[name] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return found
+
+
+def worst(rows: list[dict], low, high) -> dict:
+    """The value farthest on the failing side: the least against a minimum alone, the
+    greatest against a maximum alone, the farthest from the middle of a window. The
+    first of equal values is kept."""
+    if low is not None and high is not None:
+        middle = (low + high) / 2
+        return max(rows, key=lambda row: abs(row["value"] - middle))
+    if low is not None:
+        return min(rows, key=lambda row: row["value"])
+    return max(rows, key=lambda row: row["value"])

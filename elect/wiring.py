@@ -6,10 +6,6 @@ import klayout.db as db
 
 from elect.draw import GRID_NM, Painter, grid_down, grid_up
 
-WIRE = 200          # Mn.a
-PAD = 290           # a 0.19 um cut and 0.05 um of metal around it (Vn.c1)
-LEAST_AREA = 144_000  # Mn.d, nm2
-TOP_PLATE = 1640    # TM1.a
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
@@ -44,16 +40,28 @@ def pins(layout: db.Layout, paint: Painter, cell: db.Cell, trans: db.Trans) -> d
 
 
 class Wiring:
-    """Draws straight wires and via stacks into a cell through a Painter."""
+    """Draws straight wires and via stacks into a cell through a Painter.
+
+    width: the least width of Metal2 to Metal5 (Mn.a)
+    pad: the square metal around a Via1 to Via4 cut (Vn.a, Vn.c1)
+    least_area: the least area of Metal2 to Metal5 in nm2 (Mn.d)
+    top_below, top_above: half sides of the Metal5 and TopMetal1 pads of a TopVia1
+    """
 
     def __init__(self, paint: Painter):
         self.paint = paint
+        self.width = paint.rule("Mn.a")
+        self.pad = paint.rule("Vn.a") + 2 * paint.rule("Vn.c1")
+        self.least_area = round(paint.kit.rule("Mn.d") * 1e6)
+        half = paint.rule("TV1.a") // 2
+        self.top_below = half + paint.rule("TV1.c")
+        self.top_above = max(half + paint.rule("TV1.d"), paint.rule("TM1.a") // 2)
 
-    def wire(self, level: int, x0: int, y0: int, x1: int, y1: int, width: int = WIRE) -> None:
+    def wire(self, level: int, x0: int, y0: int, x1: int, y1: int, width: int | None = None) -> None:
         """A horizontal or vertical wire between two centre points, ends covered by half a width."""
         if x0 != x1 and y0 != y1:
             raise ValueError(f"wire on {metal_name(level)} from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
-        half = width // 2
+        half = (self.width if width is None else width) // 2
         left, right = sorted((x0, x1))
         bottom, top = sorted((y0, y1))
         self.paint.box(f"{metal_name(level)}.drawing", grid_down(left - half), grid_down(bottom - half),
@@ -71,8 +79,7 @@ class Wiring:
     def top_via(self, x: int, y: int) -> None:
         """TopVia1 with its Metal5 pad and a TopMetal1 pad of the least TopMetal1 width."""
         half = self.paint.rule("TV1.a") // 2
-        below = half + self.paint.rule("TV1.c")
-        above = max(half + self.paint.rule("TV1.d"), TOP_PLATE // 2)
+        below, above = self.top_below, self.top_above
         self.paint.box("TopVia1.drawing", x - half, y - half, x + half, y + half)
         self.paint.box("Metal5.drawing", x - below, y - below, x + below, y + below)
         self.paint.box("TopMetal1.drawing", x - above, y - above, x + above, y + above)
@@ -85,12 +92,15 @@ class Wiring:
         """
         for level in range(low, high):
             self.via(level, x, y)
-        side = PAD // 2
-        length = grid_up(-(-LEAST_AREA // PAD)) // 2 + GRID_NM
+        side = self.pad // 2
+        length = grid_up(-(-self.least_area // self.pad)) // 2 + GRID_NM
         for level in range(low + 1, min(high, 5)):
             self.paint.box(f"{metal_name(level)}.drawing", x - side, y - length, x + side, y + length)
 
-    def label(self, net: str, level: int, x: int, y: int, width: int = WIRE, length: int = 2 * PAD) -> None:
-        """A port label on a pin box centred at (x, y)."""
+    def label(self, net: str, level: int, x: int, y: int, width: int | None = None,
+              length: int | None = None) -> None:
+        """A port label on a pin box centred at (x, y), a least-width line two pads long unless given."""
+        width = self.width if width is None else width
+        length = 2 * self.pad if length is None else length
         self.paint.label(net, metal_name(level), grid_down(x - width // 2), grid_down(y - length // 2),
                          grid_up(x + width // 2), grid_up(y + length // 2))

@@ -7,7 +7,6 @@
 """
 
 import sys
-import tomllib
 from pathlib import Path
 
 from elect import values
@@ -57,39 +56,22 @@ def read_values(folders) -> list[dict]:
 
 
 def worst(rows: list[dict], limits: dict) -> dict:
-    """The worst value of each row with its place: the least under a floor alone, the
-    greatest under a ceiling alone, and the largest magnitude between two limits."""
+    """The worst value of each row with its place, as elect.values.worst picks it."""
     found = {}
     for row in rows:
-        key = row["row"]
-        if key not in limits:
-            raise SystemExit(f"crossings: no limit for row {key!r}")
-        low, high = limits[key]
-        if low is not None and high is not None:
-            badness = abs(row["value"])
-        elif low is not None:
-            badness = -row["value"]
-        else:
-            badness = row["value"]
-        best = found.get(key)
-        if best is None or badness > best[0]:
-            found[key] = (badness, row)
-    return {key: row for key, (_, row) in found.items()}
+        if row["row"] not in limits:
+            raise SystemExit(f"crossings: no limit for row {row['row']!r}")
+        found.setdefault(row["row"], []).append(row)
+    return {key: values.worst(group, *limits[key]) for key, group in found.items()}
 
 
 def read_limits(paths=LIMIT_FILES) -> dict:
     """(min, max) of every [[spec]] row of the files, None where a side has no limit."""
-    limits = {}
-    for path in paths:
-        try:
-            specs = tomllib.loads(Path(path).read_text()).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise SystemExit(f"crossings: cannot read the limits of {path}: {error}")
-        for spec in specs:
-            if "min" not in spec and "max" not in spec:
-                raise SystemExit(f"crossings: row {spec.get('name')!r} of {path} has no limit")
-            limits[spec["name"]] = (spec.get("min"), spec.get("max"))
-    return limits
+    try:
+        found = values.limits(paths)
+    except values.ValuesError as error:
+        raise SystemExit(f"crossings: {error}")
+    return {name: (low, high) for name, (low, high, _) in found.items()}
 
 
 def misses(rows: list[dict], limits: dict) -> list[dict]:

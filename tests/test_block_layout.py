@@ -9,7 +9,7 @@ from elect.draw import Painter
 from elect.lef import METALS
 from elect.primitive import new_layout
 from elect.sizing.ota3 import read_point
-from elect.wiring import LEAST_AREA, Pin, Wiring, pins
+from elect.wiring import Pin, Wiring, pins
 
 
 @pytest.fixture(scope="module")
@@ -124,6 +124,13 @@ def region(wiring, name):
     return db.Region(paint.cell.shapes(paint.layer(name))).merged()
 
 
+def test_wiring_sizes_come_from_the_kit_rules(wiring):
+    # Mn.a 0.20 um; Vn.a 0.19 um with Vn.c1 0.05 um each side; Mn.d 0.144 um2;
+    # TopVia1 0.42 um with TV1.c 0.10 um below, TopMetal1 at its least width TM1.a 1.64 um
+    assert (wiring.width, wiring.pad, wiring.least_area) == (200, 290, 144_000)
+    assert (wiring.top_below, wiring.top_above) == (310, 820)
+
+
 def test_wire_is_centred_on_its_line(wiring):
     wiring.wire(3, 1000, 500, 1000, 4000)
     assert region(wiring, "Metal3.drawing").bbox() == db.Box(900, 400, 1100, 4100)
@@ -139,7 +146,7 @@ def test_stack_lands_each_cut_and_holds_the_least_area(wiring):
     for name in ("Via1.drawing", "Via2.drawing", "Via3.drawing"):
         assert region(wiring, name).count() == 1, name
     for name in ("Metal2.drawing", "Metal3.drawing"):
-        assert region(wiring, name).area() >= LEAST_AREA, name
+        assert region(wiring, name).area() >= 144_000, name  # Mn.d, 0.144 um2
     assert region(wiring, "Metal4.drawing").area() == 290 * 290
 
 

@@ -73,19 +73,6 @@ def rows(*pairs):
     return [{"row": "r", "where": where, "value": value, "unit": "dB", "netlist": "layout"} for where, value in pairs]
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_the_failing_side_in_either_order(order):
-    found = rows(("tt", 60.0), ("ss", 59.5), ("ff", 61.0))[::order]
-    assert tables.worst(found, 55, None)["where"] == "ss"
-    assert tables.worst(found, None, 70)["where"] == "ff"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_window_is_farthest_from_its_middle(order):
-    found = rows(("tt", -0.07), ("ss", 0.09), ("ff", -0.02))[::order]
-    assert tables.worst(found, -5, 5)["where"] == "ss"
-
-
 def test_places_name_the_input_level():
     assert tables.place("ss_hot inp_above=0.15") == "ss_hot, INP 0.15 V above VCM"
     assert tables.place("ss_hot inp_above=0") == "ss_hot, INP at VCM"

@@ -4,10 +4,15 @@ from dataclasses import replace
 
 import pytest
 
+from elect.blocks.ota3 import capacitor_units
 from elect.sizing import ota3, study, window
 from elect.sizing.margins import Reading
 from elect.sizing.tables import PROCESSES, SimulationError
 from elect.sizing.window import Window
+
+
+def steps(farad):
+    return capacitor_units(farad, ota3.CAPACITOR_STEP_UM)
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +44,7 @@ def test_committed_point_holds_the_window(point, tables, pool):
 
 
 def test_one_unit_less_cc2_misses_the_margin(point, tables, pool):
-    smaller = window.with_units(point, window.steps(point.cc1), window.steps(point.cc2) - 1)
+    smaller = window.with_units(point, steps(point.cc1), steps(point.cc2) - 1)
     [miss] = evaluate(smaller, tables, pool).misses()
     assert miss.startswith("phase margin")
 
@@ -61,7 +66,7 @@ def test_quarter_cc1_misses_the_margin(point, tables, pool):
 
 
 def test_units_round_trip(point):
-    assert window.with_units(point, window.steps(point.cc1), window.steps(point.cc2)) == point
+    assert window.with_units(point, steps(point.cc1), steps(point.cc2)) == point
 
 
 # floors

@@ -7,7 +7,7 @@ import klayout.db as db
 from elect.draw import Painter, grid_down, grid_up, middle, nm
 from elect.kit import Kit
 from elect.primitives.capacitor_array import snake
-from elect.wiring import PAD, TOP_PLATE, WIRE, Pin, Wiring, pins
+from elect.wiring import Pin, Wiring, pins
 
 EDGE = 500          # block edge to the nearest cell
 GAP = 1500          # between stacked cells
@@ -114,13 +114,13 @@ class Floorplan:
         at y. A Metal1 pin takes a Via1 at y, or at its middle, at its end
         nearer the column.
         """
-        box, outline = pin.box, self.outline(role)
+        box, outline, pad = pin.box, self.outline(role), self.wiring.pad
         if pin.level == 1:
             y = middle(box.bottom, box.top) if y is None else y
-            if not box.bottom + PAD // 2 <= y <= box.top - PAD // 2:
+            if not box.bottom + pad // 2 <= y <= box.top - pad // 2:
                 raise RuntimeError(f"{role}: a Via1 at y = {y} nm misses the pin {pin.port} ({box})")
-            end = box.right - PAD // 2 if x > box.right else box.left + PAD // 2
-            if box.width() < 2 * PAD:
+            end = box.right - pad // 2 if x > box.right else box.left + pad // 2
+            if box.width() < 2 * pad:
                 end = middle(box.left, box.right)
             self.wiring.via(1, end, y)
         elif pin.level != 2:
@@ -135,10 +135,10 @@ class Floorplan:
                 raise RuntimeError(f"{role}: the pin {pin.port} on the top or bottom edge needs a height to bend at")
             end = middle(box.left, box.right)
             edge = box.top if box.top == outline.top else box.bottom
-            self.wiring.wire(2, end, edge, end, y, PAD)
+            self.wiring.wire(2, end, edge, end, y, pad)
         else:
             raise RuntimeError(f"{role}: the pin {pin.port} is not on the cell's edge")
-        self.wiring.wire(2, end, y, x, y, PAD)
+        self.wiring.wire(2, end, y, x, y, pad)
         self.wiring.via(2, x, y)
         return y
 
@@ -276,8 +276,7 @@ class Floorplan:
 
     def descent(self) -> int:
         """Room beside the array for a top plate's way down to Metal4."""
-        pad = self.paint.rule("TV1.a") // 2 + self.paint.rule("TV1.c")
-        return PLATE_CLEAR + pad + max(self.paint.rule("TV1.a") // 2 + self.paint.rule("TV1.d"), TOP_PLATE // 2)
+        return PLATE_CLEAR + self.wiring.top_below + self.wiring.top_above
 
     def array_width(self) -> int:
         return self.size("compensation")[0] + 2 * self.descent()
@@ -332,8 +331,7 @@ class Floorplan:
 
     def descend(self, net: str, unit: db.Box, side: int) -> None:
         """Takes a top plate out past the array's edge and down to its Metal4 trunk."""
-        pad = self.paint.rule("TV1.a") // 2 + self.paint.rule("TV1.c")
-        reach = max(self.paint.rule("TV1.a") // 2 + self.paint.rule("TV1.d"), TOP_PLATE // 2)
+        pad, reach = self.wiring.top_below, self.wiring.top_above
         plates = db.Region(self.cells["compensation"].begin_shapes_rec(self.paint.layer("Metal5.drawing")))
         edges = plates.bbox().transformed(self.placed["compensation"])
         x = (edges.left if side < 0 else edges.right) + side * (PLATE_CLEAR + pad)
@@ -350,8 +348,8 @@ class Floorplan:
         """IB and the wells' nets at the top edge on Metal3, the supplies and OUT at the left edge on Metal4."""
         for net in TOP_PORTS:
             column = self.columns_of(net)[0]
-            column.top = height - WIRE // 2
-            self.wiring.label(net, 3, column.x, height - PAD)
+            column.top = height - self.wiring.width // 2
+            self.wiring.label(net, 3, column.x, height - self.wiring.pad)
         for net in SIDE_PORTS:
             self.reach(net, TRUNK // 2)
-            self.wiring.label(net, 4, PAD, self.trunks[net], 2 * PAD, TRUNK)
+            self.wiring.label(net, 4, self.wiring.pad, self.trunks[net], 2 * self.wiring.pad, TRUNK)

@@ -14,6 +14,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
+from elect.blocks.ota3 import capacitor_units
 from elect.primitives.capacitor_array import unit_farad
 from elect.sizing import ota3, study
 from elect.sizing.margins import parse_wrdata
@@ -163,11 +164,6 @@ def evaluate(point: ota3.DesignPoint, tables: dict, pool: ThreadPoolExecutor,
                   max(loop.crossings for loop, _ in loop_results), slowest)
 
 
-def steps(farad: float) -> int:
-    """The nearest whole count of search steps."""
-    return max(1, round(farad / unit_farad(ota3.CAPACITOR_STEP_UM, ota3.CAPACITOR_STEP_UM)))
-
-
 def with_units(point: ota3.DesignPoint, cc1_units: int, cc2_units: int) -> ota3.DesignPoint:
     unit = unit_farad(ota3.CAPACITOR_STEP_UM, ota3.CAPACITOR_STEP_UM)
     return replace(point, cc1=ota3.tidy(cc1_units * unit), cc2=ota3.tidy(cc2_units * unit))
@@ -288,7 +284,7 @@ def main(argv=None) -> int:
         if point is None:
             print(f"  {found}")
             continue
-        units = steps(point.cc1) + steps(point.cc2)
+        units = sum(capacitor_units(value, ota3.CAPACITOR_STEP_UM) for value in (point.cc1, point.cc2))
         print(f"  sized: R {point.r / 1e3:.0f} kOhm, CC1 {point.cc1 * 1e15:.0f} fF, CC2 "
               f"{point.cc2 * 1e15:.0f} fF, {units} units, supply "
               f"{ota3.currents(point)['idd'] * 1e6:.1f} uA", flush=True)
