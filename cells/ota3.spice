@@ -12,34 +12,34 @@ XD2 VCM VCM VCM VCM sg13_lv_pmos w=4.5u l=1u ng=1 m=1
 * Pair ota3_load_pair: NMOS 2 + 2 units placed dABd/dBAd
 * written by python -m elect build
 .subckt ota3_load_pair DA DB G S VSS
-XU1 S S S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU2 DA G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU3 DB G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU4 S S S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU5 S S S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU6 DB G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU7 DA G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU8 S S S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
+XU1 S S S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU2 DA G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU3 DB G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU4 S S S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU5 S S S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU6 DB G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU7 DA G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU8 S S S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
 .ends
 
 * Mirror ota3_second: NMOS ratios 1:1 of one 1.5 um unit, 1 dummy at each end
 * written by python -m elect build
 .subckt ota3_second D1 D2 G S VSS
-XU1 S G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU2 D1 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU3 D2 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU4 S G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
+XU1 S G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU2 D1 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU3 D2 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU4 S G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
 .ends
 
 * Mirror ota3_sink: NMOS ratios 4 of one 1.5 um unit, 1 dummy at each end
 * written by python -m elect build
 .subckt ota3_sink D1 G S VSS
-XU1 S G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU2 D1 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU3 D1 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU4 D1 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU5 D1 G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
-XU6 S G S VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1
+XU1 S G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU2 D1 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU3 D1 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU4 D1 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU5 D1 G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
+XU6 S G S VSS sg13_lv_nmos w=1.5u l=2.5u ng=1 m=1
 .ends
 
 * Pair ota3_output_pair: PMOS 4 + 1 units placed dAABAAd
@@ -93,7 +93,7 @@ XR1_16 N1_15 B1 VSS rhigh w=0.5u l=17.27u m=1 b=0
 XD2 VSS VSS VSS rhigh w=0.5u l=17.27u m=1 b=0
 .ends
 
-* CapacitorArray ota3_compensation: cap_cmim units of 5.3 x 5.3 um, counts 16, 26, 0 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 5.3 x 5.3 um, counts 21, 19, 0 dummies
 * written by python -m elect build
 .subckt ota3_compensation T1 B1 T2 B2
 XC1_1 T1 B1 cap_cmim w=5.3u l=5.3u
@@ -112,6 +112,11 @@ XC1_13 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_14 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_15 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_16 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_17 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_18 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_19 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_20 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_21 T1 B1 cap_cmim w=5.3u l=5.3u
 XC2_1 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_2 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_3 T2 B2 cap_cmim w=5.3u l=5.3u
@@ -131,13 +136,6 @@ XC2_16 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_17 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_18 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_19 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_20 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_21 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_22 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_23 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_24 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_25 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_26 T2 B2 cap_cmim w=5.3u l=5.3u
 .ends
 
 * OTA3 ota3: bulk-driven three-stage class-AB OTA

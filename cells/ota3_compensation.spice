@@ -1,4 +1,4 @@
-* CapacitorArray ota3_compensation: cap_cmim units of 5.3 x 5.3 um, counts 16, 26, 0 dummies
+* CapacitorArray ota3_compensation: cap_cmim units of 5.3 x 5.3 um, counts 21, 19, 0 dummies
 * written by python -m elect build
 .subckt ota3_compensation T1 B1 T2 B2
 XC1_1 T1 B1 cap_cmim w=5.3u l=5.3u
@@ -17,6 +17,11 @@ XC1_13 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_14 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_15 T1 B1 cap_cmim w=5.3u l=5.3u
 XC1_16 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_17 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_18 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_19 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_20 T1 B1 cap_cmim w=5.3u l=5.3u
+XC1_21 T1 B1 cap_cmim w=5.3u l=5.3u
 XC2_1 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_2 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_3 T2 B2 cap_cmim w=5.3u l=5.3u
@@ -36,11 +41,4 @@ XC2_16 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_17 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_18 T2 B2 cap_cmim w=5.3u l=5.3u
 XC2_19 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_20 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_21 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_22 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_23 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_24 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_25 T2 B2 cap_cmim w=5.3u l=5.3u
-XC2_26 T2 B2 cap_cmim w=5.3u l=5.3u
 .ends

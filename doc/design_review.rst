@@ -24,7 +24,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - With the thesis sizes (L = 1 um, CC2 = 30 fF) the loop gain comes back above 0 dB after its first crossing and crosses again with the phase beyond -180 deg. The follower rings, and a margin read from the unwrapped phase at the highest crossing passes it.
      - Every margin is wrapped into -180 to 180 deg and the smallest over all downward crossings is reported, from at least 200 points a decade. The ringing row bounds the follower output after a 10 mV step.
      - A pytest case at CC2 = 30 fF that must read under the margin limit and fail the ringing row, and the ringing row at every corner.
-     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -11.6 deg and 25.1 mV of ringing at tt at today's point (-22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the extracted netlist of the block layout and reads 0 mV everywhere (``doc/ota3_benches.rst``).
+     - ``tests/test_stability.py`` builds the block with CC2 = 30 fF, and the loop bench reads -15.2 deg and 35.4 mV of ringing at tt at today's point (-11.6 deg and 25.1 mV at the point before the mismatch repair, -22.7 deg and 38.9 mV at the earlier one). The loop bench wraps every margin and takes the least over all downward crossings at 200 points a decade (``elect/post.py``, ``tests/test_post.py``). The ringing row runs at every corner on the extracted netlist of the block layout and reads 0 mV everywhere (``doc/ota3_benches.rst``).
    * - DR2
      - high
      - R near 1 MOhm with CC2 = 100 fF oscillates at 15.8 MHz at -20 C, in the follower and in open loop, while the AC probe shows one crossing with a comfortable margin.
@@ -36,7 +36,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - The thesis R of 250 kOhm lies below the output resistance of the pair in SG13G2 (ro1 near 580 kOhm), so the first stage gains about 1 and the DC gain misses its limit at 10 of the 15 corners, worst at ss_hot.
      - R is sized against ro1 at 85 C, and a first-stage gain below 2 is rejected. R near 1 MOhm reached 58.1 dB at the worst corner.
      - The sizing test of the design point, and dc_gain at every corner.
-     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 55.25 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the extracted netlist at all 21 corners, least 59.54 dB at ss_hot_0v76_rlow_chigh (sign-off run of ``make test`` from 10:34 UTC on 25 December 2026, 59.56 dB on the schematic).
+     - The sizing holds the first-stage gain at 2 or more with R at 85 C, and the DC gain of (8a) at 57.5 dB or more at every 85 C corner (``elect/sizing/ota3.py``, ``doc/ota3_sizing.rst``). The design point is now sized by the simulated window, whose gain floor of 56.2 dB is held at every process at 85 C on 0.76 V with low passives and INP 0.15 V above VCM. The dc_gain row is met on the extracted netlist at all 23 corners, least 60.69 dB at ss_hot_0v76_rlow_chigh (the sign-off run from 16:19 to 16:28 UTC on 25 December 2026), and at all 405 crossings of the grid on the extracted netlist.
    * - DR4
      - high
      - With MR and M6 in one VCM well, a layout patch can only tie both bodies to VDD. M6 then keeps its ratio to MR, the supply current hardly moves and mr_body_vdd survives. An op bench that probes inner nets is void under a layout fault.
@@ -54,7 +54,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - CC1 injects at O1, so the paths from INP and INN differ, and the INN path and the follower are about 2.2 times faster than the INP path. A behavioural model fitted to the INP response predicts the follower far too slow.
      - GBW is taken from the loop bench, the ac bench prints both paths, and the Verilog-A model has two paths that are checked against both and against the loop.
      - The Verilog-A comparison test.
-     - The loop bench gives GBW, and the ac bench prints both paths (1.890 MHz through INP and 1.880 MHz through INN at tt, ``doc/ota3_benches.rst``). The Verilog-A model waits under ``roadmap:view:verilog_a``.
+     - The loop bench gives GBW, and the ac bench prints both paths (1.905 MHz through INP and 1.828 MHz through INN at tt, ``doc/ota3_benches.rst``). The Verilog-A model waits under ``roadmap:view:verilog_a``.
    * - DR7
      - medium
      - A lone GuardRing cell holds no device and fails sign-off LVS. An NMOS cell without its own tie fails LU.b when checked alone. Passive arrays can break Magic's resistance extraction.
@@ -72,7 +72,7 @@ Each finding is listed with its failing case, its severity, the fix taken into t
      - rhigh is 25 % low at res_bcs, which costs about 2.2 dB at 85 C, so ff at 85 C and 0.76 V with low passives misses the gain limit. Crossing runs of op and loop alone would not show it.
      - The crossing runs include the ac bench, and the sizing keeps 57.5 dB at the worst hot corner.
      - The report of the crossing study.
-     - The crossing grid on the schematic (``doc/ota3_crossings.rst``) runs op, ac and loop at all 405 crossings. At the earlier point ff at 85 C on 0.76 V with low passives read 53.54 dB with INP at 0.55 V. The window now sizes R so that the gain from INP 0.15 V above VCM holds 55.25 dB at every process at 85 C on 0.76 V with low passives, and the grid's least gain over the input range is 55.31 dB (fs, 85 C, 0.76 V, rhigh bcs). That crossing is a sign-off corner.
+     - The crossing grid on the schematic (``doc/ota3_crossings.rst``) runs op, ac and loop at all 405 crossings. At the earlier point ff at 85 C on 0.76 V with low passives read 53.54 dB with INP at 0.55 V. The window now sizes R so that the gain from INP 0.15 V above VCM holds 56.2 dB at every process at 85 C on 0.76 V with low passives, and the least gain over the input range in the grid on the extracted netlist is 56.22 dB (fs, 85 C, 0.76 V, rhigh bcs). That crossing is a sign-off corner, and ``dc_gain_mismatch`` runs 40 mismatch samples there.
    * - DR10
      - medium
      - The hand noise figures of the TCAS-I paper (0.7-V Three-Stage Class-AB CMOS Operational Transconductance Amplifier, Section III.D) read low. Eq. (12) is 1.7 times under the simulated density at 1 MHz and eq. (13) 2.5 times under, so a tolerance of 1.5 on density fails a correct design while a factor of 2 in power passes.
@@ -154,7 +154,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - tt at -20 C with rhigh at res_wcs reads 37.43 deg of phase margin with three unity crossings in the project's loop bench, and ff at -20 C, 0.84 V, res_wcs and cap_bcs reads 16.71 deg. Nine of 66 crossings miss by the second bench, each with rhigh at wcs and the die cold. Both resistors 20 % shorter hold the margin but lose the gain at ff, 85 C, 0.76 V with low passives.
      - Sizing rules judged at the passive corners, the whole 405-case grid run, the mended crossings kept as sign-off corners.
      - The crossing grid; the sign-off corners with res and cap.
-     - The hand rules are judged at the passive corners and find no point within 20 uA, and their points within 40 uA miss in simulation (``doc/ota3_sizing.rst``). The design point is now sized by the simulated window of ``python -m elect.sizing.window``, whose follower runs carry 10 fF of wiring on G34 (IB 3 uA, R 900 kOhm, CC1 681 fF, CC2 1102 fF, input devices of 1 um, NMOS fingers of 1.5 um). The grid of 405 crossings ran on the schematic from 06:48 to 07:20 UTC on 25 December 2026 and every row held at every case and INP level (``doc/ota3_crossings.rst``). ff at -20 C, 0.84 V, res_wcs, cap_bcs now reads 58.14 deg, and tt at -20 C with res_wcs 55.81 to 61.73 deg. The window's follower runs carry 10 fF of wiring on G34, because a first point sized without it (R 950 kOhm) fell to 46.4 deg there with 10 fF more on G34. The design point keeps 59.8 deg with 10 fF and falls to 46.8 deg with 20 fF, so the layout decides whether the finding stays closed.
+     - The hand rules are judged at the passive corners and find no point within 20 uA, and their points within 40 uA miss in simulation (``doc/ota3_sizing.rst``). The design point is now sized by the simulated window of ``python -m elect.sizing.window``, whose follower runs carry the wiring of the block's extracted layout (IB 3 uA, R 900 kOhm, CC1 903 fF, CC2 817 fF, input devices of 1 um, NMOS fingers of 1.5 by 2.5 um). The grid of 405 crossings ran on the extracted netlist from 15:05 to 16:18 UTC on 25 December 2026 and every row held at every case and INP level (``doc/ota3_crossings.rst``). Over the 135 cases at -20 C with rhigh at wcs the least margin is 65.11 deg, and ff at -20 C, 0.84 V, res_wcs, cap_bcs reads 71.50 deg. On the schematic alone the same point reads 23.29 deg there: 4.8 fF of wiring from G34 to O2 lies across R2 and damps the resistor loop, and the point holds the row with three quarters of that coupling but not with half of it (``doc/ota3_sizing.rst``, ``tests/test_window.py``). The finding stays closed on the extracted block, and a drawn capacitor across R1 and R2 that would close it on the schematic as well goes to a design review.
    * - DR18
      - low
      - ``BulkPair(w=6.75, l=2.105, fingers=1, outer_ring=False)`` is clean in the kit's DRC and LVS but fails our own guard_rings check, as does every BulkPair without its outer ring, because the check reads BA and BB as input wells.
@@ -166,7 +166,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - A kept corner at 0.76 V, hot, with rhigh at bcs misses dc_gain_input_range (53.54 dB with INP at 0.55 V). Pending takes only the row's key, so listing the miss would release a row met at all 15 corners. A phase-margin miss kept as a corner would also make cc1_quarter fail without the fault.
      - Only crossings where every row holds become corners. A miss is listed under roadmap:study:crossings with its figure.
      - The sign-off corners; the crossing study's pending row.
-     - No crossing misses a row, so six of the worst crossings are corners of ``signoff/ota3.toml`` (least margin, least gain over the input range, least gain at VCM and least GBW, tt at -20 C with rhigh high, the crossing of DR17, most current). The sign-off run of 07:21 UTC met every row there on the schematic, and cc1_quarter was still caught (30.26 deg at ``tt_cold_0v76_rhigh_clow``). ``roadmap:study:crossings`` lists no miss and stays for the run on the extracted netlist.
+     - No crossing misses a row, on the schematic grid before the repair or on the extracted grid of today's point, so eight of the worst crossings are corners of ``signoff/ota3.toml`` (least margin on each grid, least gain over the input range, least gain at VCM and least GBW at VCM, least GBW over the input range, tt at -20 C with rhigh high, the crossing of DR17, most current). The sign-off run from 16:19 to 16:28 UTC on 25 December 2026 met every row there on the extracted netlist, and cc1_quarter was still caught (18.54 deg at ``tt_cold_0v76_rhigh_clow``). The grid has now run on the extracted netlist, so ``roadmap:study:crossings`` is gone from ``signoff/pending``.
    * - DR20
      - medium
      - At 0.84 V the input-range level of 0.4 V lies under VCM (0.42 V) and is the worst point of those rows (37.93 deg against 39.67 at VCM, ss -20 C, res_wcs, cap_bcs).
@@ -192,6 +192,46 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
      - The probe comparison test.
      - ``tests/test_ota3.py`` compares Tian's probe with the study's break in the feedback wire at tt, -20 C, res_wcs, on the design point (one crossing, 58.97 against 59.07 deg) and on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``, three crossings, 37.43 against 37.10 deg), within 5 deg and 5 % of GBW. Both pass, so the case is not a miss.
 
+Fifth round: mismatch at the worst crossings
+=============================================
+
+DR24 came from the sign-off command's own mismatch samples on the extracted netlist of the landed block. DR28 to DR30 came from a reading of the drafts of this round's work items together with the plan, the project and the lock. The last column gives what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 27 24 18 18
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Today
+   * - DR24
+     - high
+     - At ss, 85 C, 0.84 V with cap_cmim at bcs, 100 mismatch samples of the loop bench read 43.69 to 48.96 deg (sigma 1.16 deg), 23 of them under 45 deg. At fs, 85 C, 0.76 V with both passives low and INP 0.15 V above VCM, 8 of 100 read under 55 dB (sigma 0.24 dB). The block met every row at its corners with 0.99 deg and 0.29 dB to spare.
+     - The design point keeps three sigma of each spread above its limit after extraction, and two rows of our own hold 40 mismatch samples at the worst crossings of phase margin and input-range gain.
+     - The rows ``phase_margin_mismatch`` and ``dc_gain_mismatch`` of ``signoff/ota3.toml``; 200-sample runs outside CI.
+     - The design point was sized again by the window with floors that hold three sigma of the spreads and with the wiring of the block's layout (NMOS devices of 2.5 um, CC1 903 fF, CC2 817 fF, R 900 kOhm, ``doc/ota3_sizing.rst``). On the extracted block, 200 samples at the crossing of least margin, ``ss_hot_0v84_rlow_clow``, read 48.99 deg with a sigma of 0.997 deg (95 % interval 0.908 to 1.11 deg), 46.00 deg at three sigma, and 200 samples of the input-range gain at ``fs_hot_0v76_rlow_clow`` read 56.24 dB with 0.243 dB, 55.51 dB at three sigma (``doc/ota3_benches.rst``, with tt and the other hot crossings). Both mismatch rows are met in the sign-off run from 16:19 to 16:28 UTC on 25 December 2026, least samples 46.53 deg and 55.71 dB. The same point keeps every row at all 405 crossings on the extracted netlist.
+   * - DR28
+     - high
+     - The two mismatch rows come in failing, but the locked pending list had no ``ota3:spec`` row for them, and the project's copy may only drop or narrow locked rows, so listing them would fail the lock and CI.
+     - The locked pending list carries ``ota3:spec:phase_margin_mismatch`` and ``ota3:spec:dc_gain_mismatch`` until the design point holds them.
+     - ``signoff lock`` with both rows listed.
+     - Both rows were listed while the point was sized again. In the first sign-off run of the work (14:22 to 14:29 UTC on 25 December 2026, a candidate with R of 1 MOhm and NMOS devices of 2 um) ``dc_gain_mismatch`` failed on its row at 54.91 dB (sample 3 of 40), while ``phase_margin_mismatch`` was met and sign-off asked for its row to be removed. Both rows are met at the design point and are gone from ``signoff/pending``. ``signoff lock`` passed with and without them.
+   * - DR29
+     - high
+     - The lock gained ``signoff/iref.limits.toml``, and ``signoff lock`` in the project reads LOCK FAIL until it is copied, so the repair could not end green.
+     - The repair copies the lock first.
+     - ``signoff lock`` in CI.
+     - The lock was copied with ``rsync -rl --exclude pending ../shared/lock/ .`` before any other change, and ``signoff lock`` passed all three locked files. No configuration includes ``signoff/iref.limits.toml`` yet.
+   * - DR30
+     - medium
+     - The repair drew room for larger capacitors from 42 % of GBW to spare, which holds at VCM only. Over the input range the GBW was 1.109 MHz (ss, 85 C, 0.76 V, rhigh low, cap_cmim high), 11 % above its limit, and GBW falls as CC1 grows.
+     - The item names 1.109 MHz as the binding figure.
+     - The ``gbw_input_range`` row.
+     - The window holds a GBW floor of 1.07 MHz at that crossing and at ss, -20 C, 0.76 V, both with INP 0.15 V above VCM, three sigma of the GBW spread over the row. On the extracted block the least GBW over the input range is 1.145 MHz, at ``ss_hot_0v76_rhigh_chigh``, a crossing that the grid on the extracted netlist found and that is now a sign-off corner (1.148 MHz at ``ss_hot_0v76_rlow_chigh``). CC1 grew from 681 to 903 fF, and GBW held because CC2 fell from 1102 to 817 fF.
+
 What runs today
 ===============
 
@@ -202,6 +242,8 @@ The sizing package ``elect/sizing`` holds the design equations, device tables of
 The sign-off run of ``make test`` from 08:51 to 08:56 UTC on 25 December 2026, at the design point of the window, passed the kit DRC, LVS against the committed netlists, the LEF check, the rebuilt check and extraction on the 21 listed cells, seven of them the device groups of OTA3, and the guard_ring_spacing fault was caught by the kit DRC on ``ota3_input`` and the gate_strip_area fault on ``edge_bulk_pair_short``. The ota3 block, listed without a layout, met every binding row and every row of our own on the schematic at the 21 corners, and over the input range with INP 0, 0.1 and 0.15 V above VCM. Of the stretch rows it met psrr_plus, input_noise and bulk_current and missed cmrr and offset_sigma. cc1_quarter, m6_narrow_offset and mr_body_vdd were caught, and m6_narrow_current and m6_narrow_gain survived as the plan expected. Every failed item stood on its row in ``signoff/pending``, so the run ended OPEN. pytest holds seven strict xfail cases, each a listed miss with its figures: GBW by (11) against the loop bench and against the follower at VCM and at 0.6 V, the resistor loop as a divide between runs that hold and runs that miss, the slew rate by the output stage's current, the noise of (12) and the junction current by hand. The margin with 10 fF on G34, a listed miss of the first point of the window, now passes, because the window sizes with that allowance.
 
 The sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026 holds the block's own layout, 2010.0 um2 under its MIM array (``doc/ota3_layout.rst``). It passed the kit DRC, LVS, the LEF check and extraction on all 22 cells, and judged every row on the netlist extracted from the block, where all binding rows and our own rows held at the 21 corners and over the input range, the phase margin with 0.99 deg to spare (45.99 deg at ss_hot_0v84_clow, 49.07 deg on the schematic of the same block). The faults cc1_quarter (23.49 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, r_short_gain, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
+
+The sign-off run from 16:19 to 16:28 UTC on 25 December 2026 holds the design point of the mismatch repair in the same 2010.0 um2. It passed the lock, the kit DRC, LVS, the LEF check and extraction on all 22 cells, and every binding row and every row of our own held on the extracted netlist at the 23 corners and over the input range, the phase margin with 3.91 deg to spare (48.91 deg at ss_hot_0v84_rlow_clow) and the input-range gain with 1.22 dB (56.22 dB at fs_hot_0v76_rlow_clow). The two mismatch rows held all 40 samples. The faults cc1_quarter (18.54 deg), m6_narrow_offset, mr_body_vdd, r_short_lvs, r_short_gain, m6_narrow_layout, mr_body_vdd_layout, input_ring_gap, guard_ring_spacing and gate_strip_area were caught, and m6_narrow_current and m6_narrow_gain survived as before.
 
 No finding is covered in full today. DR2, DR3, DR9 and DR13 are covered by the sizing as far as hand figures go, DR5, DR7 and DR8 for the parts that exist, and the stretch row of DR12 is listed. Since then DR1, DR4, DR5, DR6 and DR8 are covered on the extracted netlist of the block as far as the parts exist, and the rest waits for the views. DR10, DR11 and DR12 have their benches and pytest comparisons, and R2.1 and R2.2 have been run on the schematic.
 

@@ -26,7 +26,7 @@ where v is the voltage at INN and i the current through the voltage source in ea
 Checks of the figures
 =====================
 
-``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 06:53 UTC, at the design point of ``python -m elect.sizing.window``, it gave:
+``tests/test_ota3.py`` runs the benches at tt and 27 C and compares them with hand figures from an ``.op`` of the design, through the equations of ``elect/sizing/equations.py``. On 25 December 2026 at 15:27 UTC, at the design point of ``python -m elect.sizing.window``, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -37,28 +37,28 @@ Checks of the figures
      - Held within
      - Result
    * - DC gain, TCAS-I paper (8a)
-     - 63.82 dB
-     - ac 63.58 dB
+     - 65.08 dB
+     - ac 64.83 dB
      - 3 dB
      - passes
    * - GBW, gmb / CC1, TCAS-I paper (11)
-     - 3.047 MHz
-     - loop 1.879 MHz (INP path 1.890, INN path 1.880)
+     - 2.295 MHz
+     - loop 1.828 MHz (INP path 1.905, INN path 1.828)
      - 30 %
-     - listed miss, ratio 1.62
+     - passes, ratio 1.26
    * - IDD, the mirror ratios
      - 18.00 uA
-     - op 18.21 uA
+     - op 18.17 uA
      - 10 %
      - passes
    * - loop gain, a second break (1 GH from OUT to INN, INN driven through 1 F)
-     - 1.880 MHz, 54.8 deg
-     - loop 1.879 MHz, 54.7 deg
+     - 1.828 MHz, 63.5 deg
+     - loop 1.828 MHz, 63.4 deg
      - 5 %, 5 deg
      - passes
    * - the same at tt, -20 C, rhigh at res_wcs
-     - 2.018 MHz, 59.07 deg, one crossing
-     - loop 2.017 MHz, 58.97 deg, one crossing
+     - 1.891 MHz, 47.35 deg, three crossings
+     - loop 1.891 MHz, 48.18 deg, three crossings
      - 5 %, 5 deg
      - passes
    * - the same on the earlier point's netlist (``tests/cases/ota3_earlier_point.spice``)
@@ -67,56 +67,134 @@ Checks of the figures
      - 5 %, 5 deg
      - passes
    * - CMRR, thesis (2-10) with R // ro1
-     - 17.82 dB (25.91 dB with R alone)
-     - cmrr 18.15 dB
+     - 17.77 dB (25.25 dB with R alone)
+     - cmrr 18.09 dB
      - 3 dB
      - passes
    * - slew rate and settling, ngspice ``meas`` on the same run
-     - 1.481 and 1.055 V/us, 931 and 631 ns
-     - step 1.481 and 1.055 V/us, 931 and 631 ns
+     - 1.246 and 1.075 V/us, 948 and 765 ns
+     - step 1.246 and 1.075 V/us, 949 and 765 ns
      - 2 %
      - passes
    * - slew rate, the output stage's 6 uA over CL
      - 0.600 V/us
-     - step 1.481 (rising) and 1.055 V/us (falling)
+     - step 1.246 (rising) and 1.075 V/us (falling)
      - 30 %
      - listed miss
    * - input noise power, TCAS-I paper (12)
-     - 118.5 nV/rtHz
-     - first-stage bench at 3 MHz, 161.0 nV/rtHz
+     - 116.1 nV/rtHz
+     - first-stage bench at 3 MHz, 158.7 nV/rtHz
      - a factor of 1.5 in power
-     - listed miss, power ratio 0.542
+     - listed miss, power ratio 0.535
    * - pair noise, TCAS-I paper (13)
      - 82.0 nV/rtHz
-     - noise 177.4 nV/rtHz at 1 MHz
+     - noise 181.8 nV/rtHz at 1 MHz
      - printed only
-     - power ratio 0.214
+     - power ratio 0.204
    * - INP current at 0.4 V, M1's source junction from the kit's JUNCAP2 saturation currents
      - 0.00133 nA
      - op 0.0307 nA
      - a factor of 2
      - listed miss, ratio 0.043
 
-(11) held within 30 % at the earlier point (2.788 against 2.266 MHz), where CC1 was larger than CC2. At today's point CC2 is larger than CC1 and the loop's crossing lies well under gmb / CC1, so that comparison is a listed miss, as is the study's comparison of the same equation with the follower in ``tests/test_study.py``. The ngspice ``meas`` of the settling time now takes the last exit from the 1 % band on both sides of the falling edge, as the post script does. Before, it took only the upper side, which matched while the falling edge did not undershoot.
+(11) holds within 30 % again, because CC1 is once more larger than CC2. At the point before this repair, with CC2 larger than CC1, it read 3.047 against 1.879 MHz and was a listed miss. The schematic of the design point crosses 0 dB three times at tt, -20 C with rhigh at res_wcs, its loop gain peaking just over 0 dB near 7 MHz, so both netlists of the second-break comparison now hold three crossings (the one-crossing case is the comparison at tt). The ngspice ``meas`` of the settling time takes the last time that the output's distance from its final value crosses the 1 % band, as the post script does. The earlier form looked for a crossing of each side of the band and failed to measure at this point, whose falling edge settles from above without crossing the lower side.
 
 The first-stage noise bench cuts the second and third stages out of the netlist in code, moves the drain of M6 to VDD so that it carries no current, and reads the noise at O2 referred to INP. At the earlier point, at 3 MHz, the PSP flicker noise was 7 % of the power at O2 and the gain to O2 was flat within 0.01 dB.
 
 The listed misses stay in the tests as strict xfail cases with their figures. The slew rate is not set by the output stage (see the step response below). Equation (12) takes the channel noise of every device as 2/3 of 4kT gm, but the kit's sg13_lv_pmos model sets FNTO to 1.85, and PSP adds induced gate noise. At the earlier point M1 showed about 1.32 of 4kT gm, induced gate noise made 22 % of the power at O2, and the resistor term agreed with the simulation (about 1330 against 1430 nV2/Hz); those parts were not measured again at today's point. The junction hand figure counts the ideal bottom and STI-edge currents of M1's source, 1.33 pA, which the model matches with 1.38 pA, but the model passes 29.3 of its 30.7 pA at the gate edge, through the recombination and trap-assisted terms of JUNCAP2, while the kit sets the gate-edge saturation current to 0. The sizing prints (12) but does not size by it, and both rows are judged on the simulation.
 
-The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -11.6 deg and 25.1 mV at today's point (a run of the same bench at 06:56 UTC on 25 December 2026), and it read -22.7 deg and 38.9 mV at the earlier point. ``tests/test_post.py`` checks the post script on gains with known crossings.
+The same file checks the signs first. In open loop OUT rises with INP, and the return ratio through CC1 at 100 kHz has a positive real part, so CC1 closes a negative loop through O1. Each comparison is also run on figures off by a factor of 2 or of the wrong sign, which must fail. ``tests/test_stability.py`` builds the block with CC2 of 30 fF, the thesis value, and the loop bench must read a phase margin under 45 deg and more than 1 mV of ringing. At tt it reads -15.2 deg and 35.4 mV at today's point (a run of the same bench at 15:29 UTC on 25 December 2026), -11.6 deg and 25.1 mV at the point before this repair, and -22.7 deg and 38.9 mV at the earlier point. ``tests/test_post.py`` checks the post script on gains with known crossings.
 
 Figures at every corner
 =======================
 
-These are the figures of the sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026, on the netlist that sign-off extracted from the block's layout with Magic (``parasitics = "rc"``, wire resistance and capacitance), at the 15 corners of the specification and the six crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it. ``doc/ota3_values_schematic.csv`` holds the same benches on the schematic of the same block (``signoff sim --schematic``, 10:49 UTC), and ``doc/ota3_layout.rst`` sets the two side by side.
+These are the figures of the sign-off run of ``signoff run signoff/ota3.toml`` from 16:19 to 16:28 UTC on 25 December 2026, on the netlist that sign-off extracted from the block's layout with Magic (``parasitics = "rc"``, wire resistance and capacitance), at the 15 corners of the specification and the eight crossings of the passive corners that ``signoff/ota3.toml`` adds (``doc/ota3_crossings.rst``). ``doc/ota3_values.csv`` is the run's ``spec/values.csv``, and ``python3 doc/tables.py`` writes the tables below from it. ``doc/ota3_values_schematic.csv`` holds the same benches on the schematic of the same block (``signoff sim --schematic``, 16:30 UTC), and ``doc/ota3_layout.rst`` sets the two side by side.
 
 .. include:: ota3_corners.inc
 
 .. include:: ota3_range.inc
 
-The least figures over the rows are 59.54 dB of DC gain and 1.422 MHz of GBW (ss_hot_0v76_rlow_chigh), 45.99 deg of phase margin (ss_hot_0v84_clow) and 19.13 uA at most (ff_hot_0v84) at VCM. Over the input range they are 55.29 dB (fs_hot_0v76_rlow_clow) and 1.109 MHz (ss_hot_0v76_rlow_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.067 mV. Every binding row and every row of our own is met, with 0.99 deg of phase margin and 0.29 dB of DC gain over the input range to spare.
+The least figures over the rows are 60.69 dB of DC gain and 1.447 MHz of GBW (ss_hot_0v76_rlow_chigh), 48.91 deg of phase margin (ss_hot_0v84_rlow_clow) and 19.00 uA at most (ff_hot_0v84) at VCM. Over the input range they are 56.22 dB (fs_hot_0v76_rlow_clow) and 1.145 MHz (ss_hot_0v76_rhigh_chigh) with INP 0.15 V above VCM. No corner rings. The systematic offset at tt is -0.063 mV. Every binding row and every row of our own is met, with 3.91 deg of phase margin and 1.22 dB of DC gain over the input range to spare, and the two mismatch rows below hold every one of their samples. The figure of merit of the thesis, 100 GBW CL / IDD from the least GBW and the most current, is 76.17 (74.33 before the repair).
 
-On the schematic of the same block the same corners gave 59.56 dB, 1.466 MHz, 49.07 deg and 19.13 uA, and 55.31 dB and 1.135 MHz over the input range. The layout took 3.1 deg of phase margin and 3 % of GBW, and left the gain and the current where they were. The margin went to the wiring of O2, the gate of M5 and M9, whose pole sits near the unity crossing. ``doc/ota3_layout.rst`` gives the wiring of each net, the first layout that missed the row and the channel that mended it.
+On the schematic of the same block the hot corners lose less: the layout took 2 to 3 deg of phase margin there, with the wiring of O2, whose pole sits near the unity crossing. At -20 C with rhigh at wcs the schematic reads far less than the layout, 23.3 deg at ff_cold_0v84_rhigh_clow against 71.5 deg after extraction, because 4.8 fF of wiring from G34 to O2 lies across R2 and damps the resistor loop (``doc/ota3_sizing.rst``). The rows are judged on the extracted netlist, and ``doc/ota3_layout.rst`` sets the two netlists side by side.
+
+Mismatch at the worst crossings
+===============================
+
+A die at a corner also carries its local mismatch, so the design point keeps three sigma of each spread above its limit at the worst crossing after extraction (review finding DR24). Two rows of ``signoff/ota3.toml`` hold that in every sign-off run, each over the 40 fixed mismatch samples of the sign-off command, where every sample must hold. ``phase_margin_mismatch`` runs the loop bench at ``ss_hot_0v84_rlow_clow``, the crossing of least phase margin in the grid on the extracted netlist (``doc/ota3_crossings.rst``). ``dc_gain_mismatch`` runs the ac bench with INP 0.15 V above VCM at ``fs_hot_0v76_rlow_clow``, the crossing of least input-range gain.
+
+Forty samples leave a sigma with 11 % of standard error, so the spreads were measured again with 200 samples, outside CI, on the extracted netlist of the design point:
+
+.. code-block:: sh
+
+   signoff sim signoff/ota3.toml loop --corner ss_hot_0v84_rlow_clow --samples 200 -j 1 --out DIR
+   python3 study/mismatch.py DIR
+
+``study/mismatch.py`` reads the run's ``spec/values.csv`` and prints, for each row and corner, the mean, the sample sigma with its 95 % interval from the chi-square law, the range, and the distance from the mean to the limit in sigma. The runs of 25 December 2026 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Mean
+     - Sigma (95 % interval)
+     - Least
+     - Mean less 3 sigma
+     - Run (UTC)
+   * - phase margin
+     - ``ss_hot_0v84_rlow_clow``
+     - 48.99 deg
+     - 0.997 (0.908 to 1.11) deg
+     - 46.53 deg
+     - 46.00 deg
+     - 15:53 to 16:24
+   * - phase margin
+     - ``ss_hot_0v84_clow``
+     - 50.60 deg
+     - 1.14 (1.04 to 1.27) deg
+     - 47.84 deg
+     - 47.18 deg
+     - 15:08 to 16:11
+   * - phase margin
+     - ``fs_hot_0v76_rlow_clow``
+     - 50.46 deg
+     - 0.987 (0.899 to 1.09) deg
+     - 48.02 deg
+     - 47.50 deg
+     - 15:08 to 16:11
+   * - phase margin
+     - ``tt``
+     - 60.86 deg
+     - 1.44 (1.31 to 1.60) deg
+     - 57.55 deg
+     - 56.54 deg
+     - 15:08 to 15:51
+   * - DC gain, INP 0.15 V above VCM
+     - ``fs_hot_0v76_rlow_clow``
+     - 56.24 dB
+     - 0.243 (0.221 to 0.269) dB
+     - 55.53 dB
+     - 55.51 dB
+     - 15:08 to 15:30
+   * - DC gain, INP 0.15 V above VCM
+     - ``ss_hot_0v76_rlow_chigh``
+     - 56.26 dB
+     - 0.231 (0.210 to 0.256) dB
+     - 55.60 dB
+     - 55.57 dB
+     - 15:08 to 15:30
+   * - DC gain, INP 0.15 V above VCM
+     - ``tt``
+     - 61.15 dB
+     - 0.185 (0.168 to 0.205) dB
+     - 60.65 dB
+     - 60.60 dB
+     - 15:08 to 15:51
+
+Every mean keeps more than three sigma over its limit, 4.0 sigma for the phase margin and 5.1 sigma for the gain at the worst crossings, and no sample of the 1400 fell under a limit. With sigma at the top of its interval the phase margin keeps 45.66 deg at ``ss_hot_0v84_rlow_clow``. The margin spreads by about 1 deg at the hot crossings and by 1.44 deg at tt, where the loop crosses 0 dB at a higher frequency. The gain spreads with a low tail. On the block before this repair one of the 40 fixed samples read 0.96 dB under its mean, and the 200 samples here reach 0.71 dB under theirs at ``fs_hot_0v76_rlow_clow``.
+
+The point before this repair did not hold. On its extracted netlist 200 samples at ``ss_hot_0v84_clow`` read a mean of 46.00 deg with a sigma of 1.08 deg, so mean less three sigma was 42.76 deg, and 200 samples of the input-range gain at ``fs_hot_0v76_rlow_clow`` read 55.35 dB with 0.243 dB, 54.62 dB at three sigma (runs from 14:10 to 14:23 UTC). ``doc/ota3_sizing.rst`` gives how the point was sized again.
 
 The input range
 ===============
@@ -178,13 +256,13 @@ The stretch benches
 
 ``offset`` is the follower's ``.op`` with ``vos_mv``, OUT less INP. Sign-off runs it at tt with the kit's mismatch models, over its 40 fixed samples and seeds, and judges the spread.
 
-These are the figures of the sign-off run of ``make test`` from 10:34 to 10:48 UTC on 25 December 2026, on the extracted netlist, from ``doc/ota3_values.csv``:
+These are the figures of the sign-off run of ``signoff run signoff/ota3.toml`` from 16:19 to 16:28 UTC on 25 December 2026, on the extracted netlist, from ``doc/ota3_values.csv``:
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 7.50 mV over its 40 samples at tt, against the stretch row's 5 mV, 9.20 mV at 10:00 UTC on the extracted netlist with the MIM units of 4.595 um, and 8.04 mV on the schematic (08:51 and 10:49 UTC). The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 59.01 dB), input_noise (most 206.1 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.31 to 20.01 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 7.61 mV over its 40 samples at tt, against the stretch row's 5 mV (6.99 mV on the schematic of the same block at 16:30 UTC). Before this repair it gave 7.50 mV at 10:34 UTC, 9.20 mV at 10:00 UTC on the extracted netlist with the MIM units of 4.595 um, and 8.04 mV on the schematic (08:51 and 10:49 UTC). The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 60.03 dB), input_noise (most 215.8 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.12 to 20.04 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
 
-The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.82 dB, against 18.15 dB from the bench. With R alone it would be 25.91 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 7.2 to 9.7 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
+The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.77 dB, against 18.09 dB from the bench. With R alone it would be 25.25 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 6.3 to 8.4 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 
 The bulk current rises by four decades from -20 C to 85 C, as a forward-biased junction's saturation current does, and at 85 C it takes 3.33 nA of the 4 nA row at ff. Above the range the follower's error grows to 82 to 126 mV at 0.8 V (the input range above). That is the same loss of pair current that limits the input-range rows to 0.15 V above VCM.
 
@@ -229,7 +307,7 @@ The output stage is class AB, so it is not what limits the slew. At the earlier 
 Faults
 ======
 
-Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. The patches that change the circuit change the netlist and the layout alike and are rebuilt with ``make views``, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults change the drawing alone and are rebuilt with ``make``, so LVS compares the damaged layout with the committed netlists. In the sign-off run of ``make test`` from 10:34 UTC on 25 December 2026, at the 21 corners:
+Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the project. The patches that change the circuit change the netlist and the layout alike and are rebuilt with ``make views``, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults change the drawing alone and are rebuilt with ``make``, so LVS compares the damaged layout with the committed netlists. In the sign-off run of ``signoff run signoff/ota3.toml`` from 16:19 to 16:28 UTC on 25 December 2026, at the 23 corners:
 
 .. list-table::
    :header-rows: 1
@@ -239,25 +317,25 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - Target
      - Result
    * - cc1_quarter
-     - the block generator builds CC1 from a quarter of the point's units, 4 in place of 16
+     - the block generator builds CC1 from a quarter of the point's units, 5 in place of 21
      - phase_margin
-     - caught, 23.49 to 38.07 deg over the 21 corners, least at tt_cold_0v76_rhigh_clow
+     - caught, 18.54 to 29.99 deg over the 23 corners, least at tt_cold_0v76_rhigh_clow
    * - m6_narrow_offset
      - M6 narrowed to a quarter of its width, 1.125 um, in the netlist and the layout
      - systematic_offset
-     - caught, 29.94 mV at tt
+     - caught, 29.92 mV at tt
    * - m6_narrow_current
      - the same patch
      - supply_current
-     - survives, the current falls to 11.10 to 11.95 uA (17.51 to 19.13 uA without it)
+     - survives, the current falls to 11.07 to 11.90 uA (17.53 to 19.00 uA without it)
    * - m6_narrow_gain
      - the same patch
      - dc_gain
-     - survives, the gain rises to 60.30 to 68.17 dB (59.54 to 66.51 dB without it)
+     - survives, the gain rises to 61.64 to 69.53 dB (60.69 to 67.76 dB without it)
    * - mr_body_vdd
      - MR's well on VDD, in the netlist and the layout
      - supply_current
-     - caught, 42.99 to 57.82 uA over the corners
+     - caught, 42.63 to 57.70 uA over the corners
    * - r_short_lvs
      - Metal1 over every resistor segment from end pad to end pad, in the layout alone
      - lvs of ota3
@@ -265,7 +343,7 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
    * - r_short_gain
      - the same patch
      - dc_gain
-     - caught, 38.92 to 40.87 dB over the 21 corners, as sign-off extracts and simulates the layout that failed LVS
+     - caught, 40.29 to 42.16 dB over the 23 corners, as sign-off extracts and simulates the layout that failed LVS
    * - m6_narrow_layout
      - M6 drawn at half its finger width, 2.25 um, in the layout alone
      - lvs of ota3
@@ -279,4 +357,4 @@ Each fault is a patch in ``tests/faults/`` that sign-off applies to a copy of th
      - ``python3 -m elect check build/gds/ota3.gds``
      - caught, INP and INN wells with no n+ ring closed around them
 
-A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` the input group's generator for the device named M6, so neither carries a value of the design point (review finding DR21).
+Sign-off prints no figures of a fault that survives, so those of m6_narrow_current and m6_narrow_gain come from ``signoff sim signoff/ota3.toml op ac`` on a copy of the project with ``m6_narrow.patch`` applied and built by ``make views`` (16:30 to 16:32 UTC). A narrow M6 can only lower the current and raise the gain, so the two entries that survive are listed in ``signoff/pending``, and the offset entry catches the same patch, as the plan expected. The design point builds M6 from one unit finger, so the patch narrows that finger rather than cutting a unit count. ``cc1_quarter.patch`` patches the block generator and ``m6_narrow.patch`` the input group's generator for the device named M6, so neither carries a value of the design point (review finding DR21).

@@ -3,24 +3,26 @@
 .. csv-table:: At VCM
    :header: Corner, DC gain (dB), GBW (MHz), PM (deg), Ringing (mV), IDD (uA)
 
-   tt, 63.56, 1.795, 52.07, 0, 18.21
-   tt_cold, 64.96, 1.952, 54.14, 0, 18.02
-   tt_hot, 61.88, 1.641, 50.17, 0, 18.47
-   ss, 63.27, 1.739, 50.98, 0, 17.74
-   ss_cold, 64.70, 1.899, 52.71, 0, 17.51
-   ss_hot, 61.57, 1.580, 49.43, 0, 18.03
-   ff, 63.86, 1.858, 53.22, 0, 18.71
-   ff_cold, 65.22, 2.012, 55.64, 0, 18.57
-   ff_hot, 62.14, 1.708, 51.01, 0, 18.95
-   sf, 63.73, 1.812, 51.70, 0, 18.26
-   sf_cold, 65.08, 1.967, 53.83, 0, 18.07
-   sf_hot, 62.14, 1.662, 49.70, 0, 18.52
-   fs, 63.41, 1.780, 52.46, 0, 18.18
-   fs_cold, 64.86, 1.940, 54.47, 0, 17.99
-   fs_hot, 61.63, 1.621, 50.65, 0, 18.43
-   ss_hot_0v84_clow, 62.25, 1.731, 45.99, 0, 18.22
-   fs_hot_0v76_rlow_clow, 59.69, 1.678, 48.07, 0, 18.24
-   ss_hot_0v76_rlow_chigh, 59.54, 1.422, 53.22, 0, 17.83
-   tt_cold_0v76_rhigh_clow, 64.91, 2.046, 52.47, 0, 17.79
-   ff_cold_0v84_rhigh_clow, 66.51, 2.177, 54.91, 0, 18.79
-   ff_hot_0v84, 62.80, 1.747, 50.90, 0, 19.13
+   tt, 64.81, 1.779, 60.64, 0, 18.17
+   tt_cold, 66.12, 1.901, 66.05, 0, 18.00
+   tt_hot, 63.20, 1.648, 55.22, 0, 18.40
+   ss, 64.49, 1.727, 59.19, 0, 17.73
+   ss_cold, 65.82, 1.856, 64.16, 0, 17.53
+   ss_hot, 62.86, 1.591, 54.24, 0, 17.99
+   ff, 65.10, 1.835, 62.23, 0, 18.62
+   ff_cold, 66.38, 1.951, 68.08, 0, 18.49
+   ff_hot, 63.46, 1.711, 56.35, 0, 18.83
+   sf, 64.96, 1.797, 60.22, 0, 18.21
+   sf_cold, 66.22, 1.918, 65.69, 0, 18.04
+   sf_hot, 63.44, 1.669, 54.73, 0, 18.45
+   fs, 64.66, 1.762, 61.10, 0, 18.13
+   fs_cold, 66.02, 1.887, 66.45, 0, 17.96
+   fs_hot, 62.95, 1.628, 55.75, 0, 18.36
+   ss_hot_0v84_clow, 63.58, 1.738, 50.44, 0, 18.17
+   ss_hot_0v84_rlow_clow, 62.17, 1.727, 48.91, 0, 18.17
+   fs_hot_0v76_rlow_clow, 60.87, 1.700, 50.37, 0, 18.18
+   ss_hot_0v76_rhigh_chigh, 63.03, 1.454, 59.77, 0, 17.81
+   ss_hot_0v76_rlow_chigh, 60.69, 1.447, 56.28, 0, 17.81
+   tt_cold_0v76_rhigh_clow, 66.06, 1.974, 67.52, 0, 17.78
+   ff_cold_0v84_rhigh_clow, 67.76, 2.089, 71.50, 0, 18.70
+   ff_hot_0v84, 64.15, 1.749, 56.34, 0, 19.00

@@ -48,6 +48,9 @@ def read(path: Path) -> dict:
         # the area row is a figure of the layout, read at no corner
         if re.fullmatch(r"the bounding box of [a-z][a-z0-9_]*", row["where"]):
             continue
+        # a mismatch sample, "tt sample 3" or "tt inp_above=0.15 sample 3", has no corner table
+        if re.fullmatch(r".+ sample [1-9][0-9]*", row["where"]):
+            continue
         # a place reads "tt", "tt inp_above=0.1" or, for a mismatch row, "tt, sigma of 40 samples"
         where = row["where"].split(",")[0].split()
         if not where or len(where) > 2:
@@ -83,10 +86,13 @@ def limits(paths=LIMITS) -> dict:
 
 
 def place(where: str) -> str:
+    where, marker, sample = where.partition(" sample ")
+    suffix = f", sample {sample}" if marker else ""
     corner, _, level = where.partition(" inp_above=")
     if not level:
-        return where
-    return f"{corner}, INP at VCM" if float(level) == 0 else f"{corner}, INP {level} V above VCM"
+        return where + suffix
+    at = "INP at VCM" if float(level) == 0 else f"INP {level} V above VCM"
+    return f"{corner}, {at}{suffix}"
 
 
 def compare(schematic: Path, extracted: Path, bounds: dict) -> str:

@@ -4,6 +4,7 @@ and the limits of the [[spec]] rows that judge it."""
 import csv
 import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 COLUMNS = {"row", "where", "value", "unit", "netlist"}
@@ -63,3 +64,52 @@ def worst(rows: list[dict], low, high) -> dict:
     if low is not None:
         return min(rows, key=lambda row: row["value"])
     return max(rows, key=lambda row: row["value"])
+
+
+@dataclass(frozen=True)
+class Spread:
+    """Mean and sample sigma of mismatch samples, with the 95 % interval of sigma."""
+
+    count: int
+    mean: float
+    sigma: float
+    sigma_low: float
+    sigma_high: float
+    least: float
+    greatest: float
+
+    def margin(self, low, high) -> float:
+        """Distance in sigma from the mean to the nearer limit, negative past it."""
+        sides = []
+        if low is not None:
+            sides.append((self.mean - low) / self.sigma)
+        if high is not None:
+            sides.append((high - self.mean) / self.sigma)
+        if not sides:
+            raise ValuesError("a spread needs a limit to be judged against")
+        return min(sides)
+
+
+# two-sided 95 % point of the normal distribution
+NORMAL_975 = 1.959964
+LEAST_SAMPLES = 10
+
+
+def chi_square_quantile(degrees: int, normal: float) -> float:
+    """Wilson and Hilferty's cube-root approximation, within 0.1 % for 39 degrees or more."""
+    return degrees * (1 - 2 / (9 * degrees) + normal * math.sqrt(2 / (9 * degrees))) ** 3
+
+
+def spread(samples) -> Spread:
+    """The spread of the sample values, with sigma's interval from the chi-square law.
+    Fewer than ten values give no useful interval and are refused."""
+    found = [float(value) for value in samples]
+    if len(found) < LEAST_SAMPLES or not all(math.isfinite(value) for value in found):
+        raise ValuesError(f"a spread needs {LEAST_SAMPLES} or more finite values, not {found!r}")
+    count = len(found)
+    mean = sum(found) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in found) / (count - 1))
+    degrees = count - 1
+    low = sigma * math.sqrt(degrees / chi_square_quantile(degrees, NORMAL_975))
+    high = sigma * math.sqrt(degrees / chi_square_quantile(degrees, -NORMAL_975))
+    return Spread(count, mean, sigma, low, high, min(found), max(found))

@@ -1,5 +1,6 @@
 """Runs one OTA3 testbench deck through ngspice at one process corner and temperature."""
 
+import importlib.util
 import math
 import os
 import re
@@ -128,3 +129,22 @@ def run(bench: str, outputs=(), post_bench: str | None = None, process: str = "t
             except ValueError as error:
                 raise BenchError(f"elect.post {post_bench}: {error}") from error
         return Result(found, {output: (folder / output).read_text() for output in outputs})
+
+
+def study_script(name: str):
+    """The script study/NAME.py as a module."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(folder: Path, lines: list[str]) -> Path:
+    """A run folder whose spec/values.csv holds the lines under the table's header."""
+    path = folder / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(VALUES_HEADER + "".join(line + "\n" for line in lines))
+    return folder

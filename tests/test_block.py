@@ -5,6 +5,7 @@ import pytest
 
 from elect.blocks import Ota3
 from elect.blocks.ota3 import CAPACITOR_UNIT_UM, PORTS, RESISTOR_SEGMENTS, capacitor_units, segment_length_um
+from elect.sizing.ota3 import CAPACITOR_STEP_UM
 from elect.primitives import BulkPair
 from elect.primitives.capacitor_array import unit_farad
 from elect.sizing.ota3 import read_point
@@ -218,8 +219,9 @@ def test_block_takes_the_capacitor_unit_limits(point, unit_um):
     assert Ota3(point, unit_um=unit_um).groups()["compensation"].w == unit_um
 
 
-def test_sizing_runs_build_the_step_unit_and_the_block_its_own(point):
+def test_sizing_runs_and_the_drawn_block_build_the_same_units(point):
     drawn = Ota3(point).groups()["compensation"]
-    sized = Ota3(point, unit_um=4.595).groups()["compensation"]
-    assert (drawn.w, drawn.counts) == (CAPACITOR_UNIT_UM, (16, 26))
-    assert (sized.w, sized.counts) == (4.595, (21, 34))
+    sized = Ota3(point, unit_um=CAPACITOR_STEP_UM).groups()["compensation"]
+    assert (drawn.w, drawn.counts) == (sized.w, sized.counts) == (5.3, (21, 19))
+    unit = unit_farad(CAPACITOR_UNIT_UM, CAPACITOR_UNIT_UM)
+    assert (21 * unit, 19 * unit) == (pytest.approx(point.cc1, rel=1e-5), pytest.approx(point.cc2, rel=1e-5))

@@ -3,7 +3,8 @@ import pytest
 
 from elect.blocks import Ota3
 from elect.blocks.ota3 import PORTS
-from elect.blocks.ota3_layout import Column, Floorplan
+from elect.blocks.ota3_layout import INTO_INPUT, LANDING, Column, Floorplan
+from elect.build import flatten_names
 from elect.checks import CHECKS, Flat, Options
 from elect.draw import Painter
 from elect.lef import METALS
@@ -91,8 +92,28 @@ def test_input_group_sits_above_the_load_pair_and_the_resistors(drawn):
     above = boxes["ota3_input"].bottom
     assert all(boxes[name].top < above for name in ("ota3_load_pair", "ota3_second", "ota3_sink",
                                                      "ota3_output_pair", "ota3_resistors"))
-    centre = drawn[1].bbox().center().x
-    assert abs(boxes["ota3_input"].center().x - centre) < boxes["ota3_input"].width() // 10
+
+
+def test_input_group_sits_as_near_the_centre_as_its_landings_allow(block):
+    # The group is centred unless a column of O1 or O2 would then miss its track, and
+    # then that column lands LANDING from the end of its track.
+    layout = new_layout()
+    top = layout.create_cell(block.name)
+    cells = {role: group.draw(layout) for role, group in block.groups().items()}
+    for cell in cells.values():
+        flatten_names(layout, cell)
+    floorplan = Floorplan(block, block.kit, layout, top, cells)
+    floorplan.draw()
+    box = cells["input"].bbox().transformed(floorplan.placed["input"])
+    offset = abs(box.center().x - top.bbox().center().x)
+    nets = floorplan.nets("input")
+    ends = []
+    for net in INTO_INPUT:
+        track = floorplan.track("input", [pin for pin in nets[net] if pin.level == 2][0])
+        column = [column for column in floorplan.columns if column.net == net][0]
+        ends += [track.right - column.x, column.x - track.left]
+    assert min(ends) >= LANDING
+    assert offset <= 5 or min(ends) == LANDING
 
 
 def test_block_passes_the_own_checks(block, drawn):

@@ -206,7 +206,7 @@ def test_dummies_tied_only_to_themselves(draw):
 
     assert not vias.is_empty()
     assert (vias - top).is_empty() and (vias - bottom).is_empty()
-    assert len(units_on(drawing, top)) == 9 * 8 - (16 + 26)
+    assert len(units_on(drawing, top)) == 9 * 8 - (21 + 19)
 
 
 def test_no_dummies_no_vss(draw):
@@ -257,7 +257,7 @@ def test_port_order_top_plate_first():
     assert COMPENSATION.ports == ["T1", "B1", "T2", "B2"]
     name, ports, units = subcircuit(COMPENSATION.netlist())
     assert (name, ports) == ("ota3_compensation", COMPENSATION.ports)
-    assert len(units) == 16 + 26
+    assert len(units) == 21 + 19
     assert RINGED.ports == ["T1", "B1", "T2", "B2", "VSS"]
     assert len(subcircuit(RINGED.netlist())[2]) == 9 * 8
 
@@ -277,9 +277,9 @@ def test_units_are_kit_devices_with_their_size():
 #   area       5.3 * 5.3 = 28.09 um2,   28.09 * 1.5 fF  = 42.135 fF
 #   perimeter  4 * 5.3 = 21.2 um,       21.2 * 0.04 fF  =  0.848 fF
 #   unit                                                  42.983 fF
-#   CC1  16 units   687.728 fF (design point 680.531 fF)
-#   CC2  26 units  1117.558 fF (design point 1101.81 fF)
-HAND = {"T1": (16, 687.728e-15), "T2": (26, 1117.558e-15)}
+#   CC1  21 units   902.643 fF (design point 902.643 fF)
+#   CC2  19 units   816.677 fF (design point 816.677 fF)
+HAND = {"T1": (21, 902.643e-15), "T2": (19, 816.677e-15)}
 
 
 @pytest.fixture(scope="module")
@@ -294,9 +294,9 @@ def readings(built_netlist):
     return measure(built_netlist, ["T1", "T2"])
 
 
-def test_hand_figures_within_two_percent_of_design_point():
-    assert HAND["T1"][1] == pytest.approx(0.680531e-12, rel=0.02, abs=0)
-    assert HAND["T2"][1] == pytest.approx(1.10181e-12, rel=0.02, abs=0)
+def test_hand_figures_are_the_design_point():
+    assert HAND["T1"][1] == pytest.approx(0.902643e-12, rel=1e-5, abs=0)
+    assert HAND["T2"][1] == pytest.approx(0.816677e-12, rel=1e-5, abs=0)
     assert COMPENSATION.counts == (HAND["T1"][0], HAND["T2"][0])
     assert COMPENSATION.unit_farad == pytest.approx(42.983e-15, rel=1e-5, abs=0)
 
@@ -332,10 +332,10 @@ def all_swapped(netlist):
 
 
 @pytest.mark.parametrize("fault, expected", [
-    (left_out, r"^T1 drives 15 units by their top plate, the hand count is 16$"),
-    (counted_twice, r"^T1 drives 17 units by their top plate, the hand count is 16$"),
-    (one_swapped, r"^T1 drives 15 units by their top plate, the hand count is 16$"),
-    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 26$"),
+    (left_out, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
+    (counted_twice, r"^T1 drives 22 units by their top plate, the hand count is 21$"),
+    (one_swapped, r"^T1 drives 20 units by their top plate, the hand count is 21$"),
+    (all_swapped, r"^T2 drives 0 units by their top plate, the hand count is 19$"),
 ], ids=["left_out", "counted_twice", "one_swapped", "all_swapped"])
 def test_wrong_netlist_fails_the_comparison(built_netlist, fault, expected):
     wrong = fault(built_netlist)

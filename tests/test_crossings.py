@@ -1,21 +1,8 @@
-import importlib.util
-
 import pytest
 
-from bench import ROOT
+from bench import study_script, values_file
 
-SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "study" / "crossings.py")
-crossings = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(crossings)
-
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def values_file(folder, lines):
-    path = folder / "spec" / "values.csv"
-    path.parent.mkdir(parents=True)
-    path.write_text(HEADER + "".join(line + "\n" for line in lines))
-    return folder
+crossings = study_script("crossings")
 
 
 # the study's corners

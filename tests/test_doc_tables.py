@@ -21,7 +21,9 @@ def test_committed_tables_are_the_script_output():
 def test_places_with_levels_and_samples(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + "dc_gain_input_range,ss_hot inp_above=0.15,55.61,dB,schematic\n"
-                    "offset_sigma,\"tt, sigma of 40 samples\",8.8,mV,schematic\n")
+                    "offset_sigma,\"tt, sigma of 40 samples\",8.8,mV,schematic\n"
+                    "dc_gain_mismatch,fs_hot inp_above=0.15 sample 3,55.2,dB,layout\n"
+                    "phase_margin_mismatch,ss_hot sample 40,49.5,deg,layout\n")
     values = tables.read(path)
     assert values == {("dc_gain_input_range", "ss_hot", "0.15"): 55.61, ("offset_sigma", "tt", None): 8.8}
 
@@ -77,6 +79,8 @@ def test_places_name_the_input_level():
     assert tables.place("ss_hot inp_above=0.15") == "ss_hot, INP 0.15 V above VCM"
     assert tables.place("ss_hot inp_above=0") == "ss_hot, INP at VCM"
     assert tables.place("tt, sigma of 40 samples") == "tt, sigma of 40 samples"
+    assert tables.place("ss_hot_0v84_clow sample 12") == "ss_hot_0v84_clow, sample 12"
+    assert tables.place("fs_hot inp_above=0.15 sample 3") == "fs_hot, INP 0.15 V above VCM, sample 3"
 
 
 def write(path, lines):

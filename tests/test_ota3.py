@@ -441,10 +441,6 @@ def test_dc_gain_by_8a(small, point, ac):
     assert within_db(a0, ac["dc_gain_db"], GAIN_TOLERANCE_DB)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "(11) sets GBW by gmb / CC1 alone; at the design point of window.py, where CC2 (1102 fF) is "
-    "larger than CC1 (681 fF), it reads 3.047 MHz against 1.879 MHz from the loop bench at tt "
-    "(ratio 1.62), while at the earlier point (CC1 900 fF, CC2 750 fF) it held within 0.3"))
 def test_gbw_by_11(small, point, ac, loop):
     hand_mhz = eq.gain_bandwidth(small["m1"]["gmb"], point.cc1) / (2 * math.pi) / 1e6
     print(f"\nGBW by (11) {hand_mhz:.3f} MHz (gmb {1e6 * small['m1']['gmb']:.2f} uA/V), "
@@ -515,11 +511,12 @@ def test_study_break_matches_the_probe(loop):
     assert within_degrees(pm.value, loop["pm_deg"], LOOP_PM_TOLERANCE_DEG)
 
 
-# the earlier design point crosses 0 dB three times there (review case DR23)
+# Both the design point and the earlier one cross 0 dB three times there (review case
+# DR23), the design point with its loop gain peaking just over 0 dB near 7 MHz.
 EARLIER_POINT = ROOT / "tests" / "cases" / "ota3_earlier_point.spice"
 
 
-@pytest.mark.parametrize("netlist, crossings", [(None, 1), (EARLIER_POINT, 3)],
+@pytest.mark.parametrize("netlist, crossings", [(None, 3), (EARLIER_POINT, 3)],
                          ids=["design_point", "earlier_point"])
 def test_study_break_matches_the_probe_cold_with_high_rhigh(netlist, crossings):
     # tt at -20 C with rhigh at res_wcs, where the resistor loop of the first stage is strongest
@@ -653,16 +650,12 @@ echo "meas_sr_minus = $&meas_sr_minus"
 echo "meas_sr_plus = $&meas_sr_plus"
 let down_band = 0.01 * abs(down_step)
 let up_band = 0.01 * abs(up_step)
-let d_high = down_final + down_band
-let d_low = down_final - down_band
-let u_high = up_final + up_band
-let u_low = up_final - up_band
-meas tran td_high when v(out)=$&d_high cross=last from=1u to=20.99u
-meas tran td_low when v(out)=$&d_low cross=last from=1u to=20.99u
-meas tran tu_high when v(out)=$&u_high cross=last from=21u to=40.99u
-meas tran tu_low when v(out)=$&u_low cross=last from=21u to=40.99u
-let meas_settle_minus = 1e9 * (max(td_high, td_low) - 1u)
-let meas_settle_plus = 1e9 * (max(tu_high, tu_low) - 21u)
+let down_error = abs(v(out) - down_final)
+let up_error = abs(v(out) - up_final)
+meas tran td_settle when down_error=$&down_band cross=last from=1u to=20.99u
+meas tran tu_settle when up_error=$&up_band cross=last from=21u to=40.99u
+let meas_settle_minus = 1e9 * (td_settle - 1u)
+let meas_settle_plus = 1e9 * (tu_settle - 21u)
 echo "meas_settle_minus = $&meas_settle_minus"
 echo "meas_settle_plus = $&meas_settle_plus"
 """
@@ -695,7 +688,7 @@ def test_step_figures_by_meas(step):
 
 @pytest.mark.xfail(strict=True, reason=(
     "the output stage is class AB, so its current is not its quiescent 6 uA during an edge; at the "
-    "design point of window.py 6 uA / 10 pF gives 0.6 V/us against 1.481 (rising) and 1.055 V/us "
+    "design point of window.py 6 uA / 10 pF gives 0.6 V/us against 1.246 (rising) and 1.075 V/us "
     "(falling) from the step bench at tt"))
 def test_slew_rate_by_output_current(point, step):
     hand_vus = ota3.currents(point)["m7"] / CLOAD_F / 1e6

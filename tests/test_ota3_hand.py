@@ -156,8 +156,8 @@ def low_end(units):
 
 @pytest.mark.xfail(strict=True, reason=(
     "(12) takes 2/3 4kT gm for the channel noise, but the kit's sg13_lv_pmos has FNTO 1.85, and PSP "
-    "adds induced gate noise. At 3 MHz (12) reads 118.5 nV/rtHz against 161.0 from the first-stage "
-    "bench at the design point of window.py, a power ratio of 0.542 (105.9 against 145.2, 0.53, at "
+    "adds induced gate noise. At 3 MHz (12) reads 116.1 nV/rtHz against 158.7 from the first-stage "
+    "bench at the design point of window.py, a power ratio of 0.535 (105.9 against 145.2, 0.53, at "
     "the earlier point)"))
 def test_input_noise_by_12(netlist, small, point):
     d = small

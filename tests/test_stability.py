@@ -10,7 +10,7 @@ PHASE_MARGIN_ROW_DEG = 45.0
 RINGING_ROW_MV = 1.0
 
 # review case DR1: CC2 of 30 fF lets the inner loop ring. It is built from one
-# 32.4 fF unit of the sizing step, as in the runs of doc/ota3_benches.rst.
+# 43.0 fF unit of the sizing step, as in the runs of doc/ota3_benches.rst.
 SMALL_CC2_F = 30e-15
 
 

@@ -171,9 +171,6 @@ def test_hand_gain_against_the_follower_at_tt(point, tt):
     assert 20 * math.log10(hand.dc_gain) == pytest.approx(loop.a0_db, abs=3)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "at the design point of window.py (CC1 681 fF, CC2 1102 fF) (11) reads 3.01 MHz against the "
-    "follower's 1.880 MHz at tt; it held within 0.3 at the earlier point (CC1 900 fF, CC2 750 fF)"))
 def test_hand_gbw_against_the_follower_at_tt(point, tt):
     # (11) against the follower's unity crossing
     hand = ota3.figures(point, ota3.bias(point, tt, ota3.tables_for(point)))
@@ -318,9 +315,10 @@ def holds(row) -> bool:
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "in the committed grid at res_wcs and cap_bcs, R of 900 kOhm with CC2 of 907 fF holds 53.4 deg "
-    "at a resistor loop of 1.44, while R of 1000 kOhm with CC2 of 1264 fF reads 44.7 deg at 1.28 "
-    "(ff_cold), so the ratio does not part the runs that hold from those that miss"))
+    "in the committed grid at res_wcs and cap_bcs, R of 900 kOhm with CC2 of 731 fF holds 71.2 deg "
+    "at a resistor loop of 1.61 (ss_cold), while R of 900 kOhm with CC2 of 989 fF reads 38.5 deg at "
+    "1.23 with two downward crossings (ff_cold), so the ratio does not part the runs that hold from "
+    "those that miss"))
 def test_resistor_loop_parts_the_grid():
     rows = committed("study.csv")
     held = [float(row["resistor_loop"]) for row in rows if holds(row)]
@@ -337,9 +335,6 @@ def test_follower_at_the_top_of_the_range(point, tt, tt_bias):
     assert study.run_step(point, tt, ota3.INPUT_TOP_V, tt_bias) < 1
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "at the design point of window.py (11) with INP at 0.6 V reads 1.359 MHz against the follower's "
-    "1.280 MHz at tt, so the follower is no longer faster than (11) there"))
 def test_follower_at_the_top_of_the_range_against_11(point, tt, tt_bias):
     hand = ota3.figures(point, tt_bias)
     loop = study.run_loop(point, tt, ota3.INPUT_TOP_V, tt_bias)

@@ -71,3 +71,56 @@ def test_limits_refuse_a_row_given_twice(tmp_path):
     second = write(tmp_path / "second.toml", '[[spec]]\nname = "gbw"\nmin = 1.5\n')
     with pytest.raises(ValuesError, match="the row gbw has no name or comes twice"):
         values.limits((first, second))
+
+
+# the spread of mismatch samples
+
+def test_spread_of_ten_values_by_hand():
+    found = values.spread([5.0, 1.0, 4.0, 2.0, 3.0, 3.0, 2.0, 4.0, 1.0, 5.0])
+    assert (found.count, found.mean, found.least, found.greatest) == (10, 3.0, 1.0, 5.0)
+    # squares about the mean add up to 20 over 9 degrees
+    assert found.sigma == pytest.approx((20 / 9) ** 0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("degrees, normal, table", [(199, -values.NORMAL_975, 161.826),
+                                                    (199, values.NORMAL_975, 239.960),
+                                                    (39, -values.NORMAL_975, 23.654),
+                                                    (39, values.NORMAL_975, 58.120)])
+def test_chi_square_quantiles_against_the_table(degrees, normal, table):
+    assert values.chi_square_quantile(degrees, normal) == pytest.approx(table, rel=1e-3)
+
+
+def test_sigma_interval_of_200_samples_is_about_ten_percent_either_way():
+    found = values.spread([(-1) ** index * (1 + index % 3) for index in range(200)])
+    assert found.sigma_low / found.sigma == pytest.approx((199 / 239.960) ** 0.5, rel=1e-3)
+    assert found.sigma_high / found.sigma == pytest.approx((199 / 161.826) ** 0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_margin_is_taken_to_the_nearer_limit(order):
+    # five at 48 and five at 52: mean 50, sigma 40 / 9 squared-rooted
+    found = values.spread(([48.0] * 5 + [52.0] * 5)[::order])
+    sigma = (40 / 9) ** 0.5
+    assert found.margin(45, None) == pytest.approx(5 / sigma)
+    assert found.margin(None, 56) == pytest.approx(6 / sigma)
+    assert found.margin(45, 56) == pytest.approx(5 / sigma)
+    assert found.margin(49, 55) == pytest.approx(1 / sigma)
+
+
+def test_spread_margin_is_negative_past_the_limit_and_just_short_of_three():
+    assert values.spread([44.0, 46.0] * 5).margin(45.5, None) < 0
+    found = values.spread([54.0, 56.0, 58.0] * 4)
+    three = 56 - 3 * found.sigma
+    assert found.margin(three + 0.001, None) < 3 < found.margin(three - 0.001, None)
+
+
+@pytest.mark.parametrize("samples", [[], [55.0] * 9, [55.0] * 10 + [float("nan")],
+                                     [55.0] * 10 + [float("inf")]])
+def test_spread_refuses_too_few_or_garbled_samples(samples):
+    with pytest.raises(ValuesError, match="10 or more finite values"):
+        values.spread(samples)
+
+
+def test_spread_margin_needs_a_limit():
+    with pytest.raises(ValuesError, match="needs a limit"):
+        values.spread([1.0, 2.0] * 5).margin(None, None)

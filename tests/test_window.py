@@ -9,6 +9,11 @@ from elect.sizing import ota3, study, window
 from elect.sizing.margins import Reading
 from elect.sizing.tables import PROCESSES, SimulationError
 from elect.sizing.window import Window
+from elect import values
+from bench import ROOT
+
+VALUES = ROOT / "doc" / "ota3_values.csv"
+CROSSING = "ss_hot_0v84_clow"
 
 
 def steps(farad):
@@ -150,8 +155,8 @@ def test_cases_cover_every_process():
 # the hand rules' points against the window
 
 def test_hand_points_counts_the_points_that_hold(monkeypatch, point):
-    held = Window((56.0, "a"), (60.0, "b"), 1, (1.2e6, "c"))
-    missed = Window((56.0, "a"), (40.0, "b"), 3, (1.2e6, "c"))
+    held = Window((57.0, "a"), (60.0, "b"), 1, (1.2e6, "c"))
+    missed = Window((57.0, "a"), (40.0, "b"), 3, (1.2e6, "c"))
     points = [replace(point, r=600e3), replace(point, r=700e3), replace(point, r=800e3)]
     monkeypatch.setattr(ota3, "search", lambda corners, tables, budget: [
         (points[0], points[0], ""), (None, points[1], "no CC2 meets the rules"),
@@ -170,27 +175,61 @@ def test_hand_budget_refused(budget):
         window.main(["--hand", budget])
 
 
-# parasitic capacitance on G34, which the layout will add
+# the wiring of the last layout
 
-def test_committed_point_holds_the_margin_with_10_ff_on_g34(point, tables):
-    # the point of 950 kOhm sized without the allowance fell to 46.4 deg with two crossings here
-    case = window.Case("ff", -20.0, 0.84, "wcs", "bcs", 0.0)
-    loop = study.run_loop(point, window.corner_of(case), 0.42, window.seed(point, case, tables),
-                          study.Passives("wcs", "bcs", (("G34", 10e-15),)))
-    assert loop.pm.value >= window.MARGIN_FLOOR_DEG and loop.crossings == 1
-
-
-def test_committed_point_margin_without_added_capacitance(point, tables):
-    case = window.Case("ff", -20.0, 0.84, "wcs", "bcs", 0.0)
-    loop = study.run_loop(point, window.corner_of(case), 0.42, window.seed(point, case, tables),
-                          study.Passives("wcs", "bcs"))
-    assert loop.pm.value >= window.MARGIN_FLOOR_DEG and loop.crossings == 1
-
-
-def test_every_follower_run_carries_the_g34_allowance(monkeypatch, point, tables):
+def test_every_follower_run_carries_the_wiring(monkeypatch, point, tables):
     seen = []
     monkeypatch.setattr(study, "run_loop", lambda *arguments: seen.append(arguments[-1]))
     case = window.Case(*window.LOOP_CASES[0])
     window.run_loop(point, case, window.seed(point, case, tables))
-    assert seen == [study.Passives(case.res, case.cap, (("G34", window.G34_ALLOWANCE_F),))]
-    assert window.G34_ALLOWANCE_F == 10e-15
+    assert seen == [study.Passives(case.res, case.cap, wiring=window.wiring())]
+    nets = {net for first, second, _ in window.wiring() for net in (first, second)}
+    assert {"O1", "O2", "N2", "OUT", "G34", "N10"} <= nets
+
+
+def test_wiring_brings_the_schematic_to_the_extracted_margin(point, tables):
+    # The extracted block of doc/ota3_values.csv is the layout that ota3_wiring.csv was
+    # read from. Its margin at the crossing of least margin must come out within 1 deg,
+    # which the schematic alone misses by about 3 deg and twice the wiring by as much.
+    extracted = {row["where"]: row["value"] for row in values.read(VALUES)
+                 if row["row"] == "phase_margin"}[CROSSING]
+    case = window.Case("ss", 85.0, 0.84, "typ", "bcs", 0.0)
+    seed = window.seed(point, case, tables)
+    def margin(wiring):
+        return study.run_loop(point, window.corner_of(case), 0.42, seed,
+                              study.Passives("typ", "bcs", wiring=wiring)).pm.value
+    doubled = tuple((first, second, 2 * farad) for first, second, farad in window.wiring())
+    assert margin(window.wiring()) == pytest.approx(extracted, abs=1.0)
+    assert margin(()) > extracted + 1.0
+    assert margin(doubled) < extracted - 1.0
+
+
+def test_wiring_refuses_unknown_nets_and_negative_values():
+    with pytest.raises(ValueError, match="wiring: O1 to X9"):
+        study.Passives(wiring=(("O1", "X9", 1e-15),))
+    with pytest.raises(ValueError, match="wiring: O1 to O1"):
+        study.Passives(wiring=(("O1", "O1", 1e-15),))
+    with pytest.raises(ValueError, match="wiring: O1 to O2"):
+        study.Passives(wiring=(("O1", "O2", -1e-15),))
+
+
+def test_wiring_lands_between_its_nets_in_the_netlist(point):
+    text = study.netlist(point, wiring=(("O1", "O2", 12e-15), ("N2", "VSS", 3e-15)))
+    top = text[text.index(f".subckt {study.SUBCIRCUIT} "):]
+    assert "CWIRE0 O1 O2 1.2e-14\n" in top and "CWIRE1 N2 VSS 3e-15\n" in top
+
+
+def test_cold_margin_leans_on_the_coupling_from_g34_to_o2(point, tables):
+    # doc/ota3_sizing.rst: the coupling across R2 damps the resistor loop at this crossing,
+    # which holds the row with three quarters of it and falls far under it without it
+    case = window.Case("ff", -20.0, 0.84, "wcs", "bcs", 0.0)
+    seed = window.seed(point, case, tables)
+
+    def margin(scale):
+        wiring = tuple((first, second, farad * scale if {first, second} == {"G34", "O2"} else farad)
+                       for first, second, farad in window.wiring())
+        return study.run_loop(point, window.corner_of(case), 0.42, seed,
+                              study.Passives("wcs", "bcs", wiring=wiring)).pm.value
+
+    assert margin(0.75) >= 45
+    assert margin(0.0) < 30

@@ -13,7 +13,8 @@ from elect.lef import write_macro
 from elect.primitive import Primitive, check_grid, check_name, check_range, new_layout
 from elect.primitives import BulkGroup, CapacitorArray, Mirror, Pair, ResistorArray
 from elect.primitives.capacitor_array import LEAST_SIDE_UM, least_space, unit_farad
-from elect.sizing.ota3 import RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM, DesignPoint
+from elect.sizing.ota3 import (CAPACITOR_STEP_UM, RHIGH_NARROWING_UM, RHIGH_SHEET_OHM, RHIGH_WIDTH_UM,
+                                DesignPoint)
 
 PORTS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS")
 
@@ -21,9 +22,8 @@ PORTS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS")
 RHIGH_END_OHM_UM = 160.0
 RESISTOR_SEGMENTS = 16
 
-# One MIM unit for both capacitors, 43.0 fF. At the design point 16 and 26 of
-# them fill seven columns of six rows over the devices with no slot left.
-CAPACITOR_UNIT_UM = 5.3
+# One MIM unit for both capacitors, the sizing's step of 43.0 fF
+CAPACITOR_UNIT_UM = CAPACITOR_STEP_UM
 
 
 def segment_length_um(r_ohm: float, segments: int = RESISTOR_SEGMENTS) -> float:

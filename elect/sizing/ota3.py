@@ -59,10 +59,9 @@ GBW_TOP_TARGET_HZ = 1.0e6
 DAMPING_MIN = 0.25
 RESISTOR_LOOP_MAX = 1.0
 
-# CC1 and CC2 are sized in whole steps of one 4.595 um MIM unit, 32.4 fF, and
-# the sizing runs build the block from units of that size. The drawn block
-# builds the nearest count of its own unit (CAPACITOR_UNIT_UM of the block).
-CAPACITOR_STEP_UM = 4.595
+# CC1 and CC2 are sized in whole steps of one 5.3 um MIM unit, 43.0 fF, the unit
+# that the drawn block builds them from.
+CAPACITOR_STEP_UM = 5.3
 
 # rhigh as the kit's resistors_mod.lib and cornerRES.lib (res_typ) model it
 RHIGH_SHEET_OHM = 1360.0

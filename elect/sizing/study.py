@@ -64,15 +64,17 @@ class Row:
             f"{self.damping:.4f}"])
 
 
-def netlist(point: ota3.DesignPoint, node_caps: tuple = ()) -> str:
+def netlist(point: ota3.DesignPoint, node_caps: tuple = (), wiring: tuple = ()) -> str:
     """The block netlist under the name the benches instantiate, with any added
-    capacitors inside its top subcircuit."""
+    capacitors and wiring capacitors inside its top subcircuit."""
     text = Ota3(point, name=SUBCIRCUIT, unit_um=ota3.CAPACITOR_STEP_UM).netlist()
-    if not node_caps:
+    if not node_caps and not wiring:
         return text
     head, tail = text.rsplit(".ends", 1)
     added = "".join(f"CADDED{index} {net} VSS {farad:.6g}\n"
                     for index, (net, farad) in enumerate(node_caps))
+    added += "".join(f"CWIRE{index} {first} {second} {farad:.6g}\n"
+                     for index, (first, second, farad) in enumerate(wiring))
     return head + added + ".ends" + tail
 
 
@@ -108,12 +110,14 @@ def nodeset(corner: ota3.Corner, level: float, bias: ota3.Bias | None) -> str:
 
 @dataclass(frozen=True)
 class Passives:
-    """Corner sections of rhigh (cornerRES.lib) and cap_cmim (cornerCAP.lib), and
-    capacitors to VSS added at inner nets of the block, as (net, farad) pairs."""
+    """Corner sections of rhigh (cornerRES.lib) and cap_cmim (cornerCAP.lib), capacitors
+    to VSS added at inner nets of the block, as (net, farad) pairs, and the wiring of a
+    layout as (net, net, farad) rows between any nets of the block."""
 
     res: str = "typ"
     cap: str = "typ"
     node_caps: tuple = ()
+    wiring: tuple = ()
 
     def __post_init__(self):
         for name, value in (("res", self.res), ("cap", self.cap)):
@@ -123,10 +127,16 @@ class Passives:
             if net not in INNER_NETS or not (math.isfinite(farad) and farad > 0):
                 raise ValueError(f"node_caps: {net} = {farad!r} F, expected a positive capacitance "
                                  f"at one of {', '.join(INNER_NETS)}")
+        for first, second, farad in self.wiring:
+            if (first not in BLOCK_NETS or second not in BLOCK_NETS or first == second
+                    or not (math.isfinite(farad) and farad >= 0)):
+                raise ValueError(f"wiring: {first} to {second} = {farad!r} F, expected a capacitance "
+                                 f"between two of {', '.join(BLOCK_NETS)}")
 
 
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 INNER_NETS = ("O1", "O2", "G34", "N2", "N10")
+BLOCK_NETS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS") + INNER_NETS
 TYPICAL = Passives()
 
 
@@ -141,7 +151,7 @@ def bench(title: str, point: ota3.DesignPoint, corner: ota3.Corner, level: float
         f".lib cornerCAP.lib cap_{passives.cap}",
         f".temp {corner.temp:g}",
         "",
-        netlist(point, passives.node_caps),
+        netlist(point, passives.node_caps, passives.wiring),
         "",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VCM vcm 0 {corner.vdd / 2:g}",

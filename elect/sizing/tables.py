@@ -19,7 +19,7 @@ from elect.kit import Kit
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES_C = (("", 27), ("_cold", -20), ("_hot", 85))
-LENGTHS_UM = (0.5, 1.0, 2.0)
+LENGTHS_UM = {"sg13_lv_nmos": (0.5, 1.0, 2.0, 2.5), "sg13_lv_pmos": (0.5, 1.0, 2.0)}
 WIDTHS_UM = {"sg13_lv_nmos": (1.5, 2.0, 4.5), "sg13_lv_pmos": (2.0, 4.5)}
 VDS_V = (0.15, 0.3, 0.45, 0.6, 0.75)
 VSB_V = {"sg13_lv_nmos": (0.0,), "sg13_lv_pmos": (0.0, 0.2, 0.4)}
@@ -249,12 +249,12 @@ def table_lines(model: str, corners, lengths, widths, results: dict) -> list[str
 
 
 def generate(out: Path = OUT, jobs: int | None = None, models=MODELS, corners=None,
-             lengths=LENGTHS_UM, widths=None) -> list[Path]:
+             lengths=None, widths=None) -> list[Path]:
     chosen = CORNERS if corners is None else tuple(corner(name) for name in corners)
     sweeps = [Sweep(model, known, length, width, vsb)
               for model in models
               for known in chosen
-              for length in lengths
+              for length in (LENGTHS_UM[model] if lengths is None else lengths)
               for width in (WIDTHS_UM[model] if widths is None else widths)
               for vsb in VSB_V[model]]
     ngspice_folder()
@@ -274,7 +274,7 @@ def generate(out: Path = OUT, jobs: int | None = None, models=MODELS, corners=No
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for model in models:
-        lines = table_lines(model, chosen, lengths,
+        lines = table_lines(model, chosen, LENGTHS_UM[model] if lengths is None else lengths,
                             WIDTHS_UM[model] if widths is None else widths, results)
         path = out / f"{model}.csv"
         comment = f"# written by python -m elect.sizing.tables from ihp-sg13g2 {LIBRARY}; do not edit"

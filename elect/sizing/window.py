@@ -13,9 +13,11 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 from elect.blocks.ota3 import capacitor_units
 from elect.primitives.capacitor_array import unit_farad
+from elect.parasitics import read_couplings
 from elect.sizing import ota3, study
 from elect.sizing.margins import parse_wrdata
 from elect.sizing.study import Passives
@@ -23,31 +25,38 @@ from elect.sizing.tables import PROCESSES, TEMPERATURES_C, SimulationError, run_
 
 JOBS = 8
 
-# floors, each with margin over its row
-GAIN_FLOOR_DB = 55.25
-MARGIN_FLOOR_DEG = 50.0
-GBW_FLOOR_HZ = 1.05e6
+# Floors that leave room for the mismatch of a die at its worst crossing: three sigma of
+# 200 samples for the margin and the GBW, and for the gain the deepest sample of its long
+# low tail (doc/ota3_sizing.rst).
+GAIN_FLOOR_DB = 56.2
+MARGIN_FLOOR_DEG = 49.0
+GBW_FLOOR_HZ = 1.07e6
 
-# Wiring capacitance from G34 to VSS in every follower run. The second unity crossing
-# follows the capacitance of G34 far more than that of any other net, and the layout
-# adds to it, while the DC gain does not move with capacitance.
-G34_ALLOWANCE_F = 10e-15
+# Capacitance between the block's nets, from the extracted netlist of the last layout,
+# added to every follower run. It takes margin from O2 when hot, while its 5 fF from
+# G34 to O2, which bypasses R2, damps the resistor loop when cold (doc/ota3_sizing.rst).
+# The DC gain does not move with capacitance.
+WIRING = Path(__file__).resolve().parent / "ota3_wiring.csv"
 
 # the crossings that bound the window, each (process, temperature, VDD, res, cap, INP above VCM)
 GAIN_CASES = tuple((process, 85.0, 0.76, "bcs", "bcs", 0.15) for process in PROCESSES)
-LOOP_CASES = tuple((process, -20.0, 0.84, "wcs", "bcs", 0.0) for process in PROCESSES) + (
-    ("ss", 85.0, 0.76, "bcs", "bcs", 0.0),)
+LOOP_CASES = tuple((process, -20.0, 0.84, "wcs", "bcs", 0.0) for process in PROCESSES) + tuple(
+    (process, 85.0, vdd, res, "bcs", 0.0) for process in ("ss", "sf") for vdd in (0.76, 0.84)
+    for res in ("bcs", "typ"))
 GBW_CASES = (("ss", 85.0, 0.76, "bcs", "wcs", 0.15), ("ss", -20.0, 0.76, "bcs", "wcs", 0.15))
 
 R_START_OHM = 600e3
 R_MAX_OHM = 1.5e6
 CC1_UNITS = range(14, 33)
-CC2_UNITS = range(16, 65)
+CC2_UNITS = range(10, 49)
 
-# families searched, each the committed family with these changes
-FAMILIES = ({"ib": 3e-6, "input_l_um": 0.5, "nmos_finger_um": 2.0},) + tuple(
-    {"ib": ib, "input_l_um": input_l, "nmos_finger_um": 1.5}
-    for ib in (2.5e-6, 3e-6, 3.5e-6) for input_l in (0.5, 1.0))
+# families searched, each the committed family with these changes, where output is the
+# unit count of M7 and of M8
+FAMILIES = tuple(
+    {"ib": 3e-6, "input_l_um": 1.0, "nmos_finger_um": 1.5, "nmos_l_um": nmos_l, "output": output}
+    for output in (4, 6) for nmos_l in (2.0, 2.5, 3.0)) + tuple(
+    {"ib": ib, "input_l_um": 1.0, "nmos_finger_um": 1.5, "nmos_l_um": 2.5, "output": 6}
+    for ib in (2.5e-6, 3.5e-6))
 
 
 @dataclass(frozen=True)
@@ -105,7 +114,23 @@ def corner_of(case: Case) -> ota3.Corner:
 
 
 def seed(point: ota3.DesignPoint, case: Case, tables: dict) -> ota3.Bias:
-    return study.seed_bias(point, corner_of(case), tables)
+    """The hand bias of the point with each length taken as the nearest in the tables,
+    which only gives the operating point its first guess."""
+    return study.seed_bias(tabled(point, tables), corner_of(case), tables)
+
+
+def tabled(point: ota3.DesignPoint, tables: dict) -> ota3.DesignPoint:
+    groups = {}
+    for name in ("pmos_input", "nmos", "pmos_output"):
+        group = getattr(point, name)
+        lengths = tables[group.model].lengths()
+        groups[name] = replace(group, l_um=min(lengths, key=lambda length: abs(length - group.l_um)))
+    return replace(point, **groups)
+
+
+@functools.cache
+def wiring() -> tuple:
+    return read_couplings(WIRING)
 
 
 def gain_deck(point: ota3.DesignPoint, case: Case, bias: ota3.Bias) -> str:
@@ -141,7 +166,7 @@ def run_gain(point: ota3.DesignPoint, case: Case, bias: ota3.Bias) -> float:
 
 def run_loop(point: ota3.DesignPoint, case: Case, bias: ota3.Bias) -> study.Loop:
     return study.run_loop(point, corner_of(case), case.vdd / 2 + case.above, bias,
-                          Passives(case.res, case.cap, (("G34", G34_ALLOWANCE_F),)))
+                          Passives(case.res, case.cap, wiring=wiring()))
 
 
 def evaluate(point: ota3.DesignPoint, tables: dict, pool: ThreadPoolExecutor,
@@ -171,9 +196,11 @@ def with_units(point: ota3.DesignPoint, cc1_units: int, cc2_units: int) -> ota3.
 
 def family(changes: dict) -> ota3.DesignPoint:
     base = ota3.FAMILY
-    return replace(base, ib=changes["ib"],
-                   pmos_input=replace(base.pmos_input, l_um=changes["input_l_um"]),
-                   nmos=replace(base.nmos, finger_um=changes["nmos_finger_um"]))
+    nmos = replace(base.nmos, finger_um=changes["nmos_finger_um"], l_um=changes["nmos_l_um"],
+                   counts=base.nmos.counts | {"m7": changes["output"]})
+    output = replace(base.pmos_output, counts=base.pmos_output.counts | {"m8": changes["output"]})
+    return replace(base, ib=changes["ib"], nmos=nmos, pmos_output=output,
+                   pmos_input=replace(base.pmos_input, l_um=changes["input_l_um"]))
 
 
 def size_family(changes: dict, log=print, jobs: int = JOBS) -> tuple:
@@ -274,11 +301,13 @@ def main(argv=None) -> int:
     if arguments.committed:
         point = ota3.read_point()
         families = ({"ib": point.ib, "input_l_um": point.pmos_input.l_um,
-                     "nmos_finger_um": point.nmos.finger_um},)
+                     "nmos_finger_um": point.nmos.finger_um, "nmos_l_um": point.nmos.l_um,
+                     "output": point.nmos.counts["m7"]},)
     sized = []
     for changes in families:
         label = (f"IB {changes['ib'] * 1e6:.1f} uA, input L {changes['input_l_um']:g} um, "
-                 f"NMOS finger {changes['nmos_finger_um']:g} um")
+                 f"NMOS finger {changes['nmos_finger_um']:g} by {changes['nmos_l_um']:g} um, "
+                 f"M7 and M8 {changes['output']} units")
         print(label, flush=True)
         point, found = size_family(changes, jobs=arguments.jobs)
         if point is None:

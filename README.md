@@ -42,8 +42,11 @@ and never edit the copy. `signoff lock` compares the two. `signoff/pending` is t
     python -m elect.sizing.study --inp 0.6     # the same with INP at 0.6 V
     python -m elect.sizing.study --res wcs --cap bcs --vdd 0.84 --corners ff_cold --node-cap G34=30e-15
                                                # at passive corners and another supply, with a capacitor added on G34
+    python3 -m elect.parasitics build/signoff/ota3/netlists/ota3.spice VSS VDD INP INN OUT VCM IB O1 O2 N2 N10 G34 \
+        --couplings elect/sizing/ota3_wiring.csv --source "..."
+                                               # the wiring of the last extracted block, which the window simulates
 
-The tables, the design point and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and runs the window's cases on the committed point. The printouts of the window and the hand search are kept in `study/` (`ota3_window.txt`, `ota3_search_20ua.txt`, `ota3_search_40ua.txt`).
+The window's follower runs carry the capacitance between the block's nets from the last extraction (`elect/sizing/ota3_wiring.csv`), and its floors leave room for the mismatch of a die at its worst crossing. After a change to the layout, write the wiring again from the sign-off run's extracted netlist and run the window on it. The tables, the design point, the wiring and the study's CSV files are generated. Commit them together with any change to their generator, because pytest regenerates slices of the tables and runs the window's cases on the committed point. The printouts of the window and the hand search are kept in `study/` (`ota3_window.txt`, `ota3_search_20ua.txt`, `ota3_search_40ua.txt`).
 
 ## OTA3 block
 
@@ -59,7 +62,7 @@ The tables, the design point and the study's CSV files are generated. Commit the
 | XRESISTORS | `ota3_resistors` | `ResistorArray` | R1 (O1 to G34) and R2 (O2 to G34), 16 segments each |
 | XCOMPENSATION | `ota3_compensation` | `CapacitorArray`, no dummies | CC1 (O1 top) and CC2 (N2 top), OUT on both bottom plates |
 
-R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is the nearest whole count of 5.3 um units (42.98 fF), 16 for CC1 (687.7 fF) and 26 for CC2 (1117.6 fF), 1.1 and 1.4 % above the design point. The sizing runs (`elect/sizing`) build the same block from 4.595 um units (32.41 fF), the step in which the window sized CC1 and CC2, through `Ota3(point, unit_um=...)`. MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and so is the block, whose rows sign-off judges on the netlist that it extracts from the block's layout.
+R is split into 16 equal segments whose length gives the design point's R at tt by the hand figure below, and each capacitor is a whole count of 5.3 um units (42.98 fF), 21 for CC1 (902.6 fF) and 19 for CC2 (816.7 fF), the units in which the window sizes them, so the sizing runs (`elect/sizing`) and the drawn block build the same array. MR's drain and gate are the IB port, which the benches load with an ideal current sink. The block holds no ideal element. Every group is a signed-off cell, and so is the block, whose rows sign-off judges on the netlist that it extracts from the block's layout.
 
 The input group places M1 and M2 side by side, then MR and M6, each in an n-well of its own. MR and M6 form the 2:1 mirror that sets M6's current, so they sit side by side as M1 and M2 do, and they keep wells of their own, so that MR's body can be moved alone (the `mr_body_vdd` fault). A Metal2 track over the p+ ring's lower side joins the ties of the two VCM wells, so that the cell holds VCM as one net when sign-off checks it alone. The kit's deck finds nets by connectivity, so without the track it would see two VCM nets, and LVS would find the cell's one VCM port open (review case DR15). A dummy finger with gate, source and drain on its well sits at each outer end, beside M1 and beside M6, in a diffusion of its own 0.21 um from the device, so that the outer fingers of the group are not the last poly of the row. M5 and M9 hold one unit each, which no row can place on a common centroid, so they share one `Mirror` row (dABd) with joined gates. M7 is a `Mirror` of its own, because its current is set by the output loop and it matches no other device.
 
@@ -80,11 +83,11 @@ The top plates leave the array past its outer columns on TopMetal1, CC1 on the l
 | IB, INP, INN, VCM | Metal3 | top |
 | VDD, VSS, OUT | Metal4 | left |
 
-The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2010.0 um2 (50.0 by 40.2 um) in the run of `make test` from 10:34 UTC on 25 December 2026, against 3033.35 um2 for its seven groups side by side. The array and the two ways down from its top plates set both sides. Every binding row and every row of our own is met on the extracted netlist at the 21 corners of that run, the phase margin with 0.99 deg to spare, and the stretch rows cmrr and offset_sigma are missed as on the schematic (`doc/ota3_benches.rst`).
+The group cells keep their port labels (S, G, DA and so on), which sit on different nets of the block. Our own checks name nets by the top cell's labels alone, so those don't join or rename the block's nets, and sign-off's LVS matches the block with them in place. Sign-off measures the block at 2010.0 um2 (50.0 by 40.2 um) in the run of `signoff run signoff/ota3.toml` from 16:19 to 16:28 UTC on 25 December 2026, against 3067.23 um2 for its seven groups side by side. The array and the two ways down from its top plates set both sides. Every binding row and every row of our own is met on the extracted netlist at the 21 corners of that run and over 40 mismatch samples at the worst crossings, and the stretch rows cmrr and offset_sigma are missed as on the schematic (`doc/ota3_benches.rst`).
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at the 15 corners of the specification and at six crossings of the passive corners that `signoff/ota3.toml` adds (`doc/ota3_crossings.rst`), and `offset.sp` at tt over its mismatch samples. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at the 15 corners of the specification and at eight crossings of the passive corners that `signoff/ota3.toml` adds (`doc/ota3_crossings.rst`), `offset.sp` at tt over its mismatch samples, and `loop.sp` and `ac.sp` over 40 mismatch samples at the worst crossings. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -104,23 +107,23 @@ To run one bench on the schematic while designing:
 
     signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
-Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `r_short_gain` plants the resistor short again and must fail the DC gain, which sign-off measures on the extracted netlist of the damaged layout. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds the generators patched by `m6_narrow`, `m6_narrow_layout`, `mr_body_vdd_layout` and `r_short` in a copy and checks that each changes what its header says and leaves the other devices as they are. The other patches are judged by the sign-off faults alone.
+Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). `phase_margin_mismatch` and `dc_gain_mismatch` hold the phase margin at the crossing of least margin and the gain with INP 0.15 V above VCM at the crossing of least input-range gain over 40 fixed mismatch samples, each of which must hold, because a die at the worst corner carries its mismatch as well (review finding DR24). `python3 study/mismatch.py DIR` prints the spread of every row with samples in a `signoff sim` run, with sigma's 95 % interval. The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `r_short_gain` plants the resistor short again and must fail the DC gain, which sign-off measures on the extracted netlist of the damaged layout. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds the generators patched by `m6_narrow`, `m6_narrow_layout`, `mr_body_vdd_layout` and `r_short` in a copy and checks that each changes what its header says and leaves the other devices as they are. The other patches are judged by the sign-off faults alone.
 
 ## Cells
 
-The group cells of OTA3 are drawn from the design point. The areas in this section are from the sign-off run of `make test` from 10:34 UTC on 25 December 2026.
+The group cells of OTA3 are drawn from the design point. The areas in this section are from the sign-off run of `signoff run signoff/ota3.toml` from 16:19 to 16:28 UTC on 25 December 2026.
 
 | Cell | Primitive | Stands for | Ports | Area (um2) |
 |---|---|---|---|---|
 | `ota3_input` | `BulkGroup(finger=4.5, l=1, wells=M1 2, M2 2, MR 2, M6 1, dummies=True)` | M1, M2, MR and M6 with a dummy at each end | O1 O2 N2 IB VDD INP INN VCM VSS | 315.11 |
-| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS | 107.90 |
-| `ota3_second` | `Mirror(sg13_lv_nmos, finger=1.5, l=2, ratios=(1, 1))` | M5 (D1) and M9 (D2), placed dABd | D1 D2 G S VSS | 55.07 |
-| `ota3_sink` | `Mirror(sg13_lv_nmos, finger=1.5, l=2, ratios=(4,))` | M7, placed dAAAAd | D1 G S VSS | 78.42 |
+| `ota3_load_pair` | `Pair(sg13_lv_nmos, finger=1.5, l=2.5, units=(2, 2), pattern="common_centroid", joined=True)` | M3 (A) and M4 (B), gates on G34, placed dABd over dBAd | DA DB G S VSS | 121.58 |
+| `ota3_second` | `Mirror(sg13_lv_nmos, finger=1.5, l=2.5, ratios=(1, 1))` | M5 (D1) and M9 (D2), placed dABd | D1 D2 G S VSS | 63.15 |
+| `ota3_sink` | `Mirror(sg13_lv_nmos, finger=1.5, l=2.5, ratios=(4,))` | M7, placed dAAAAd | D1 G S VSS | 90.54 |
 | `ota3_output_pair` | `Pair(sg13_lv_pmos, finger=2, l=1, units=(4, 1), joined=True)` | M8 (A) and the diode M10 (B), placed dAABAAd | DA DB G S VDD | 51.97 |
 | `ota3_resistors` | `ResistorArray(w=0.5, l=17.27, segments=16, resistors=2)` | R1 and R2, 899.9 kOhm each at tt | A1 B1 A2 B2 VSS | 537.89 |
-| `ota3_compensation` | `CapacitorArray(w=5.3, l=5.3, counts=(16, 26), rows=6, space=1.44, dummies=False)` | CC1 (0.688 pF) and CC2 (1.118 pF) at tt | T1 B1 T2 B2 | 1886.99 |
+| `ota3_compensation` | `CapacitorArray(w=5.3, l=5.3, counts=(21, 19), rows=6, space=1.44, dummies=False)` | CC1 (0.903 pF) and CC2 (0.817 pF) at tt | T1 B1 T2 B2 | 1887.00 |
 
-The seven groups take 3033.35 um2 side by side, 1146.36 um2 of it without the capacitor array, which lies over the devices in the block. Four more cells draw primitives between their edges in arrangements that the block does not use (a BulkPair on its own, a split BulkPair, a Mirror of three outputs and a PMOS Mirror), so that those are signed off as well.
+The seven groups take 3067.23 um2 side by side, 1180.23 um2 of it without the capacitor array, which lies over the devices in the block. Four more cells draw primitives between their edges in arrangements that the block does not use (a BulkPair on its own, a split BulkPair, a Mirror of three outputs and a PMOS Mirror), so that those are signed off as well.
 
 | Cell | Primitive | Variant | Area (um2) |
 |---|---|---|---|
