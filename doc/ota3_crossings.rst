@@ -36,65 +36,73 @@ The study configuration
 
 The cases are named after process, temperature, supply and the two passives, for example ``ff_cold_0v84_rwcs_cbcs`` for ff at -20 C on 0.84 V with ``res = "wcs"`` and ``cap = "bcs"``.
 
-The run
-=======
+The runs
+========
 
-The grid ran outside CI on 25 December 2026 from 06:48:04 to 07:20:10 UTC (32.1 min with six parallel runs), under signoff 1.6c and ngspice-45, on the working tree of this repair with the design point of ``python -m elect.sizing.window`` (IB 3 uA, R 900 kOhm, CC1 681 fF, CC2 1102 fF, ``doc/ota3_sizing.rst``). It ran on the schematic:
+The grid ran outside CI on 25 December 2026, under signoff 1.6c and ngspice-45, with the design point of the mismatch repair (IB 3 uA, R 900 kOhm, CC1 903 fF, CC2 817 fF, NMOS devices of 1.5 by 2.5 um, ``doc/ota3_sizing.rst``). On the netlist that sign-off extracts from the block's layout it ran from 15:05:02 to 16:18:33 UTC, 73.5 min with five parallel runs, while other runs shared the eight cores (the 200-sample runs of ``doc/ota3_benches.rst``). On the schematic of the same block it ran from 16:37 to 16:55 UTC, 18.1 min with six parallel runs:
 
 .. code-block:: sh
 
    out=$(mktemp -d)
-   signoff sim study/ota3_crossings.toml op ac loop --schematic \
-       --corner "$(python3 study/crossings.py names)" -j 6 --out "$out"
+   signoff sim study/ota3_crossings.toml op ac loop --samples 0 \
+       --corner "$(python3 study/crossings.py names)" -j 5 --out "$out"
    python3 study/crossings.py worst "$out"
    python3 study/crossings.py misses "$out"
 
-``worst`` and ``misses`` read the run's ``spec/values.csv`` and the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, which also tell ``worst`` whether a row's worst is its least, its greatest or its largest magnitude. ``misses`` printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.099 to +0.017 mV.
+The schematic run adds ``--schematic``. ``--samples 0`` leaves out the two mismatch rows, which sign-off judges at their own crossings. ``worst`` and ``misses`` read the run's ``spec/values.csv`` and the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, which also tell ``worst`` whether a row's worst is its least, its greatest or its largest magnitude. On the extracted netlist ``misses`` printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.113 to +0.002 mV.
 
-An earlier grid, from 05:50 to 06:21 UTC the same day, ran the point of 950 kOhm that the window chose before it carried an allowance for wiring on G34 (``doc/ota3_sizing.rst``). It also held every row at every case, with least figures within 0.3 dB, 0.06 MHz and 0.3 deg of those below.
+The grid of the point before this repair (R 900 kOhm, CC1 681 fF, CC2 1102 fF, NMOS of 2 um) ran on the schematic only, from 06:48:04 to 07:20:10 UTC, and held every row at every case, with 48.74 deg of least margin and 55.31 dB of least gain over the input range. Its extracted block then kept 45.99 deg and 55.29 dB at the kept corners, too little for the mismatch of a die (review finding DR24).
 
 Results
 =======
 
-Every row holds at all 405 cases and, for the input-range rows, at all 1215 cases and levels. The worst value of each row, as ``worst`` printed it:
+On the extracted netlist every row holds at all 405 cases and, for the input-range rows, at all 1215 cases and levels. The worst value of each row, as ``worst`` printed it for both runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
-     - Case
+     - Extracted
+     - Schematic
+     - Case of the extracted worst
    * - dc_gain
      - at least 55 dB
-     - 59.56 dB
+     - 60.69 dB
+     - 60.71 dB
      - ss, 85 C, 0.76 V, rhigh bcs (cap_cmim does not enter)
    * - dc_gain_input_range
      - at least 55 dB
-     - 55.31 dB
+     - 56.22 dB
+     - 56.23 dB
      - fs, 85 C, 0.76 V, rhigh bcs, INP 0.15 V above VCM
    * - gbw
      - at least 1 MHz
-     - 1.481 MHz
+     - 1.447 MHz
+     - 1.487 MHz
      - ss, 85 C, 0.76 V, rhigh bcs, cap_cmim wcs
    * - gbw_input_range
      - at least 1 MHz
-     - 1.148 MHz
-     - the same case, INP 0.15 V above VCM
+     - 1.145 MHz
+     - 1.157 MHz
+     - ss, 85 C, 0.76 V, rhigh wcs, cap_cmim wcs, INP 0.15 V above VCM
    * - phase_margin and phase_margin_input_range
      - at least 45 deg
-     - 48.74 deg
-     - ss, 85 C, 0.84 V, rhigh typ, cap_cmim bcs, at VCM
+     - 48.91 deg
+     - 23.29 deg, at ff, -20 C, 0.84 V, rhigh wcs, cap_cmim bcs
+     - ss, 85 C, 0.84 V, rhigh bcs, cap_cmim bcs, at VCM
    * - ringing and ringing_input_range
      - at most 1 mV
+     - 0 mV at every case
      - 0.0001 mV
-     - tt, -20 C, 0.76 V, rhigh and cap_cmim bcs, INP 0.15 V above VCM
+     - none rings
    * - supply_current and supply_current_input_range
      - at most 40 uA
-     - 19.13 uA
-     - ff, 85 C, 0.84 V, typical passives, at VCM
+     - 19.00 uA
+     - 19.00 uA
+     - ff, 85 C, 0.84 V, at VCM
 
-The least phase margin now lies hot, with ss or sf transistors and low capacitors, and it is the margin at the first unity crossing. The region of DR17 is closed. Over the 45 cases at -20 C with rhigh at wcs the least margin is 54.18 deg (ss, 0.76 V, cap_cmim bcs), and ff at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs, where the earlier point read 16.71 deg, reads 58.14 deg. With typical transistors at -20 C and rhigh at wcs the margin is 55.81 to 61.73 deg over the supplies and capacitors. The least margin by temperature and rhigh corner:
+After extraction the least phase margin lies hot, with ss or sf transistors and both passives low, and it is the margin at the first unity crossing. Every case has one unity crossing. The least margin by temperature and rhigh corner, over the processes, supplies, capacitor corners and INP levels:
 
 .. list-table::
    :header-rows: 1
@@ -104,24 +112,24 @@ The least phase margin now lies hot, with ss or sf transistors and low capacitor
      - rhigh typ
      - rhigh wcs
    * - -20 C
-     - 51.26 deg
-     - 52.36 deg
-     - 54.18 deg
+     - 55.89 deg
+     - 60.13 deg
+     - 65.11 deg
    * - 27 C
-     - 50.20 deg
-     - 50.55 deg
-     - 51.60 deg
+     - 52.44 deg
+     - 55.20 deg
+     - 58.87 deg
    * - 85 C
-     - 49.21 deg
-     - 48.74 deg
-     - 49.15 deg
+     - 48.91 deg
+     - 50.44 deg
+     - 52.77 deg
 
-The DC gain at the top of the input range keeps only 0.31 dB over its row at fs, 85 C, 0.76 V with rhigh low, and the GBW there 0.148 MHz. The margins come from the window of ``python -m elect.sizing.window``, whose floors of 55.25 dB, 50 deg and 1.05 MHz sit just inside the rows. The margin floor was held at its cases with 10 fF added on G34, every process at -20 C on 0.84 V with rhigh wcs and cap_cmim bcs and ss at 85 C on 0.76 V. The grid's least margin, 48.74 deg, lies at a case that the window did not run.
+The schematic tells another story at -20 C with rhigh high. There 21 of the 405 cases miss the phase-margin row, every one of them at -20 C with rhigh at wcs (ff at all nine supplies and capacitor corners, fs, sf and tt at four each, from 0.8 V up), down to 23.29 deg at ff, 0.84 V with cap_cmim bcs, where the extracted block reads 71.50 deg. The layout's 4.8 fF from G34 to O2 lies across R2 and damps the resistor loop (``doc/ota3_sizing.rst``), and the window sized the point with that wiring. The rows are judged on the extracted netlist, where no case misses, so no case is listed under ``roadmap:study:crossings``, and that row is gone from ``signoff/pending``. The dependence on the coupling is written down in ``doc/ota3_sizing.rst``, with the margins at a part of it, and a drawn capacitor across the resistors goes to a design review.
 
 Sign-off corners
 ================
 
-Six crossings of the grid are corners of ``signoff/ota3.toml``, so that every run judges every row there, on the schematic now and on the extracted netlist once it exists:
+Eight crossings are corners of ``signoff/ota3.toml``, so that every run judges every row there on the extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -129,31 +137,30 @@ Six crossings of the grid are corners of ``signoff/ota3.toml``, so that every ru
    * - Corner
      - Case
      - Why
+   * - ``ss_hot_0v84_rlow_clow``
+     - ss, 85 C, 0.84 V, rhigh and cap_cmim bcs
+     - the least phase margin on the extracted netlist, 48.91 deg, and the crossing of ``phase_margin_mismatch``
    * - ``ss_hot_0v84_clow``
      - ss, 85 C, 0.84 V, cap_cmim bcs
-     - the least phase margin, 48.74 deg
+     - the least phase margin of the schematic grid before this repair, 50.44 deg now
    * - ``fs_hot_0v76_rlow_clow``
      - fs, 85 C, 0.76 V, rhigh and cap_cmim bcs
-     - the least DC gain over the input range, 55.31 dB
+     - the least DC gain over the input range, 56.22 dB, and the crossing of ``dc_gain_mismatch``
+   * - ``ss_hot_0v76_rhigh_chigh``
+     - ss, 85 C, 0.76 V, rhigh and cap_cmim wcs
+     - the least GBW over the input range, 1.145 MHz
    * - ``ss_hot_0v76_rlow_chigh``
      - ss, 85 C, 0.76 V, rhigh bcs, cap_cmim wcs
-     - the least DC gain at VCM, 59.56 dB, and the least GBW, 1.481 and 1.148 MHz
+     - the least DC gain at VCM, 60.69 dB, and the least GBW at VCM, 1.447 MHz
    * - ``tt_cold_0v76_rhigh_clow``
      - tt, -20 C, 0.76 V, rhigh wcs, cap_cmim bcs
-     - the least margin of typical transistors at -20 C with rhigh high, 55.81 deg
+     - typical transistors at -20 C with rhigh high, where the resistor loop is strong
    * - ``ff_cold_0v84_rhigh_clow``
      - ff, -20 C, 0.84 V, rhigh wcs, cap_cmim bcs
-     - the case where the earlier point fell to 16.71 deg, and where the window is bound
+     - the case where the earlier point fell to 16.71 deg and where the schematic of this point reads 23.29 deg
    * - ``ff_hot_0v84``
      - ff, 85 C, 0.84 V
-     - the most supply current, 19.13 uA
-
-No crossing misses a row, so none is listed under ``roadmap:study:crossings``. That row stays for the repeat of the grid on the extracted netlist.
-
-The extracted netlist
-=====================
-
-These are schematic figures. The layout of OTA3 does not exist yet, and its extraction adds wire resistance and capacitance to every node. G34 matters most. At ff, -20 C, 0.84 V with rhigh wcs and cap_cmim bcs the design point keeps 59.8 deg with 10 fF more on G34 and falls to 46.8 deg with 20 fF, where the loop crosses 0 dB downward twice (``doc/ota3_sizing.rst``). The grid must run again on the extracted netlist once the layout exists, with the same commands less ``--schematic``.
+     - the most supply current, 19.00 uA
 
 The earlier design point
 ========================

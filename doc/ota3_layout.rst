@@ -147,4 +147,4 @@ The faults of the layout step are caught in the same run. r_short_lvs, m6_narrow
 Run time
 ========
 
-CI runs ``make test`` on a fresh clone, with pytest, the own checks and the sign-off run. On two cores (``taskset -c 0,1``) the clean clone of commit 9b0293e, the block as this page describes it, took 24 min 30 s in all, from 10:54:09 to 11:18:39 UTC on 25 December 2026, well inside the hour that CI may take. pytest took 102 s, and in sign-off spec took 965 s and faults 386 s, with drc 23 s, lvs 18 s and pex 19 s. Sign-off runs some of its checks side by side, so these add up to more than the run. Spec and faults are the long parts, because every bench now runs on the extracted netlist of some 1700 lines with wire resistance. The block's first signed-off layout, commit d437b8c, took 24 min 53 s on two cores with the same split (spec 947 s, faults 386 s). On six cores the run of ``make test`` from 10:34 to 10:48 UTC took 14 min 10 s.
+CI runs ``make test`` on a fresh clone, with pytest, the own checks and the sign-off run. On two cores (``taskset -c 0,1``) the clean clone of commit 8dc605d, the design point of the mismatch repair with its two mismatch rows and eight crossings, took 19 min 57 s in all, from 16:38:53 to 16:58:50 UTC on 25 December 2026: pytest 93 s, and in sign-off spec 880 s, faults 209 s, drc 24 s, lvs 22 s and pex 23 s. Before the repair the clean clone of commit 9b0293e took 24 min 30 s in all, from 10:54:09 to 11:18:39 UTC on 25 December 2026, well inside the hour that CI may take. pytest took 102 s, and in sign-off spec took 965 s and faults 386 s, with drc 23 s, lvs 18 s and pex 19 s. Sign-off runs some of its checks side by side, so these add up to more than the run. Spec and faults are the long parts, because every bench now runs on the extracted netlist of some 1700 lines with wire resistance. The block's first signed-off layout, commit d437b8c, took 24 min 53 s on two cores with the same split (spec 947 s, faults 386 s). On six cores the run of ``make test`` from 10:34 to 10:48 UTC took 14 min 10 s.
