@@ -109,6 +109,8 @@ def spread(samples) -> Spread:
     count = len(found)
     mean = sum(found) / count
     sigma = math.sqrt(sum((value - mean) ** 2 for value in found) / (count - 1))
+    if sigma == 0:
+        raise ValuesError(f"the {count} samples are equal, so no mismatch reached them")
     degrees = count - 1
     low = sigma * math.sqrt(degrees / chi_square_quantile(degrees, NORMAL_975))
     high = sigma * math.sqrt(degrees / chi_square_quantile(degrees, -NORMAL_975))

@@ -124,3 +124,8 @@ def test_spread_refuses_too_few_or_garbled_samples(samples):
 def test_spread_margin_needs_a_limit():
     with pytest.raises(ValuesError, match="needs a limit"):
         values.spread([1.0, 2.0] * 5).margin(None, None)
+
+
+def test_spread_refuses_samples_that_do_not_spread():
+    with pytest.raises(ValuesError, match="samples are equal"):
+        values.spread([55.0] * 10)
