@@ -4,7 +4,6 @@ import pytest
 from elect.blocks import Ota3
 from elect.blocks.ota3 import PORTS
 from elect.blocks.ota3_layout import INTO_INPUT, LANDING, Column, Floorplan
-from elect.build import flatten_names
 from elect.checks import CHECKS, Flat, Options
 from elect.draw import Painter
 from elect.lef import METALS
@@ -97,15 +96,9 @@ def test_input_group_sits_above_the_load_pair_and_the_resistors(drawn):
 def test_input_group_sits_as_near_the_centre_as_its_landings_allow(block):
     # The group is centred unless a column of O1 or O2 would then miss its track, and
     # then that column lands LANDING from the end of its track.
-    layout = new_layout()
-    top = layout.create_cell(block.name)
-    cells = {role: group.draw(layout) for role, group in block.groups().items()}
-    for cell in cells.values():
-        flatten_names(layout, cell)
-    floorplan = Floorplan(block, block.kit, layout, top, cells)
-    floorplan.draw()
-    box = cells["input"].bbox().transformed(floorplan.placed["input"])
-    offset = abs(box.center().x - top.bbox().center().x)
+    floorplan = block.floorplan(new_layout())
+    box = floorplan.cells["input"].bbox().transformed(floorplan.placed["input"])
+    offset = abs(box.center().x - floorplan.top.bbox().center().x)
     nets = floorplan.nets("input")
     ends = []
     for net in INTO_INPUT:

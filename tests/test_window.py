@@ -189,12 +189,13 @@ def test_every_follower_run_carries_the_wiring(monkeypatch, point, tables):
 
 def test_wiring_brings_the_schematic_to_the_extracted_margin(point, tables):
     # The extracted block of doc/ota3_values.csv is the layout that ota3_wiring.csv was
-    # read from. Its margin at the crossing of least margin must come out within 1 deg,
-    # which the schematic alone misses by about 3 deg and twice the wiring by as much.
+    # read from. Its margin at this hot crossing must come out within 1 deg, which the
+    # schematic alone misses by about 3 deg and twice the wiring by about 2 deg.
     extracted = {row["where"]: row["value"] for row in values.read(VALUES)
                  if row["row"] == "phase_margin"}[CROSSING]
     case = window.Case("ss", 85.0, 0.84, "typ", "bcs", 0.0)
     seed = window.seed(point, case, tables)
+
     def margin(wiring):
         return study.run_loop(point, window.corner_of(case), 0.42, seed,
                               study.Passives("typ", "bcs", wiring=wiring)).pm.value

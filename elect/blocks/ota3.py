@@ -137,13 +137,18 @@ class Ota3:
 
     def draw(self, layout: db.Layout) -> db.Cell:
         """The top cell: every group cell placed once and wired, with the ports labelled on metal."""
+        return self.floorplan(layout).top
+
+    def floorplan(self, layout: db.Layout) -> Floorplan:
+        """The drawn floorplan of the top cell, with the places of its groups and columns."""
         top = layout.create_cell(self.name)
         cells = {}
         for role, group in self.groups().items():
             cells[role] = group.draw(layout)
             flatten_names(layout, cells[role])
-        Floorplan(self, self.kit, layout, top, cells).draw()
-        return top
+        floorplan = Floorplan(self, self.kit, layout, top, cells)
+        floorplan.draw()
+        return floorplan
 
     def abstract(self) -> str:
         layout = new_layout()
