@@ -16,7 +16,7 @@ from elect import values
 HERE = Path(__file__).resolve().parent
 VALUES = HERE / "ota3_values.csv"
 SCHEMATIC = HERE / "ota3_values_schematic.csv"
-LIMITS = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3.toml")
+LIMITS = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3_benches.toml")
 HEADER = ".. written by python3 doc/tables.py from {name}; do not edit"
 
 # (file, title, INP levels above VCM or None for the rows without them, columns of (row, heading, format))

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from elect.build import build
-from elect.cells import blocks, cells
+from elect.cells import blocks, cells, netlists
 
 
 def names(text: str) -> frozenset:
@@ -68,14 +68,15 @@ def main(argv=None) -> int:
     if args.command == "check":
         return check(args, checks)
 
-    chosen, tops = cells(), blocks()
+    chosen, tops, unlaid = cells(), blocks(), netlists()
     if args.cells:
-        unknown = set(args.cells) - {cell.name for cell in chosen + tops}
+        unknown = set(args.cells) - {cell.name for cell in chosen + tops + unlaid}
         if unknown:
             parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
         chosen = [cell for cell in chosen if cell.name in args.cells]
         tops = [block for block in tops if block.name in args.cells]
-    for path in build(chosen, Path(args.out), tops):
+        unlaid = [block for block in unlaid if block.name in args.cells]
+    for path in build(chosen, Path(args.out), tops, unlaid):
         print(path)
     return 0
 

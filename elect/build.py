@@ -42,8 +42,9 @@ def write_gds(primitive, path: Path) -> None:
     layout.write(str(path), options)
 
 
-def build(cells: list[Primitive], out: Path, blocks: tuple = ()) -> list[Path]:
-    """Writes the three views of every cell and every block."""
+def build(cells: list[Primitive], out: Path, blocks: tuple = (), netlists: tuple = ()) -> list[Path]:
+    """Writes the three views of every cell and every block, and the netlist alone of the
+    blocks that have no layout yet."""
     written = []
     for cell in cells:
         gds = out / "gds" / f"{cell.name}.gds"
@@ -65,4 +66,9 @@ def build(cells: list[Primitive], out: Path, blocks: tuple = ()) -> list[Path]:
         lef.parent.mkdir(parents=True, exist_ok=True)
         lef.write_text(block.abstract())
         written += [gds, spice, lef]
+    for block in netlists:
+        spice = out / "spice" / f"{block.name}.spice"
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(block.netlist())
+        written.append(spice)
     return written

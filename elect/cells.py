@@ -13,6 +13,11 @@ def blocks() -> list:
     return [Ota3(read_point())]
 
 
+def netlists() -> list:
+    """Blocks with a netlist and no layout yet."""
+    return [Ota3(read_point(), name="ota3_tracking", tracking=True)]
+
+
 def cells() -> list:
     return list(Ota3(read_point()).groups().values()) + variants() + edges()
 

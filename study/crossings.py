@@ -14,7 +14,7 @@ from elect.sizing.tables import PROCESSES, TEMPERATURES_C
 
 HERE = Path(__file__).resolve().parent
 CONFIG = HERE / "ota3_crossings.toml"
-LIMIT_FILES = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3.toml")
+LIMIT_FILES = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3_benches.toml")
 
 PASSIVES = ("typ", "bcs", "wcs")
 SUPPLIES = (0.76, 0.8, 0.84)

@@ -1,15 +1,20 @@
 """Spread of the mismatch samples in a signoff sim run, against the limits of each row.
 
     python3 study/mismatch.py DIR [DIR..]   # every row that has samples in DIR/spec/values.csv
+    python3 study/mismatch.py --figure BENCH.NAME DIR [DIR..]
+                                            # a figure that each sample's run log prints, for
+                                            # rows that keep only a statistic, such as offset_sigma
 """
 
+import math
+import re
 import sys
 from pathlib import Path
 
 from elect import values
 
 HERE = Path(__file__).resolve().parent
-LIMIT_FILES = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3.toml")
+LIMIT_FILES = (HERE.parent / "signoff" / "ota3.limits.toml", HERE.parent / "signoff" / "ota3_benches.toml")
 
 
 def samples(rows: list[dict]) -> dict:
@@ -40,11 +45,60 @@ def lines(rows: list[dict], limits: dict) -> list[str]:
     return printed
 
 
+def logged(folder: Path, figure: str) -> dict:
+    """The samples of a printed figure (BENCH.NAME) from the run logs of a signoff sim run,
+    by corner. Each sample's log must print the figure exactly once, as a finite number."""
+    bench, _, name = figure.partition(".")
+    if not bench or not name:
+        raise values.ValuesError(f"figure {figure!r} is not BENCH.NAME")
+    runs = sorted((Path(folder) / "spec" / bench).glob("*_sample_*"))
+    if not runs:
+        raise values.ValuesError(f"no mismatch sample of {bench} in {folder}")
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.M)
+    found = {}
+    for run in runs:
+        try:
+            printed = pattern.findall((run / "run.log").read_text())
+        except OSError as error:
+            raise values.ValuesError(f"cannot read {run / 'run.log'}: {error}") from error
+        if len(printed) != 1:
+            raise values.ValuesError(f"{run / 'run.log'} prints {name} {len(printed)} times")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise values.ValuesError(f"{run / 'run.log'} prints {name} = {printed[0]}")
+        found.setdefault(run.name.rpartition("_sample_")[0], []).append(value)
+    return found
+
+
+def logged_lines(folders, figure: str) -> list[str]:
+    found = {}
+    for folder in folders:
+        for where, group in logged(folder, figure).items():
+            found.setdefault(where, []).extend(group)
+    printed = []
+    for where, group in sorted(found.items()):
+        spread = values.spread(group)
+        printed.append(
+            f"{figure} at {where}: {spread.count} samples, mean {spread.mean:.4g}, sigma {spread.sigma:.3g} "
+            f"(95 % {spread.sigma_low:.3g} to {spread.sigma_high:.3g}), {spread.least:.4g} to {spread.greatest:.4g}")
+    return printed
+
+
 def main(argv: list[str]) -> int:
+    figure = None
+    if argv[:1] == ["--figure"] and len(argv) > 2:
+        figure, argv = argv[1], argv[2:]
     if not argv or argv[0].startswith("-"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
+        if figure is not None:
+            for line in logged_lines(argv, figure):
+                print(line)
+            return 0
         rows = [row for folder in argv for row in values.read(Path(folder) / "spec" / "values.csv")]
         for line in lines(rows, values.limits(LIMIT_FILES)):
             print(line)

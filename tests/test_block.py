@@ -112,6 +112,51 @@ def test_kit_devices_only_inside_groups(block):
             assert set(models) <= {"sg13_lv_pmos", "sg13_lv_nmos", "rhigh", "cap_cmim"}, name
 
 
+# The body-tracking variant
+
+@pytest.fixture(scope="module")
+def tracking(point):
+    return Ota3(point, name="ota3_tracking", tracking=True)
+
+
+def test_tracking_halves_sit_on_inp_and_inn(tracking):
+    found = subcircuits(tracking.netlist())["ota3_tracking_input"]
+    devices = {line.split()[0]: line.split()[1:5] for line in found[1:]}
+    assert devices["XMRP"] == ["IB", "IB", "VDD", "INP"]
+    assert devices["XMRN"] == ["IB", "IB", "VDD", "INN"]
+    assert devices["XM6P"] == ["N2", "IB", "VDD", "INP"]
+    assert devices["XM6N"] == ["N2", "IB", "VDD", "INN"]
+    assert devices["XM1"][3] == "INP" and devices["XM2"][3] == "INN"
+    assert not [line for line in found if "VCM" in line.split()]
+
+
+def test_tracking_keeps_each_width_on_a_half_finger(tracking, point):
+    p = point.pmos_input
+    group = tracking.groups()["input"]
+    fingers = {device: count for device, count, _, _ in group.wells}
+    assert group.finger == p.finger_um / 2 and group.l == p.l_um
+    assert fingers == {"M6P": p.counts["m6"], "MRP": p.counts["mr"], "M1": 2 * p.counts["m1"],
+                       "M2": 2 * p.counts["m2"], "MRN": p.counts["mr"], "M6N": p.counts["m6"]}
+    widths = {line.split()[0]: line.split()[6] for line in subcircuits(tracking.netlist())["ota3_tracking_input"][1:]}
+    assert widths["XM1"] == widths["XM2"] == f"w={p.width_um('m1'):g}u"
+    assert widths["XMRP"] == widths["XMRN"] == f"w={p.width_um('mr') / 2:g}u"
+
+
+def test_tracking_drops_vcm_and_keeps_the_rest(tracking, block):
+    top = subcircuits(tracking.netlist())["ota3_tracking"]
+    assert top[0].split()[2:] == ["INP", "INN", "OUT", "IB", "VDD", "VSS"]
+    assert [line.split()[1:-1] for line in top[1:] if not line.startswith("XINPUT")] == [
+        line.split()[1:-1] for line in block.instances() if not line.startswith("XINPUT")]
+    for role in ("load", "second", "sink", "output", "resistors", "compensation"):
+        ours, theirs = tracking.groups()[role], block.groups()[role]
+        assert ours.netlist().replace("ota3_tracking_", "ota3_") == theirs.netlist(), role
+
+
+def test_block_refuses_a_tracking_that_is_not_a_flag(point):
+    with pytest.raises(ValueError, match="tracking"):
+        Ota3(point, tracking="yes")
+
+
 def test_block_refuses_what_is_not_a_design_point():
     with pytest.raises(ValueError, match="is not a DesignPoint"):
         Ota3({"ib_a": 3e-6})

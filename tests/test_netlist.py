@@ -4,7 +4,7 @@ import pytest
 
 from elect.build import build
 from elect.primitives import BulkPair
-from elect.cells import blocks, cells
+from elect.cells import blocks, cells, netlists
 from elect.primitives.mirror import Mirror, row_order
 
 
@@ -80,9 +80,17 @@ def test_row_order_mirrored_in_branch_counts(ratios):
 
 
 def test_committed_views_match_build(root, tmp_path):
-    build(cells(), tmp_path, blocks())
+    build(cells(), tmp_path, blocks(), netlists())
 
     for built, committed in (("spice", "cells"), ("lef", "lef")):
         fresh = {path.name: path.read_text() for path in (tmp_path / built).iterdir()}
         kept = {path.name: path.read_text() for path in (root / committed).glob(f"*.{built}")}
         assert kept == fresh, f"{committed}/ differs from a fresh build"
+
+
+def test_a_block_without_layout_writes_its_netlist_alone(tmp_path):
+    (block,) = netlists()
+    written = build([], tmp_path, (), (block,))
+    assert written == [tmp_path / "spice" / f"{block.name}.spice"]
+    assert written[0].read_text() == block.netlist()
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "lef").exists()

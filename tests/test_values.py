@@ -4,7 +4,7 @@ from bench import ROOT
 from elect import values
 from elect.values import ValuesError
 
-LIMIT_FILES = (ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3.toml")
+LIMIT_FILES = (ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3_benches.toml")
 
 
 def rows(*pairs):

@@ -234,3 +234,37 @@ def test_cold_margin_leans_on_the_coupling_from_g34_to_o2(point, tables):
 
     assert margin(0.75) >= 45
     assert margin(0.0) < 30
+
+
+# a family other than the committed one
+
+def test_changed_family_keeps_what_is_not_named(point):
+    changes = window.changed_family("nmos_l_um=5,input_l_um=2", point)
+    assert changes == window.committed_family(point) | {"nmos_l_um": 5.0, "input_l_um": 2.0}
+    assert window.changed_family("output=6", point)["output"] == 6
+
+
+@pytest.mark.parametrize("text, message", [
+    ("nmos_w_um=3", "is not one of"), ("nmos_l_um", "is not one of"), ("nmos_l_um=five", "not a number"),
+    ("output=4.5", "not a number"), ("nmos_l_um=-1", "not positive"), ("ib=inf", "not positive"), ("", "is not one of"),
+])
+def test_changed_family_refuses_a_garbled_change(point, text, message):
+    with pytest.raises(ValueError, match=message):
+        window.changed_family(text, point)
+
+
+def test_family_option_sizes_one_family_and_writes_nothing(monkeypatch, capsys, point):
+    sized = []
+    monkeypatch.setattr(window, "size_family", lambda changes, jobs: sized.append(changes) or (None, "no CC"))
+    monkeypatch.setattr(ota3, "write_point", lambda *args, **kwargs: pytest.fail("the point was written"))
+    assert window.main(["--family", "nmos_l_um=5"]) == 1
+    assert sized == [window.committed_family(point) | {"nmos_l_um": 5.0}]
+    assert "NMOS finger 1.5 by 5 um" in capsys.readouterr().out
+
+    monkeypatch.setattr(window, "size_family", lambda changes, jobs: (point, None))
+    assert window.main(["--family", "nmos_l_um=2.5"]) == 0
+
+
+def test_family_option_refuses_a_garbled_change():
+    with pytest.raises(SystemExit):
+        window.main(["--family", "nmos_l_um=five"])

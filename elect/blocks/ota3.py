@@ -44,11 +44,14 @@ class Ota3:
     point: the sized design point, elect/sizing/ota3.toml
     name: the top subcircuit
     unit_um: side of the square MIM unit that CC1 and CC2 are built from
+    tracking: MR and M6 split into halves whose wells sit on INP and on INN, so that
+        the bias follows the input common mode; the block then has no VCM port
     """
 
     point: DesignPoint
     name: str = "ota3"
     unit_um: float = CAPACITOR_UNIT_UM
+    tracking: bool = False
     kit: Kit = field(default_factory=Kit, repr=False, compare=False)
 
     def __post_init__(self):
@@ -57,24 +60,45 @@ class Ota3:
             raise ValueError(f"point = {self.point!r} is not a DesignPoint")
         check_range("unit_um", self.unit_um, LEAST_SIDE_UM, kitmod.MIM_SIDE_UM[1])
         check_grid("unit_um", self.unit_um)
+        if not isinstance(self.tracking, bool):
+            raise ValueError(f"tracking = {self.tracking!r} is not True or False")
         self.groups()
 
     @property
     def ports(self) -> list[str]:
-        return list(PORTS)
+        return [port for port in PORTS if not (self.tracking and port == "VCM")]
+
+    def input_group(self) -> BulkGroup:
+        """M1 and M2 side by side, then MR and M6 in VCM wells of their own.
+
+        The tracking variant halves the unit finger and doubles every count, so
+        each device keeps its width, and gives each half of MR and M6 a well on
+        INP or on INN, with M1 and M2 in the middle.
+        """
+        p = self.point.pmos_input
+        counts = p.counts
+        if not self.tracking:
+            return BulkGroup(f"{self.name}_input", finger=p.finger_um, l=p.l_um,
+                             wells=(("M1", counts["m1"], "O1", "INP"),
+                                    ("M2", counts["m2"], "O2", "INN"),
+                                    ("MR", counts["mr"], "IB", "VCM"),
+                                    ("M6", counts["m6"], "N2", "VCM")),
+                             gate="IB", source="VDD", dummies=True)
+        return BulkGroup(f"{self.name}_input", finger=kitmod.snap(p.finger_um / 2), l=p.l_um,
+                         wells=(("M6P", counts["m6"], "N2", "INP"),
+                                ("MRP", counts["mr"], "IB", "INP"),
+                                ("M1", 2 * counts["m1"], "O1", "INP"),
+                                ("M2", 2 * counts["m2"], "O2", "INN"),
+                                ("MRN", counts["mr"], "IB", "INN"),
+                                ("M6N", counts["m6"], "N2", "INN")),
+                         gate="IB", source="VDD", dummies=True)
 
     def groups(self) -> dict[str, Primitive]:
         """The device groups by role, each one primitive drawn from the design point."""
-        p, n, q = self.point.pmos_input, self.point.nmos, self.point.pmos_output
+        n, q = self.point.nmos, self.point.pmos_output
         cc1, cc2 = capacitor_units(self.point.cc1, self.unit_um), capacitor_units(self.point.cc2, self.unit_um)
         return {
-            # M1 and M2 side by side, then MR and M6 in VCM wells of their own
-            "input": BulkGroup(f"{self.name}_input", finger=p.finger_um, l=p.l_um,
-                               wells=(("M1", p.counts["m1"], "O1", "INP"),
-                                      ("M2", p.counts["m2"], "O2", "INN"),
-                                      ("MR", p.counts["mr"], "IB", "VCM"),
-                                      ("M6", p.counts["m6"], "N2", "VCM")),
-                               gate="IB", source="VDD", dummies=True),
+            "input": self.input_group(),
             # M3 (A) and M4 (B)
             "load": Pair(f"{self.name}_load_pair", model=n.model, finger=n.finger_um, l=n.l_um,
                          units=(n.counts["m3"], n.counts["m4"]), pattern="common_centroid",
@@ -101,9 +125,12 @@ class Ota3:
 
     def connections(self) -> dict[str, dict[str, str]]:
         """The block net on each port of each group."""
+        first = {"O1": "O1", "O2": "O2", "N2": "N2", "IB": "IB", "VDD": "VDD", "INP": "INP",
+                 "INN": "INN", "VSS": "VSS"}
+        if not self.tracking:
+            first["VCM"] = "VCM"
         return {
-            "input": {"O1": "O1", "O2": "O2", "N2": "N2", "IB": "IB", "VDD": "VDD", "INP": "INP",
-                      "INN": "INN", "VCM": "VCM", "VSS": "VSS"},
+            "input": first,
             "load": {"DA": "O1", "DB": "O2", "G": "G34", "S": "VSS", "VSS": "VSS"},
             "second": {"D1": "N2", "D2": "N10", "G": "O2", "S": "VSS", "VSS": "VSS"},
             "sink": {"D1": "OUT", "G": "N2", "S": "VSS", "VSS": "VSS"},

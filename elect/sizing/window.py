@@ -279,11 +279,37 @@ def margin_holds(window: Window) -> bool:
     return window.margin_deg[0] >= MARGIN_FLOOR_DEG and window.crossings <= 1
 
 
+def committed_family(point: ota3.DesignPoint) -> dict:
+    return {"ib": point.ib, "input_l_um": point.pmos_input.l_um, "nmos_finger_um": point.nmos.finger_um,
+            "nmos_l_um": point.nmos.l_um, "output": point.nmos.counts["m7"]}
+
+
+def changed_family(text: str, point: ota3.DesignPoint) -> dict:
+    """The committed point's family with the changes of 'key=value,...'."""
+    changes = committed_family(point)
+    for item in text.split(","):
+        key, equals, value = item.partition("=")
+        key = key.strip()
+        if not equals or key not in changes:
+            raise ValueError(f"{item!r} is not one of {', '.join(changes)} = value")
+        try:
+            number = int(value) if key == "output" else float(value)
+        except ValueError:
+            raise ValueError(f"{key} = {value!r} is not a number") from None
+        if not 0 < number < math.inf:
+            raise ValueError(f"{key} = {value!r} is not positive")
+        changes[key] = number
+    return changes
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elect.sizing.window", description=__doc__)
     parser.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs")
     parser.add_argument("--committed", action="store_true",
                         help="size only the family of the committed point, and write nothing")
+    parser.add_argument("--family", metavar="KEY=VALUE,...",
+                        help="size the committed point's family with these changes of "
+                             "ib, input_l_um, nmos_finger_um, nmos_l_um or output, and write nothing")
     parser.add_argument("--hand", type=float, metavar="UA",
                         help="run the window's cases on the points that the hand rules pass "
                              "within this supply budget in uA, and write nothing")
@@ -299,10 +325,12 @@ def main(argv=None) -> int:
     start = time.monotonic()
     families = FAMILIES
     if arguments.committed:
-        point = ota3.read_point()
-        families = ({"ib": point.ib, "input_l_um": point.pmos_input.l_um,
-                     "nmos_finger_um": point.nmos.finger_um, "nmos_l_um": point.nmos.l_um,
-                     "output": point.nmos.counts["m7"]},)
+        families = (committed_family(ota3.read_point()),)
+    if arguments.family is not None:
+        try:
+            families = (changed_family(arguments.family, ota3.read_point()),)
+        except ValueError as error:
+            parser.error(f"--family: {error}")
     sized = []
     for changes in families:
         label = (f"IB {changes['ib'] * 1e6:.1f} uA, input L {changes['input_l_um']:g} um, "
@@ -323,6 +351,8 @@ def main(argv=None) -> int:
         print("no family holds the window")
         return 1
     units, _, point = min(sized, key=lambda item: item[:2])
+    if arguments.family is not None:
+        return 0
     if arguments.committed:
         return 0 if point == ota3.read_point() else 1
     ota3.write_point(point, writer="python -m elect.sizing.window")
