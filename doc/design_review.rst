@@ -195,7 +195,7 @@ DR17 and DR18 came from runs of a second loop bench (Middlebrook's double inject
 Fifth round: mismatch at the worst crossings
 =============================================
 
-DR24 came from the sign-off command's own mismatch samples on the extracted netlist of the landed block. DR28 to DR30 came from a reading of the drafts of this round's work items together with the plan, the project and the lock. The last column gives what covers each finding now.
+DR24 came from the sign-off command's own mismatch samples on the extracted netlist of the landed block. DR28 to DR31 came from a reading of the drafts of this round's work items together with the plan, the project and the lock. The last column gives what covers each finding now.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,12 @@ DR24 came from the sign-off command's own mismatch samples on the extracted netl
      - The item names 1.109 MHz as the binding figure.
      - The ``gbw_input_range`` row.
      - The window holds a GBW floor of 1.07 MHz at that crossing and at ss, -20 C, 0.76 V, both with INP 0.15 V above VCM, three sigma of the GBW spread over the row. On the extracted block the least GBW over the input range is 1.145 MHz, at ``ss_hot_0v76_rhigh_chigh``, a crossing that the grid on the extracted netlist found and that is now a sign-off corner (1.148 MHz at ``ss_hot_0v76_rlow_chigh``). CC1 grew from 681 to 903 fF, and GBW held because CC2 fell from 1102 to 817 fF.
+   * - DR31
+     - medium
+     - The body-tracking variant splits MR and M6 into halves, but M6 is one unit finger and the input devices may not pass 9 um (DR13).
+     - The variant uses a unit of half the width with every count doubled (M1, M2 and MR 4, M6 2).
+     - The ota3_tracking body test.
+     - ``Ota3(point, name="ota3_tracking", tracking=True)`` halves the input finger to 2.25 um and builds M1 and M2 of four fingers, MR of two halves of two fingers and M6 of two halves of one finger, so every device keeps its width. ``tests/test_block.py`` checks that MRP and M6P sit in wells on INP, MRN and M6N on INN, that M1 and M2 stay 9 um wide and that nothing of the variant takes VCM. Its rows on the schematic are in ``doc/ota3_stretch.rst``.
 
 What runs today
 ===============

@@ -260,7 +260,7 @@ These are the figures of the sign-off run of ``signoff run signoff/ota3.toml`` f
 
 .. include:: ota3_stretch.inc
 
-The offset bench gave a spread of 7.61 mV over its 40 samples at tt, against the stretch row's 5 mV (6.99 mV on the schematic of the same block at 16:30 UTC). Before this repair it gave 7.50 mV at 10:34 UTC, 9.20 mV at 10:00 UTC on the extracted netlist with the MIM units of 4.595 um, and 8.04 mV on the schematic (08:51 and 10:49 UTC). The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 60.03 dB), input_noise (most 215.8 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.12 to 20.04 dB) and offset_sigma. Both misses are listed in ``signoff/pending``.
+The offset bench gave a spread of 7.61 mV over its 40 samples at tt, against the stretch row's 5 mV (6.99 mV on the schematic of the same block at 16:30 UTC). Before this repair it gave 7.50 mV at 10:34 UTC, 9.20 mV at 10:00 UTC on the extracted netlist with the MIM units of 4.595 um, and 8.04 mV on the schematic (08:51 and 10:49 UTC). The fixed samples change with the devices in the netlist, so the spread moves whenever a device is added or moved: 8.80 mV at 07:21 UTC, before the input group gained its dummy fingers and the capacitor array lost its dummy units, 9.35 mV at 08:37 UTC with MR and M6 at the two ends of the input group, and 8.87 mV for that netlist with its two dummy fingers taken out again in a copy of the project (``signoff sim signoff/ota3.toml offset --corner tt --schematic``, 08:43 UTC). A spread taken from 40 samples carries a standard error of about 1 / sqrt(78), 11 %, which covers these moves. Of the stretch rows the run met psrr_plus (least 60.03 dB), input_noise (most 215.8 nV/rtHz) and bulk_current (most 3.31 nA at ff_hot), and missed cmrr (15.12 to 20.04 dB) and offset_sigma. Both misses are listed in ``signoff/pending``, and ``doc/ota3_stretch.rst`` records the attempts at each and the body-tracking variant.
 
 The CMRR miss is the one that DR12 foresaw. The common mode reaches O2 through 1 / gm3 of the load, while the differential signal sees R // ro1, so the first stage alone bounds the rejection near gm3 (R // ro1) / 2. By (2-10) of the thesis with R // ro1 in place of R, the ``.op`` at tt gives 17.77 dB, against 18.09 dB from the bench. With R alone it would be 25.25 dB. The CMRR falls when hot because ro1 falls, and it is least with rhigh low. The offset spread agrees with the hand figure of 6.3 to 8.4 mV from the kit's mismatch constants (``doc/ota3_sizing.rst``).
 

@@ -49,7 +49,7 @@ The grid ran outside CI on 25 December 2026, under signoff 1.6c and ngspice-45, 
    python3 study/crossings.py worst "$out"
    python3 study/crossings.py misses "$out"
 
-The schematic run adds ``--schematic``. ``--samples 0`` leaves out the two mismatch rows, which sign-off judges at their own crossings. ``worst`` and ``misses`` read the run's ``spec/values.csv`` and the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3.toml``, which also tell ``worst`` whether a row's worst is its least, its greatest or its largest magnitude. On the extracted netlist ``misses`` printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.113 to +0.002 mV.
+The schematic run adds ``--schematic``. ``--samples 0`` leaves out the two mismatch rows, which sign-off judges at their own crossings. ``worst`` and ``misses`` read the run's ``spec/values.csv`` and the limits of ``signoff/ota3.limits.toml`` and ``signoff/ota3_benches.toml``, which also tell ``worst`` whether a row's worst is its least, its greatest or its largest magnitude. On the extracted netlist ``misses`` printed "0 of 8505 values past their limits". The ``systematic_offset`` row, which sign-off judges at tt only, was judged here at every case and read -0.113 to +0.002 mV.
 
 The grid of the point before this repair (R 900 kOhm, CC1 681 fF, CC2 1102 fF, NMOS of 2 um) ran on the schematic only, from 06:48:04 to 07:20:10 UTC, and held every row at every case, with 48.74 deg of least margin and 55.31 dB of least gain over the input range. Its extracted block then kept 45.99 deg and 55.29 dB at the kept corners, too little for the mismatch of a die (review finding DR24).
 
@@ -129,7 +129,7 @@ The schematic tells another story at -20 C with rhigh high. There 21 of the 405 
 Sign-off corners
 ================
 
-Eight crossings are corners of ``signoff/ota3.toml``, so that every run judges every row there on the extracted netlist:
+Eight crossings are corners of ``signoff/ota3_benches.toml``, which ``signoff/ota3.toml`` includes, so that every run judges every row there on the extracted netlist:
 
 .. list-table::
    :header-rows: 1

@@ -87,7 +87,7 @@ The group cells keep their port labels (S, G, DA and so on), which sit on differ
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at the 15 corners of the specification and at eight crossings of the passive corners that `signoff/ota3.toml` adds (`doc/ota3_crossings.rst`), `offset.sp` at tt over its mismatch samples, and `loop.sp` and `ac.sp` over 40 mismatch samples at the worst crossings. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
+The benches in `benches/` are plain ngspice decks that instantiate `ota3`, take VDD from `{vdd}` and the load from `{cload}`, sink IB with an ideal source, and print `name = value`. They probe only port nets. `{inp_above}` sets INP above VCM and defaults to 0, so INP sits at VCM unless a row moves it. Sign-off runs the benches of the rows at the 15 corners of the specification and at eight crossings of the passive corners (`doc/ota3_crossings.rst`), `offset.sp` at tt over its mismatch samples, and `loop.sp` and `ac.sp` over 40 mismatch samples at the worst crossings. The rows over the input range run `op.sp`, `ac.sp` and `loop.sp` again with INP 0, 0.1 and 0.15 V above VCM, which is 0.4, 0.5 and 0.55 V at 0.8 V and the same span at any other supply. `step.sp` feeds no row, so it runs only under `signoff sim`. `doc/ota3_benches.rst` describes them with the figures of the last sign-off run.
 
 | Bench | Set-up | Figures |
 |---|---|---|
@@ -107,7 +107,13 @@ To run one bench on the schematic while designing:
 
     signoff sim signoff/ota3.toml loop --corner ff_cold --schematic --at inp_above=0.15
 
-Our own rows in `signoff/ota3.toml` hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). `phase_margin_mismatch` and `dc_gain_mismatch` hold the phase margin at the crossing of least margin and the gain with INP 0.15 V above VCM at the crossing of least input-range gain over 40 fixed mismatch samples, each of which must hold, because a die at the worst corner carries its mismatch as well (review finding DR24). `python3 study/mismatch.py DIR` prints the spread of every row with samples in a `signoff sim` run, with sigma's 95 % interval. The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `r_short_gain` plants the resistor short again and must fail the DC gain, which sign-off measures on the extracted netlist of the damaged layout. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds the generators patched by `m6_narrow`, `m6_narrow_layout`, `mr_body_vdd_layout` and `r_short` in a copy and checks that each changes what its header says and leaves the other devices as they are. The other patches are judged by the sign-off faults alone.
+`signoff/ota3_benches.toml` holds the eight crossings, the benches and our own rows, and `signoff/ota3.toml` includes it beside the locked limits, so that a study configuration can judge another block by the same benches. Our own rows hold the binding limits over the input range (`dc_gain_input_range`, `gbw_input_range`, `phase_margin_input_range`, `ringing_input_range`, `supply_current_input_range`) and the follower's offset at VCM within 5 mV at tt (`systematic_offset`). `phase_margin_mismatch` and `dc_gain_mismatch` hold the phase margin at the crossing of least margin and the gain with INP 0.15 V above VCM at the crossing of least input-range gain over 40 fixed mismatch samples, each of which must hold, because a die at the worst corner carries its mismatch as well (review finding DR24). `python3 study/mismatch.py DIR` prints the spread of every row with samples in a `signoff sim` run, with sigma's 95 % interval, and `--figure offset.vos_mv` reads the samples of a row that keeps only its sigma from the run logs. The faults `cc1_quarter`, `m6_narrow_current`, `m6_narrow_gain`, `m6_narrow_offset` and `mr_body_vdd` are patches in `tests/faults/` that change both the netlist and the layout, built with `make views`, so sign-off judges their rows on the extracted netlist of the damaged block. The layout faults `r_short_lvs` (Metal1 over every resistor segment), `m6_narrow_layout` (M6 drawn at half its finger width) and `mr_body_vdd_layout` (MR's well drawn on VDD) change the drawing alone and are built with `make`, so LVS compares the damaged layout with the committed netlists and must fail on `ota3`. `r_short_gain` plants the resistor short again and must fail the DC gain, which sign-off measures on the extracted netlist of the damaged layout. `input_ring_gap` draws every n+ ring without its right side, and `python3 -m elect check build/gds/ota3.gds` must fail on the block. `tests/test_faults.py` builds the generators patched by `m6_narrow`, `m6_narrow_layout`, `mr_body_vdd_layout` and `r_short` in a copy and checks that each changes what its header says and leaves the other devices as they are. The other patches are judged by the sign-off faults alone.
+
+## Stretch rows and the body-tracking variant
+
+The stretch rows `cmrr` and `offset_sigma` are missed, and `doc/ota3_stretch.rst` records the attempts at each, on the schematic at every corner, with the analysis of why the thesis topology does not reach them. `python -m elect.sizing.window --family nmos_l_um=5` sizes another family of the design point and writes nothing. `Ota3(point, name="ota3_tracking", tracking=True)` builds the body-tracking variant, in which MR and M6 are split into halves with their wells on INP and INN, and `python -m elect build` writes its netlist, `cells/ota3_tracking.spice`, without a layout. `study/ota3_tracking.toml` runs the OTA3 benches on it:
+
+    signoff sim study/ota3_tracking.toml cmrr --corner tt --schematic
 
 ## Cells
 
