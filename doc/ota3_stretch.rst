@@ -14,7 +14,7 @@ Each attempt is a change to the design point (``elect/sizing/ota3.toml``) or to 
    signoff sim signoff/ota3.toml op ac loop cmrr psrr noise icmr offset --schematic -j 2 --out DIR
    python3 study/crossings.py worst DIR
 
-The worst value of each row comes from ``study/crossings.py worst``, and the supply current is the worst of ``supply_current``. The area is the bounding box of ``build/gds/ota3.gds`` that the copy draws. The floorplan keeps the block as wide as the capacitor array and the resistors, and it refuses an input group that leaves no room for its side columns. Where it refused, the copy widened the block in steps of 0.5 um until the group fitted, and the area is marked as widened. Such a layout was not checked by DRC or LVS. ``study/ota3_stretch.txt`` holds the printouts of every run below.
+The worst value of each row comes from ``study/crossings.py worst``, and the supply current is the worst of ``supply_current``. The area is the bounding box of ``build/gds/ota3.gds`` that the copy draws. The floorplan keeps the block as wide as the capacitor array and the resistors, and it refuses an input group that leaves no room for its side columns. Where it refused, ``make views`` stopped, the copy wrote its netlists from the generator alone, and a second drawing widened the block in steps of 0.5 um until the group fitted. That area is marked as widened, and such a layout was not checked by DRC or LVS. ``study/ota3_stretch.txt`` holds the printouts of every run below.
 
 Note that the committed point itself misses the phase-margin row on the schematic at ``ff_cold_0v84_rhigh_clow``, at 23.29 deg, and holds 71.50 deg there after extraction, because the 4.8 fF of wiring from G34 to O2 damps the resistor loop (``doc/ota3_crossings.rst``). A margin at that crossing on the schematic is therefore read against 23.29 deg, not against the limit. Where an attempt came close to its stretch row, the window of ``doc/ota3_sizing.rst``, which carries the extracted wiring into every follower run, judged whether any R, CC1 and CC2 hold the margin and the GBW.
 
@@ -174,7 +174,7 @@ The CMRR row is met at every corner, as the cancellation promises. Three things 
 
 * The phase margin falls by up to 16 deg at the hot corners (from 53.44 to 37.51 deg at ``ss_hot_0v84_clow``). In the follower INN is the output, so the output now also reaches the bodies of MRN and M6N, and through MR's gate the bias of every device of the input group. We did not separate the two paths. Eight more units of CC1, 29 in place of 21 (1247 fF), bring the margin back: with them the variant meets every binding row and every row of our own on its schematic at the 23 corners, with 49.03 deg of least margin at ``ss_hot_0v84_clow``, 1.055 MHz of least GBW over the input range at ``ss_hot_0v76_rlow_chigh`` and 46.50 deg over the 40 samples of ``phase_margin_mismatch``, while the CMRR stays at 79.90 dB (run from 17:57 to 18:01 UTC). The array then holds 48 units in place of 40.
 * INP now feeds the wells of M1, MRP and M6P, 15.75 um of forward-biased source junction in place of 9 um, and the bulk current grows with it to 5.74 nA at ff_hot, past the 4 nA of its stretch row (DR13).
-* The cancellation holds only as far as the halves match M1 and M2. The cmrr bench over 40 mismatch samples at tt (``signoff sim study/ota3_tracking.toml cmrr --corner tt --samples 40 --schematic``, 17:47 to 17:48 UTC) read 34.78 to 82.34 dB, with a median of 43.7 dB and 12 of the 40 samples under 40 dB. The committed block reads 16.99 to 19.96 dB in the same run of its own. The row judges the nominal netlist, so the variant meets it, but a die of the variant misses 40 dB about as often as one in three.
+* The cancellation holds only as far as the halves match M1 and M2. The cmrr bench over 40 mismatch samples at tt (``signoff sim study/ota3_tracking.toml cmrr --corner tt --samples 40 --schematic``, 17:47 to 17:48 UTC) read 34.78 to 82.34 dB, with a median of 43.7 dB and 12 of the 40 samples under 40 dB. The committed block read 16.99 to 19.96 dB in the same bench run on its own schematic. The row judges the nominal netlist, so the variant meets it, but about one die of the variant in three would miss 40 dB.
 
 The layout of the variant is not drawn. The floorplan lands the channel's O1 and O2 columns on the drain tracks of the input group from its left side, and in the tracking group the INN wells take O2's track out at the right edge, so ``Ota3.draw`` refuses it. Its area is at least that of the committed block, because the input group grows from 27.8 to 42.9 um wide. The variant is therefore not signed off as a cell, and its rows are not judged in CI.
 
@@ -286,7 +286,7 @@ A sigma from 40 samples has a standard error of about 11 %, so the offset bench 
      - 0.37
      - 4.83
      - 4.40 to 5.35
-     - 17:45 to 17:48
+     - 17:47 to 17:48
 
 Sign-off printed the same sigma for each run (6.89, 6.51 and 4.83 mV), a second computation of the figure. The committed point reads 7.61 mV over the 40 samples of the sign-off run after extraction, 17 % above the 6.51 mV of these 200, about one and a half standard errors of a 40-sample sigma. The 200 samples of O3 hold its 40-sample figure, and the interval still reaches past 5 mV, so even O3 meets the row by a margin that the 40 samples cannot resolve.
 
