@@ -249,7 +249,7 @@ Attempts
      - 19.41
      - 2243.2
 
-The offset sigma is that of the 40 fixed samples at tt, the other columns are as in the CMRR table. O1 ran from 17:33 to 17:38 UTC, O3 from 17:34 to 17:40 UTC. The mismatch rows read 42.67 deg and 57.80 dB for O1 and 45.52 deg and 57.46 dB for O3, so O1 also misses ``phase_margin_mismatch``.
+The offset sigma is that of the 40 fixed samples at tt, the other columns are as in the CMRR table. We did not try another order of the wells in the input group. The kit's mismatch model draws each device on its own, with no gradient across the die, so a new order only changes which random numbers each device draws, and the spread moves within the error of 40 samples (``doc/ota3_benches.rst`` records moves from 8.04 to 9.35 mV on the schematic as devices of the input group were added or moved). O1 ran from 17:33 to 17:38 UTC, O3 from 17:34 to 17:40 UTC. The mismatch rows read 42.67 deg and 57.80 dB for O1 and 45.52 deg and 57.46 dB for O3, so O1 also misses ``phase_margin_mismatch``.
 
 O3 meets the stretch row over its 40 samples, and no other attempt does. It misses the phase margin at six corners on the schematic, and the resistor loop at ``ff_cold_0v84_rhigh_clow`` oscillates with 7 mV of ringing. It also misses the GBW over the input range at 0.907 MHz. O1 was drawn and extracted, and its loop bench after extraction (``signoff sim signoff/ota3.toml loop --corner ff_cold_0v84_rhigh_clow,ss_hot_0v84_rlow_clow --samples 0`` on the copy, 17:49 to 17:50 UTC) read 6.15 deg at ``ff_cold_0v84_rhigh_clow`` and 41.48 deg at ``ss_hot_0v84_rlow_clow``, so the wiring that saves the committed block when cold does not save the longer load.
 
