@@ -37,12 +37,15 @@ def lines(rows: list[dict], limits: dict) -> list[str]:
             raise values.ValuesError(f"no limit for row {name!r}")
         low, high, unit = limits[name]
         spread = values.spread(group)
-        printed.append(
-            f"{name} at {where}: {spread.count} samples, mean {spread.mean:.4g} {unit}, sigma "
-            f"{spread.sigma:.3g} {unit} (95 % {spread.sigma_low:.3g} to {spread.sigma_high:.3g}), "
-            f"{spread.least:.4g} to {spread.greatest:.4g}, {spread.margin(low, high):.2f} sigma "
-            f"from the limit")
+        printed.append(f"{described(name, where, spread, unit)}, {spread.margin(low, high):.2f} sigma from the limit")
     return printed
+
+
+def described(name: str, where: str, spread: values.Spread, unit: str = "") -> str:
+    unit = f" {unit}" if unit else ""
+    return (f"{name} at {where}: {spread.count} samples, mean {spread.mean:.4g}{unit}, sigma "
+            f"{spread.sigma:.3g}{unit} (95 % {spread.sigma_low:.3g} to {spread.sigma_high:.3g}), "
+            f"{spread.least:.4g} to {spread.greatest:.4g}")
 
 
 def logged(folder: Path, figure: str) -> dict:
@@ -78,13 +81,7 @@ def logged_lines(folders, figure: str) -> list[str]:
     for folder in folders:
         for where, group in logged(folder, figure).items():
             found.setdefault(where, []).extend(group)
-    printed = []
-    for where, group in sorted(found.items()):
-        spread = values.spread(group)
-        printed.append(
-            f"{figure} at {where}: {spread.count} samples, mean {spread.mean:.4g}, sigma {spread.sigma:.3g} "
-            f"(95 % {spread.sigma_low:.3g} to {spread.sigma_high:.3g}), {spread.least:.4g} to {spread.greatest:.4g}")
-    return printed
+    return [described(figure, where, values.spread(group)) for where, group in sorted(found.items())]
 
 
 def main(argv: list[str]) -> int:

@@ -152,6 +152,15 @@ def test_tracking_drops_vcm_and_keeps_the_rest(tracking, block):
         assert ours.netlist().replace("ota3_tracking_", "ota3_") == theirs.netlist(), role
 
 
+def test_tracking_refuses_a_half_finger_off_the_grid(point):
+    # 4.51 um halves to 2.255 um, on the 5 nm grid; 4.505 um halves off it
+    odd = replace(point, pmos_input=replace(point.pmos_input, finger_um=4.505))
+    with pytest.raises(ValueError, match="finger"):
+        Ota3(odd, name="ota3_tracking", tracking=True)
+    even = replace(point, pmos_input=replace(point.pmos_input, finger_um=4.51))
+    assert Ota3(even, name="ota3_tracking", tracking=True).groups()["input"].finger == 2.255
+
+
 def test_block_refuses_a_tracking_that_is_not_a_flag(point):
     with pytest.raises(ValueError, match="tracking"):
         Ota3(point, tracking="yes")

@@ -268,3 +268,9 @@ def test_family_option_sizes_one_family_and_writes_nothing(monkeypatch, capsys, 
 def test_family_option_refuses_a_garbled_change():
     with pytest.raises(SystemExit):
         window.main(["--family", "nmos_l_um=five"])
+
+
+@pytest.mark.parametrize("options", [["--committed", "--family", "nmos_l_um=5"], ["--hand", "40", "--family", "nmos_l_um=5"]])
+def test_one_choice_of_families_at_a_time(options):
+    with pytest.raises(SystemExit):
+        window.main(options)

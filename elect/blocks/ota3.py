@@ -84,7 +84,7 @@ class Ota3:
                                     ("MR", counts["mr"], "IB", "VCM"),
                                     ("M6", counts["m6"], "N2", "VCM")),
                              gate="IB", source="VDD", dummies=True)
-        return BulkGroup(f"{self.name}_input", finger=kitmod.snap(p.finger_um / 2), l=p.l_um,
+        return BulkGroup(f"{self.name}_input", finger=p.finger_um / 2, l=p.l_um,
                          wells=(("M6P", counts["m6"], "N2", "INP"),
                                 ("MRP", counts["mr"], "IB", "INP"),
                                 ("M1", 2 * counts["m1"], "O1", "INP"),

@@ -15,6 +15,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from elect.blocks import Ota3
+from elect.blocks.ota3 import PORTS
 from elect.sizing import ota3
 from elect.sizing.margins import Reading, crossings, gain_bandwidth, parse_wrdata, phase_margin
 from elect.sizing.tables import VDD_V, SimulationError, run_deck
@@ -136,7 +137,7 @@ class Passives:
 
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 INNER_NETS = ("O1", "O2", "G34", "N2", "N10")
-BLOCK_NETS = ("INP", "INN", "OUT", "VCM", "IB", "VDD", "VSS") + INNER_NETS
+BLOCK_NETS = PORTS + INNER_NETS
 TYPICAL = Passives()
 
 

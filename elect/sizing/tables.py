@@ -251,10 +251,11 @@ def table_lines(model: str, corners, lengths, widths, results: dict) -> list[str
 def generate(out: Path = OUT, jobs: int | None = None, models=MODELS, corners=None,
              lengths=None, widths=None) -> list[Path]:
     chosen = CORNERS if corners is None else tuple(corner(name) for name in corners)
+    swept = {model: LENGTHS_UM[model] if lengths is None else lengths for model in models}
     sweeps = [Sweep(model, known, length, width, vsb)
               for model in models
               for known in chosen
-              for length in (LENGTHS_UM[model] if lengths is None else lengths)
+              for length in swept[model]
               for width in (WIDTHS_UM[model] if widths is None else widths)
               for vsb in VSB_V[model]]
     ngspice_folder()
@@ -274,7 +275,7 @@ def generate(out: Path = OUT, jobs: int | None = None, models=MODELS, corners=No
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for model in models:
-        lines = table_lines(model, chosen, LENGTHS_UM[model] if lengths is None else lengths,
+        lines = table_lines(model, chosen, swept[model],
                             WIDTHS_UM[model] if widths is None else widths, results)
         path = out / f"{model}.csv"
         comment = f"# written by python -m elect.sizing.tables from ihp-sg13g2 {LIBRARY}; do not edit"

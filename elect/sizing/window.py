@@ -305,12 +305,13 @@ def changed_family(text: str, point: ota3.DesignPoint) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elect.sizing.window", description=__doc__)
     parser.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs")
-    parser.add_argument("--committed", action="store_true",
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--committed", action="store_true",
                         help="size only the family of the committed point, and write nothing")
-    parser.add_argument("--family", metavar="KEY=VALUE,...",
+    chosen.add_argument("--family", metavar="KEY=VALUE,...",
                         help="size the committed point's family with these changes of "
                              "ib, input_l_um, nmos_finger_um, nmos_l_um or output, and write nothing")
-    parser.add_argument("--hand", type=float, metavar="UA",
+    chosen.add_argument("--hand", type=float, metavar="UA",
                         help="run the window's cases on the points that the hand rules pass "
                              "within this supply budget in uA, and write nothing")
     arguments = parser.parse_args(argv)
