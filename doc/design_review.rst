@@ -237,6 +237,12 @@ DR24 came from the sign-off command's own mismatch samples on the extracted netl
      - The variant uses a unit of half the width with every count doubled (M1, M2 and MR 4, M6 2).
      - The ota3_tracking body test.
      - ``Ota3(point, name="ota3_tracking", tracking=True)`` halves the input finger to 2.25 um and builds M1 and M2 of four fingers, MR of two halves of two fingers and M6 of two halves of one finger, so every device keeps its width. ``tests/test_block.py`` checks that MRP and M6P sit in wells on INP, MRN and M6N on INN, that M1 and M2 stay 9 um wide and that nothing of the variant takes VCM. Its rows on the schematic are in ``doc/ota3_stretch.rst``.
+   * - DR33
+     - medium
+     - Rows are judged at 10 pF only. At 8 or 12 pF the margin falls under 45 deg, near zero at a few pF.
+     - The documents state it.
+     - Loop bench, 2 to 12 pF.
+     - ``README.md`` and ``doc/ota3_benches.rst``.
 
 What runs today
 ===============

@@ -23,6 +23,44 @@ where v is the voltage at INN and i the current through the voltage source in ea
 
 ``python3 -m elect.post ac`` and ``python3 -m elect.post loop`` run after the two decks and read the gains that they write. The phase is unwrapped along the sweep, each unity crossing is interpolated in log f, and each margin is wrapped into -180 to 180 deg. ``gbw_mhz`` is the lowest downward crossing, ``pm_deg`` the least margin over every downward crossing, made negative when the phase passes 180 deg while the gain is still above 0 dB, ``gain_margin_db`` the least distance under 0 dB where the phase passes 180 deg, and ``crossings`` the count of every unity crossing. Where a figure has no crossing it is read at the end of the sweep, so that a run always prints a number. A missing, empty or garbled file stops the script with an error, and the run fails.
 
+Every row is judged at 10 pF only. With 8 pF or 12 pF the follower fails the 45 deg phase margin at the worst crossings, and with a few pF its loop gain crosses unity three times with almost no margin. The loop bench on the extracted block, with ``cload`` the only change and INP at VCM, read at the two crossings of least phase margin (``signoff sim signoff/ota3.toml loop --corner ff_cold_0v84_rhigh_clow,ss_hot_0v84_rlow_clow --at cload=... --samples 0``, 23:24 and 23:25 UTC on 25 December 2026):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - ``ff_cold_0v84_rhigh_clow``
+     - ``ss_hot_0v84_rlow_clow``
+   * - 2 pF
+     - 2.45 deg, three crossings
+     - 53.92 deg, three crossings
+   * - 5 pF
+     - 10.47 deg, three crossings
+     - 71.98 deg
+   * - 8 pF
+     - 36.46 deg, three crossings
+     - 56.51 deg
+   * - 8.5 pF
+     - 44.63 deg, three crossings
+     - 54.43 deg
+   * - 9 pF
+     - 58.55 deg, three crossings
+     - 52.47 deg
+   * - 10 pF
+     - 71.53 deg
+     - 48.91 deg
+   * - 11 pF
+     - 66.99 deg
+     - 45.76 deg
+   * - 11.5 pF
+     - 64.81 deg
+     - 44.33 deg
+   * - 12 pF
+     - 62.70 deg
+     - 42.97 deg
+
+A figure without a count is of a loop gain that crosses 0 dB once. Of the loads run, only 9, 10 and 11 pF hold 45 deg at both corners. At the cold fast corner the loop gain peaks again at 5.89 MHz, above its crossover, 1.18 dB under 0 dB at 10 pF, and a smaller load lifts the peak over 0 dB where little phase is left (1.69 dB over it at 8 pF, read from the run's ``loop.txt``). At the hot slow corner a larger load takes margin from the one crossing. The same run with 2 pF and INP 0.15 V above VCM read 0.41 deg and 19.47 mV of ringing from 19 to 20 us.
+
 Checks of the figures
 =====================
 
