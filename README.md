@@ -1,6 +1,6 @@
 # ELECT
 
-ELECT is a Python library of SG13G2 layout primitives and the low-voltage analog blocks built from them. Each primitive is a frozen dataclass that checks its parameters when it is made and writes three views of itself: a SPICE subcircuit, one GDS cell drawn with klayout.db from the kit's SG13_dev PCells, and a LEF macro. The first block is OTA3, the bulk-driven three-stage class-AB OTA of the Seville thesis, ported to sg13_lv_pmos and sg13_lv_nmos at 0.8 V with a 10 pF load. Every row is judged at that load only. With 8 pF or 12 pF the follower fails the 45 deg phase margin at the worst crossings, and with a few pF its loop gain crosses unity three times with almost no margin. Its specification is `signoff/ota3.limits.toml`.
+ELECT is a Python library of SG13G2 layout primitives and the low-voltage analog blocks built from them. Each primitive is a frozen dataclass that checks its parameters when it is made and writes three views of itself: a SPICE subcircuit, one GDS cell drawn with klayout.db from the kit's SG13_dev PCells, and a LEF macro. The first block is OTA3, the bulk-driven three-stage class-AB OTA of the Seville thesis, ported to sg13_lv_pmos and sg13_lv_nmos at 0.8 V with a 10 pF load. Every row is judged at that load only. With 8 pF or 12 pF the follower fails the 45 deg phase margin at the worst crossings, and with a few pF its loop gain crosses unity three times with almost no margin. The specification of OTA3 is `signoff/ota3.limits.toml`.
 
 ## Set-up
 
